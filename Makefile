@@ -1,0 +1,31 @@
+CONFIG  := signoff/giro-cross.toml
+SIGNOFF := signoff
+BENCHES := typical channel threshold noise tac stability startup powerdown
+
+.PHONY: all rtl typical corners mismatch test clean
+
+all: rtl
+
+rtl:
+	$(MAKE) -C rtl
+
+typical: rtl
+	$(SIGNOFF) sim $(CONFIG) typical --corner tt
+
+corners: rtl
+	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --samples 0 || exit 1; done
+
+# Thirty samples a corner, against ten in CI. The table is kept, misses included.
+mismatch: rtl
+	$(SIGNOFF) sim $(CONFIG) threshold --samples 30 | tee build/mismatch.log
+	cp build/signoff/giro-cross.sim.threshold/spec/table.md doc/mismatch_table.md
+
+test: rtl
+	python3 -m unittest discover -s tests -v
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

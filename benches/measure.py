@@ -1,0 +1,167 @@
+"""Channel figures from the waveforms that the typical and channel benches write."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy
+
+TAC_GAIN_MV_NS = 15.0
+TAC_GAIN_TOLERANCE = 0.30
+TAC_QUIET_MV = 10.0
+CHARGE_ONSET_A = 10e-9
+COLUMNS = ("time", "en", "ready", "arm", "zc", "stop", "tac_out", "fast", "vref_f", "i_charge", "i_vdda", "i_vddd")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path):
+    """The columns that wrdata wrote, by name. Anything missing, short or not a number is an error."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as stream:
+        names = stream.readline().split()
+        rows = []
+        for number, line in enumerate(stream, 2):
+            try:
+                rows.append([float(word) for word in line.split()])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+    if missing := [name for name in COLUMNS if name not in names]:
+        raise MeasureError(f"{path} lacks the columns {', '.join(missing)}")
+    if len(rows) < 10 or any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path} has too few or ragged rows")
+    table = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(table)) or numpy.any(numpy.diff(table[:, names.index("time")]) < 0):
+        raise MeasureError(f"{path} holds a value that is not finite, or time runs backwards")
+    return {name: table[:, names.index(name)] for name in COLUMNS}
+
+
+def crossings(time, value, level, rising=True):
+    """Times where value passes level, upwards or downwards, by linear interpolation."""
+    above = value > level
+    index = numpy.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return list(time[index] + share * (time[index + 1] - time[index]))
+
+
+def at(time, value, when):
+    return float(numpy.interp(when, time, value))
+
+
+def event_starts(time, current):
+    """Charge arrivals, where the injected current first passes 10 nA."""
+    return crossings(time, current, CHARGE_ONSET_A)
+
+
+def judge_event(wave, start, half):
+    """One event: its figures, and the first reason it fails, if any."""
+    time = wave["time"]
+    arms = [edge for edge in crossings(time, wave["arm"], half) if edge > start]
+    if not arms:
+        return {}, "ARM never rose after the charge"
+    arm_rise = arms[0]
+    falls = [edge for edge in crossings(time, wave["arm"], half, rising=False) if edge > arm_rise]
+    arm_fall = falls[0] if falls else time[-1]
+    edges = [edge for edge in crossings(time, wave["zc"], half) if arm_rise <= edge <= arm_fall]
+    if len(edges) != 1:
+        return {}, f"{len(edges)} ZC rising edges in the ARM window"
+    zc = edges[0]
+    window = (time >= start) & (time <= zc)
+    lobe = time[window][numpy.argmin((wave["fast"] - wave["vref_f"])[window])]
+    if zc <= lobe + 1e-9:
+        return {}, "ZC rose before the end of FAST's first lobe"
+    stops = [edge for edge in crossings(time, wave["stop"], half) if edge > zc]
+    if not stops or stops[0] > arm_fall:
+        return {}, "no STOP edge inside the ARM window after ZC"
+    stop = stops[0]
+    tac = wave["tac_out"]
+    before = (time >= arm_rise + 5e-9) & (time <= zc - 1e-9)
+    if before.any() and numpy.ptp(tac[before]) * 1e3 > TAC_QUIET_MV:
+        return {}, "TAC moved before ZC"
+    after = (time >= stop + 3e-9) & (time <= arm_fall - 1e-9)
+    if after.any() and numpy.ptp(tac[after]) * 1e3 > TAC_QUIET_MV:
+        return {}, "TAC moved after STOP"
+    held = at(time, tac, stop + 3e-9)
+    rate = (held - at(time, tac, zc - 1e-9)) * 1e3 / ((stop - zc) * 1e9)
+    figures = {"zc_ns": (zc - start) * 1e9, "tac_v": held, "rate_mv_ns": rate}
+    if abs(rate / TAC_GAIN_MV_NS - 1) > TAC_GAIN_TOLERANCE:
+        return figures, f"TAC charged at {rate:.3g} mV/ns"
+    return figures, ""
+
+
+def fast_slope(wave, start, zc):
+    """FAST's slope at its upward zero crossing before zc, in mV/ns, from a 10 ns line fit."""
+    time, fast = wave["time"], wave["fast"] - wave["vref_f"]
+    ups = [edge for edge in crossings(time, fast, 0.0) if start < edge <= zc + 20e-9]
+    if not ups:
+        raise MeasureError("FAST never crossed VREF_F upwards")
+    near = (time >= ups[0] - 5e-9) & (time <= ups[0] + 5e-9)
+    if near.sum() < 3:
+        raise MeasureError("too few points around FAST's crossing")
+    return numpy.polyfit(time[near] * 1e9, fast[near] * 1e3, 1)[0]
+
+
+def measure(wave, vdd, bench):
+    half = vdd / 2
+    figures, reasons = {}, []
+    starts = event_starts(wave["time"], wave["i_charge"])
+    if not starts:
+        raise MeasureError("no charge was injected")
+    readies = crossings(wave["time"], wave["ready"], half)
+    enables = crossings(wave["time"], wave["en"], half)
+    if not enables:
+        raise MeasureError("EN never rose")
+    if not readies or readies[0] > starts[0]:
+        reasons.append("READY had not risen before the first charge")
+    else:
+        figures["ready_us"] = (readies[0] - enables[0]) * 1e6
+        quiet = (wave["time"] >= readies[0] + 0.1e-6) & (wave["time"] <= starts[0] - 0.05e-6)
+        if quiet.sum() >= 2:
+            supply = -(wave["i_vdda"] + wave["i_vddd"])[quiet]
+            figures["power_mw"] = float(numpy.trapezoid(supply, wave["time"][quiet]) / numpy.ptp(wave["time"][quiet])) * vdd * 1e3
+    times = []
+    for number, start in enumerate(starts, 1):
+        event, reason = judge_event(wave, start, half)
+        if reason:
+            reasons.append(f"event {number}: {reason}")
+        if "zc_ns" in event:
+            times.append(event["zc_ns"])
+            if number == 1:
+                figures["zc_ns"], figures["tac_v"] = event["zc_ns"], event["tac_v"]
+                if bench == "channel":
+                    figures["fast_slope_5fc"] = fast_slope(wave, start, start + event["zc_ns"] * 1e-9)
+    if bench == "channel" and len(times) == len(starts) and len(times) > 1:
+        figures["walk_ns"] = max(times) - min(times)
+    figures["works"] = 0 if reasons else 1
+    if bench == "typical":
+        figures = {name: figures[name] for name in ("zc_ns", "tac_v", "works", "power_mw", "ready_us") if name in figures}
+    else:
+        figures = {name: figures[name] for name in ("walk_ns", "ready_us", "works", "fast_slope_5fc") if name in figures}
+    return figures, reasons
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("typical", "channel"))
+    parser.add_argument("waves", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    args = parser.parse_args(argv)
+    if not math.isfinite(args.vdd):
+        raise MeasureError("no supply voltage: give --vdd or SIGNOFF_VDD")
+    figures, reasons = measure(load(args.waves), args.vdd, args.bench)
+    for reason in reasons:
+        print(f"miss: {reason}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        sys.exit(1)

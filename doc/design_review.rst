@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, against the requirements
+and the plan alone. Concrete cases were worked by hand, and no simulation was
+run. A second reading of the plan later added the cases S1 and S2.
+Every case below was recomputed before the plan was changed, and no limit was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With an RC differentiator of 50 ns behind the 100 ns CR-RC, FAST slopes
+       only 0.13 mV/ns at 5 fC, so each millivolt of threshold becomes 7 ns of
+       walk and the budget reaches 4.3 to 4.7 ns.
+     - serious
+     - tau_d = 100 ns (0.157 mV/ns at 5 fC), LSB of 0.08 to 0.15 mV, majority
+       decisions and a half-LSB correction. Walk budget 3.1 ns.
+     - channel bench: ``walk_ns`` and ``fast_slope_5fc`` at every corner
+   * - R2
+     - C_pz parallel to R_pz at the shaper input leaves only a CR after
+       pole-zero cancellation, so the noise bandwidth is the CSA rise time and
+       ENC reaches 1100 to 1300 electrons.
+     - serious
+     - R_s in series with C_pz, R_s*C_pz = R_sh*C_sh = 100 ns, a true CR-RC.
+     - noise bench ``enc_e``, stability bench ``shaper_pm_deg``, at every corner
+   * - R3
+     - A TAC current from the constant-gm bias moves with mobility, rppd and
+       MIM, to 0.57 of nominal at slow_cold and 1.65 at fast_hot. The 30 %
+       check fails at both, and 40 ns leaves the source's compliance.
+     - serious
+     - TAC current from a V/R source, gain within +-22 %, 40 ns at most 0.75 V.
+     - tac bench ``gain_mv_ns`` and ``inl_pct``, channel ``works``, at every corner
+   * - R4
+     - After the trim, COMP rests on its own threshold and toggles on front-end
+       noise, so a level-sensitive ZC starts the TAC at ARM or on noise.
+     - serious
+     - ARM rises inside FAST's first lobe, the TAC starts on the first ZC edge
+       after ARM only, and the static gain to COMP is at least 10^4.
+     - typical bench with seeded front-end noise: ``works`` needs exactly one
+       ZC edge after the first lobe
+   * - R5
+     - With constant-gm currents and rppd loads each stage's drop scales with
+       1/(mu*R), 0.6 to 1.4 of typical, so no sizing keeps the inverter's trip
+       and the next pair's common mode at every corner.
+     - serious
+     - Comparator currents from V/R, so each drop is a resistor ratio. First
+       stage offset sigma at most 0.5 mV, trim range at least +-3 mV.
+     - threshold bench ``precal_mv`` and ``postcal_mv``, 10 samples at every
+       corner
+   * - R6
+     - Between the rails adc_bridge gives an unknown, which biases the search
+       through an ``if`` or puts X into TRIM.
+     - moderate
+     - Input bridge with one threshold at vdd/2, and the RTL reports any
+       unknown input as an error line, which voids the run.
+     - threshold bench at every corner and sample
+   * - R7
+     - With EN low nothing holds IN, and the feedback element alone needs 13
+       to 80 us to recharge 24 pF, so the trim runs on a saturated front end.
+     - serious
+     - EN low holds IN at VSSA, and WAKE gives a feedback path of at least
+       20 uA.
+     - typical and channel benches start from EN low: ``ready_us``, ``walk_ns``
+   * - R8
+     - Long-channel devices with their gate at a rail leak 20 to 65 nA a square
+       at ff and 70 C, about 3.7 uA in all, and the logic's leakage was not
+       counted.
+     - serious
+     - A short-channel switch opens every branch in power-down, references go
+       to VSSA, and the logic is counted as its gate-level netlist.
+     - powerdown bench ``idd_ua`` at fast_hot
+   * - R9
+     - One COMP sample per bit lets the comparator's own noise leave a
+       residual of 0.38 mV at the 99th percentile, 2.7 ns of walk.
+     - moderate
+     - Majority of five samples per bit, and seeded comparator noise in the
+       threshold bench.
+     - threshold bench with seeded noise at every corner and sample
+   * - R10
+     - A plain search leaves a one-sided residual of up to one LSB, and the LSB
+       referred to FAST moves with temperature.
+     - moderate
+     - A half-LSB cell in the comparator is on while MUTE is high, so the
+       search ends within half an LSB either side. LSB and range are bounded
+       at every corner. CAL_ERR is raised when every decision went one way.
+     - threshold bench ``postcal_mv`` and ``code``
+   * - S1
+     - The walk row is judged on the schematic comparator. Wiring that doubles
+       the load of the three stages would double the overdrive recovery and
+       pass unseen.
+     - serious
+     - The channel bench is to be run with the extracted comparator core once
+       it is drawn.
+     - not built yet (listed in signoff/pending)
+   * - S2
+     - With EN low and the calibration clock still running, the logic's clock
+       tree and flops switch, about 5 uA against the 2 uA limit, and a bench
+       with a quiet clock would not show it.
+     - serious
+     - The calibration clock is gated by EN in the kit's latch clock gate
+       ahead of every flop.
+     - powerdown bench runs CLK at 10 MHz and STOP at 25 MHz
+
+Two proposals were not taken. An untrimmed leading-edge arming comparator was
+proposed for R4, but ARM is a pin and the amplitude window joins in the
+eight-channel block, so ARM's timing and the edge-triggered start were used
+instead. An 8-bit trim was proposed for R1, but the DAC is 6-bit, so the LSB
+was made smaller and the first stage's matching tighter.
