@@ -79,8 +79,8 @@ XRd8 T8 T7 VSSA rhigh w=1u l=7.1u b=0
 XRd9 T9 T8 VSSA rhigh w=1u l=7.1u b=0
 XRd10 VREF_CSA T9 VSSA rhigh w=1u l=7.1u b=0
 XRd11 T11 VREF_CSA VSSA rhigh w=1u l=7.1u b=0
-XRd12 VREF_F T11 VSSA rhigh w=1u l=7.1u b=0
-XRd13 T13 VREF_F VSSA rhigh w=1u l=7.1u b=0
+XRd12 T12 T11 VSSA rhigh w=1u l=7.1u b=0
+XRd13 T13 T12 VSSA rhigh w=1u l=7.1u b=0
 XRd14 T14 T13 VSSA rhigh w=1u l=7.1u b=0
 XRd15 T15 T14 VSSA rhigh w=1u l=7.1u b=0
 XRd16 T16 T15 VSSA rhigh w=1u l=7.1u b=0
@@ -93,11 +93,20 @@ XRd22 T22 T21 VSSA rhigh w=1u l=7.1u b=0
 XRd23 T23 T22 VSSA rhigh w=1u l=7.1u b=0
 XRd24 T24 T23 VSSA rhigh w=1u l=7.1u b=0
 XCdiv VDIV VSSA cap_cmim w=14u l=14u                         ; 0.3 pF
-XCf VREF_F VSSA cap_cmim w=36u l=36u                         ; 2 pF, FAST's reference
 XCcsa VREF_CSA VSSA cap_cmim w=26u l=26u                     ; 1 pF
 XCsh VREF_SH VSSA cap_cmim w=26u l=26u                       ; 1 pF
-XMrf VREF_F ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1   ; references to VSSA in power-down
-XMrc VREF_CSA ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMrc VREF_CSA ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1   ; references to VSSA in power-down
 XMrs VREF_SH ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* VREF_F
+* Rd returns FAST's current to VREF_F, so VREF_F needs ten times Cd to keep
+* the differentiator's time constant and the comparator's common mode. Its
+* own 10 uA divider charges the 20 pF within 3 us and leaves VDIV undisturbed.
+XMft F2 ENB VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+XMfb F0 EN VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
+XRf1 F2 VREF_F VSSA rhigh w=1u l=42.6u b=0                   ; 60 kOhm
+XRf2 VREF_F F0 VSSA rhigh w=1u l=42.6u b=0                   ; 60 kOhm
+XCf VREF_F VSSA cap_cmim w=115u l=115u                       ; 20 pF
+XMrf VREF_F ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 .ends bias

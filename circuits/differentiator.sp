@@ -1,8 +1,8 @@
 .subckt differentiator VDDA VSSA SLOW FAST VREF_F MUTE
 
 * TAU_D = 100 NS
-XCd SLOW FAST cap_cmim w=25.8u l=25.8u                       ; 1 pF
-XRd FAST VREF_F VSSA rhigh w=0.5u l=31.4u b=0                ; 100 kOhm
+XCd SLOW FAST cap_cmim w=36.5u l=36.5u                       ; 2 pF, ten times the comparator's input
+XRd FAST VREF_F VSSA rhigh w=0.5u l=15.7u b=0                ; 50 kOhm
 
 * MUTE SWITCH
 * A small transmission gate, so the charge that each half injects when MUTE

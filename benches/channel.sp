@@ -1,0 +1,69 @@
+giro-cross channel: whole channel from power-down, events of -5 to -50 fC
+.include ../circuits/channel.sp
+.include cal_cosim.inc
+
+.param tq=12.5u
+.param gap=4u
+.param tau_lyso=40n
+.param tau_rise=1n
+
+* SUPPLIES
+Vdda VDDA_S 0 {vdd}
+Rdda VDDA_S VDDA 0.5
+Cdda VDDA 0 1n
+Vddd VDDD_S 0 {vdd}
+Rddd VDDD_S VDDD 0.5
+Cddd VDDD 0 1n
+
+* CONTROLS
+Ven EN_S 0 pwl(0 0 0.5u 0 0.502u {vdd})
+Ren EN_S EN 50
+Vclk CLK_S 0 pulse(0 {vdd} 0.05u 2n 2n 48n 100n)
+Rclk CLK_S CLK 50
+Varm ARM_S 0 pwl(0 0 {tq+60n} 0 {tq+62n} {vdd} {tq+1u} {vdd} {tq+1.002u} 0
++ {tq+gap+60n} 0 {tq+gap+62n} {vdd} {tq+gap+1u} {vdd} {tq+gap+1.002u} 0
++ {tq+2*gap+60n} 0 {tq+2*gap+62n} {vdd} {tq+2*gap+1u} {vdd} {tq+2*gap+1.002u} 0
++ {tq+3*gap+60n} 0 {tq+3*gap+62n} {vdd} {tq+3*gap+1u} {vdd} {tq+3*gap+1.002u} 0)
+Rarm ARM_S ARM 50
+* 25 MHz system clock, run only around the event, phase-locked to t = 0
+Vstop1 STOP_S 0 pulse(0 {vdd} {tq+80n} 0.5n 0.5n 19.5n 40n 20)
+Vstop2 STOP_S2 STOP_S pulse(0 {vdd} {tq+gap+80n} 0.5n 0.5n 19.5n 40n 20)
+Vstop3 STOP_S3 STOP_S2 pulse(0 {vdd} {tq+2*gap+80n} 0.5n 0.5n 19.5n 40n 20)
+Vstop4 STOP_S4 STOP_S3 pulse(0 {vdd} {tq+3*gap+80n} 0.5n 0.5n 19.5n 40n 20)
+Rstop STOP_S4 STOP 50
+
+* APD
+Cdet IN 0 20p
+Ileak IN 0 5n
+Vq QN 0 0
+Iq1 IN QN exp(0 {5f/(tau_lyso-tau_rise)} {tq} {tau_rise} {tq} {tau_lyso})
+Iq2 IN QN exp(0 {10f/(tau_lyso-tau_rise)} {tq+gap} {tau_rise} {tq+gap} {tau_lyso})
+Iq3 IN QN exp(0 {20f/(tau_lyso-tau_rise)} {tq+2*gap} {tau_rise} {tq+2*gap} {tau_lyso})
+Iq4 IN QN exp(0 {50f/(tau_lyso-tau_rise)} {tq+3*gap} {tau_rise} {tq+3*gap} {tau_lyso})
+
+* CHANNEL AND LOGIC
+Xch VDDA 0 VDDD 0 EN IN WAKE MUTE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ARM STOP COMP ZC TAC_OUT channel
+Xcal VDDD 0 CLK EN COMP WAKE MUTE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL_ERR READY cal_logic
+Ctac_load TAC_OUT 0 50f
+
+.control
+set num_threads=1
+save v(en) v(ready) v(arm) v(zc) v(stop) v(tac_out) v(xch.fast) v(xch.vref_f) i(vq) i(vdda) i(vddd)
+tran 5n {tq+3*gap+1.1u}
+let en = v(en)
+let ready = v(ready)
+let arm = v(arm)
+let zc = v(zc)
+let stop = v(stop)
+let tac_out = v(tac_out)
+let fast = v(xch.fast)
+let vref_f = v(xch.vref_f)
+let i_charge = i(vq)
+let i_vdda = i(vdda)
+let i_vddd = i(vddd)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata waves.txt en ready arm zc stop tac_out fast vref_f i_charge i_vdda i_vddd
+.endc
+.end

@@ -1,0 +1,66 @@
+giro-cross typical: whole channel from power-down, one -15 fC event
+.include ../circuits/channel.sp
+.include cal_cosim.inc
+
+.param qin=15f
+.param tq=12.5u
+.param tau_lyso=40n
+.param tau_rise=1n
+* Series noise of the front end, sized from .noise (noise bench, tt): en is
+* the white input voltage noise that gives the same ENC in a 100 ns CR-RC,
+* drawn as 2 ns gaussian samples across the detector capacitance.
+.param en_input=1.8n
+.param ts_noise=2n
+
+* SUPPLIES
+Vdda VDDA_S 0 {vdd}
+Rdda VDDA_S VDDA 0.5
+Cdda VDDA 0 1n
+Vddd VDDD_S 0 {vdd}
+Rddd VDDD_S VDDD 0.5
+Cddd VDDD 0 1n
+
+* CONTROLS
+Ven EN_S 0 pwl(0 0 0.5u 0 0.502u {vdd})
+Ren EN_S EN 50
+Vclk CLK_S 0 pulse(0 {vdd} 0.05u 2n 2n 48n 100n)
+Rclk CLK_S CLK 50
+Varm ARM_S 0 pwl(0 0 {tq+60n} 0 {tq+62n} {vdd} {tq+1u} {vdd} {tq+1.002u} 0)
+Rarm ARM_S ARM 50
+* 25 MHz system clock, run only around the event, phase-locked to t = 0
+Vstop STOP_S 0 pulse(0 {vdd} {tq+80n} 0.5n 0.5n 19.5n 40n 20)
+Rstop STOP_S STOP 50
+
+* APD
+Cdet IN NOISE 20p
+Vnoise NOISE 0 dc 0 trrandom(1 {ts_noise} {tq-1u} {en_input/sqrt(2*ts_noise)} 0)
+Ileak IN 0 5n
+Vq QN 0 0
+Iq IN QN exp(0 {qin/(tau_lyso-tau_rise)} {tq} {tau_rise} {tq} {tau_lyso})
+
+* CHANNEL AND LOGIC
+Xch VDDA 0 VDDD 0 EN IN WAKE MUTE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ARM STOP COMP ZC TAC_OUT channel
+Xcal VDDD 0 CLK EN COMP WAKE MUTE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL_ERR READY cal_logic
+Ctac_load TAC_OUT 0 50f
+
+.control
+set num_threads=1
+save v(en) v(ready) v(arm) v(zc) v(stop) v(tac_out) v(xch.fast) v(xch.vref_f) i(vq) i(vdda) i(vddd)
+tran 5n {tq+1.1u}
+let en = v(en)
+let ready = v(ready)
+let arm = v(arm)
+let zc = v(zc)
+let stop = v(stop)
+let tac_out = v(tac_out)
+let fast = v(xch.fast)
+let vref_f = v(xch.vref_f)
+let i_charge = i(vq)
+let i_vdda = i(vdda)
+let i_vddd = i(vddd)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata waves.txt en ready arm zc stop tac_out fast vref_f i_charge i_vdda i_vddd
+.endc
+.end
