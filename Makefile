@@ -22,6 +22,7 @@ mismatch: rtl
 
 test: rtl
 	python3 -m unittest discover -s tests -v
+	$(MAKE) -C rtl test
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config || exit 1; \

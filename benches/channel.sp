@@ -49,7 +49,7 @@ Ctac_load TAC_OUT 0 50f
 .control
 set num_threads=1
 save v(en) v(ready) v(arm) v(zc) v(stop) v(tac_out) v(xch.fast) v(xch.vref_f) i(vq) i(vdda) i(vddd)
-tran 5n {tq+3*gap+1.1u}
+tran 5n 25.6u
 let en = v(en)
 let ready = v(ready)
 let arm = v(arm)

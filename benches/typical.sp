@@ -6,10 +6,10 @@ giro-cross typical: whole channel from power-down, one -15 fC event
 .param tq=12.5u
 .param tau_lyso=40n
 .param tau_rise=1n
-* Series noise of the front end, sized from .noise (noise bench, tt): en is
-* the white input voltage noise that gives the same ENC in a 100 ns CR-RC,
-* drawn as 2 ns gaussian samples across the detector capacitance.
-.param en_input=1.8n
+* Series noise of the front end, an estimate from .noise: en is the white
+* voltage noise that, across the 20 pF detector, gives the noise bench's ENC
+* at tt (about 1080 e) in a 100 ns CR-RC. It is drawn as 2 ns gaussian samples.
+.param en_input=2.8n
 .param ts_noise=2n
 
 * SUPPLIES
@@ -46,7 +46,7 @@ Ctac_load TAC_OUT 0 50f
 .control
 set num_threads=1
 save v(en) v(ready) v(arm) v(zc) v(stop) v(tac_out) v(xch.fast) v(xch.vref_f) i(vq) i(vdda) i(vddd)
-tran 5n {tq+1.1u}
+tran 5n 13.6u
 let en = v(en)
 let ready = v(ready)
 let arm = v(arm)

@@ -1,0 +1,84 @@
+.subckt shaper VDDA VSSA EN IN SLOW VREF_SH VREF_CSA IB_SH
+
+* ENABLE
+Xen_p enb EN VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
+Xen_n enb EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* BIAS MIRRORS
+Xbias_diode IB_SH IB_SH VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2       ; 10 uA
+Xbias_off IB_SH EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
+Xpb_r IB_SH pb VSSA rppd w=0.5u l=192u                              ; 100 kOhm
+Xpb_c pb VDDA cap_cmim w=36.5u l=36.5u                              ; 2 pF
+Xpb_off pb EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
+Xref_p ref_n pb VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1               ; 5 uA
+Xref_diode ref_n ref_n ref_s VSSA sg13_lv_nmos w=2u l=1u ng=1
+Xref_sw ref_s EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xref_off ref_n enb VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* REFERENCE FILTERS
+* VREF_SH reaches SLOW with the noise gain of the shaper, and the differentiator's current
+* moves the divider that feeds it. Both are cut here with a 1 us corner. VREF_CSA gets the
+* same filter for the replica.
+Xsh_r VREF_SH sh_quiet VSSA rppd w=0.5u l=384u                      ; 200 kOhm
+Xsh_c sh_quiet VSSA cap_cmim w=58u l=58u                            ; 5 pF
+Xcsa_r VREF_CSA csa_quiet VSSA rppd w=0.5u l=384u
+Xcsa_c csa_quiet VSSA cap_cmim w=58u l=58u
+
+* POLE-ZERO INPUT
+Xc_pz IN mid cap_cmim w=36.5u l=36.5u                               ; 2 pF
+Xr_s mid sum VSSA rppd w=1u l=192u                                  ; 50 kOhm, R_s*C_pz = 100 ns
+
+* FEEDBACK
+Xr_sh SLOW sum VSSA rppd w=0.5u l=1475u                             ; 758 kOhm
+Xc_sh SLOW sum cap_cmim w=9.38u l=9.38u                             ; 132 fF, peak gain 4.5 with the CSA's load
+
+* FIRST STAGE
+Xin_a d1 sum tail VSSA sg13_lv_nmos w=10u l=0.5u ng=2
+Xin_b o1 sh_quiet tail VSSA sg13_lv_nmos w=10u l=0.5u ng=2
+Xld_a d1 d1 VDDA VDDA sg13_lv_pmos w=16u l=1u ng=2                  ; wide for the input pair's headroom
+Xld_b o1 d1 VDDA VDDA sg13_lv_pmos w=16u l=1u ng=2
+Xtail tail ref_n tail_s VSSA sg13_lv_nmos w=12u l=1u ng=2           ; 33 uA
+Xtail_sw tail_s EN VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+
+* SECOND STAGE
+Xout SLOW o1 VDDA VDDA sg13_lv_pmos w=64u l=1u ng=8
+Xsink SLOW ref_n sink_s VSSA sg13_lv_nmos w=20u l=1u ng=4           ; 62 uA
+Xsink_sw sink_s EN VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
+Xr_z o1 cz VSSA rppd w=1u l=3.2u
+Xc_c cz SLOW cap_cmim w=23u l=23u                                   ; 0.8 pF
+
+* POLE-ZERO REPLICA OF THE CSA FEEDBACK
+* Same transconductor as the CSA's, so R_pz*C_pz tracks R_eff*Cf. Five output units
+* rather than the four of C_pz/Cf cancel the CSA's measured decay, which Cf's
+* parasitics and the loaded loop make shorter than R_eff*Cf.
+Xfb_ref_p fb_n pb VDDA VDDA sg13_lv_pmos w=3.2u l=2u ng=1
+Xfb_ref fb_n fb_n fb_ref_s VSSA sg13_lv_nmos w=2u l=4u ng=1
+Xfb_ref_sw fb_ref_s EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xfb_tail_a fb_sa fb_n fb_tail VSSA sg13_lv_nmos w=1u l=4u ng=1
+Xfb_tail_b fb_sb fb_n fb_tail VSSA sg13_lv_nmos w=1u l=4u ng=1
+Xfb_tail_sw fb_tail EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xfb_a fb_da IN fb_sa VSSA sg13_lv_nmos w=4u l=1u ng=1
+Xfb_b fb_db csa_quiet fb_sb VSSA sg13_lv_nmos w=4u l=1u ng=1
+Xfb_r fb_sa fb_sb VSSA rppd w=0.5u l=115u
+Xfb_load_a fb_da fb_da VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1
+Xfb_load_b fb_db fb_db VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1
+
+* REPLICA OUTPUTS INTO MID, FIVE CSA UNITS
+Xfb_src_sw fb_src_s enb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
+Xfb_src1 mid fb_da fb_src_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
+Xfb_src2 mid fb_da fb_src_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
+Xfb_src3 mid fb_da fb_src_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
+Xfb_src4 mid fb_da fb_src_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
+Xfb_src5 mid fb_da fb_src_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
+Xfb_snk_sw fb_snk_s enb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
+Xfb_snk_p1 fb_nc fb_db fb_snk_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
+Xfb_snk_p2 fb_nc fb_db fb_snk_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
+Xfb_snk_p3 fb_nc fb_db fb_snk_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
+Xfb_snk_p4 fb_nc fb_db fb_snk_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
+Xfb_snk_p5 fb_nc fb_db fb_snk_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
+Xfb_nc fb_nc fb_nc fb_nm VSSA sg13_lv_nmos w=4u l=4u ng=1
+Xfb_nm fb_nm fb_nm VSSA VSSA sg13_lv_nmos w=4u l=4u ng=1
+Xfb_snk_c mid fb_nc fb_snk_d VSSA sg13_lv_nmos w=4u l=4u ng=1
+Xfb_snk fb_snk_d fb_nm VSSA VSSA sg13_lv_nmos w=4u l=4u ng=1
+
+.ends shaper

@@ -1,0 +1,65 @@
+ROOT    := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+BUILD   := $(ROOT)/build/rtl
+RTL     := $(ROOT)/rtl
+TESTS   := $(ROOT)/tests/cases
+
+PDK_ROOT ?= /opt/pdk
+KIT      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY  := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_SPICE := $(KIT)/spice/sg13g2_stdcell.spice
+
+# Icarus rejects the ifnone paths of many kit models under -gspecify, and
+# without -gspecify the delayed nets of the sequential models stay undriven.
+# Only the cells that the RTL instantiates are therefore copied from the kit.
+KIT_CELLS := sg13g2_and2_1 sg13g2_lgcp_1
+KIT_UDPS  := ihp_latch
+
+PORTS := VDDD VSSD CLK EN COMP WAKE MUTE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL_ERR READY
+IVERILOG := iverilog -g2012 -gspecify -Wall -Wno-timescale
+
+.PHONY: all cosim gates test clean
+
+all: cosim gates
+
+cosim: $(BUILD)/giro_cal.vvp
+
+gates: $(BUILD)/giro_cal_gates.sp
+
+$(BUILD):
+	mkdir -p $@
+
+$(BUILD)/kit_cells.v: $(KIT)/verilog/sg13g2_udp.v $(KIT)/verilog/sg13g2_stdcell.v $(RTL)/Makefile | $(BUILD)
+	for udp in $(KIT_UDPS); do \
+	    awk -v name=$$udp '$$1 == "primitive" && $$2 == name, /^endprimitive/' $(KIT)/verilog/sg13g2_udp.v; \
+	done > $@.tmp
+	for cell in $(KIT_CELLS); do \
+	    echo '`timescale 1ns/10ps'; \
+	    awk -v name=$$cell '$$1 == "module" && $$2 == name, /^endmodule/' $(KIT)/verilog/sg13g2_stdcell.v; \
+	done >> $@.tmp
+	test $$(grep -c '^endmodule' $@.tmp) -eq $(words $(KIT_CELLS))
+	mv $@.tmp $@
+
+$(BUILD)/giro_cal.vvp: $(RTL)/giro_cal_cosim.sv $(RTL)/giro_cal.sv $(BUILD)/kit_cells.v
+	$(IVERILOG) -s giro_cal_cosim -o $@ $^ 2> $(BUILD)/giro_cal.vvp.log || { cat $(BUILD)/giro_cal.vvp.log; exit 1; }
+
+$(BUILD)/giro_cal_gates.json: $(RTL)/giro_cal.sv $(RTL)/synth.tcl $(LIBERTY) | $(BUILD)
+	cd $(BUILD) && TMPDIR=/tmp LIBERTY=$(LIBERTY) SOURCE=$(RTL)/giro_cal.sv OUTPUT=$(BUILD)/giro_cal_gates \
+	    yosys -q -l $(BUILD)/synth.log -c $(RTL)/synth.tcl
+
+$(BUILD)/giro_cal_tb.vvp: $(TESTS)/giro_cal_tb.sv $(RTL)/giro_cal.sv $(BUILD)/kit_cells.v
+	$(IVERILOG) -s giro_cal_tb -o $@ $^ 2> $(BUILD)/giro_cal_tb.vvp.log || { cat $(BUILD)/giro_cal_tb.vvp.log; exit 1; }
+
+# Prints the figures failures and reset_unknowns. It stops with an error only
+# when the bench did not run to its end, and leaves judging the figures to the
+# signoff rows.
+test: $(BUILD)/giro_cal_tb.vvp
+	vvp -n $< | tee $(BUILD)/giro_cal_tb.log
+	grep -q '^failures = [0-9]*$$' $(BUILD)/giro_cal_tb.log
+	grep -q '^reset_unknowns = [0-9]*$$' $(BUILD)/giro_cal_tb.log
+
+$(BUILD)/giro_cal_gates.sp: $(BUILD)/giro_cal_gates.json $(RTL)/gates_to_spice.py $(KIT_SPICE)
+	python3 $(RTL)/gates_to_spice.py $< $(KIT_SPICE) --top giro_cal --name giro_cal_gates \
+	    --ports "$(PORTS)" --output $@
+
+clean:
+	rm -rf $(BUILD)
