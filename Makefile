@@ -2,7 +2,7 @@ CONFIG  := signoff/giro-cross.toml
 SIGNOFF := signoff
 BENCHES := typical channel threshold noise tac stability startup powerdown
 
-.PHONY: all rtl typical corners mismatch test clean
+.PHONY: all rtl typical corners mismatch test datasheet clean
 
 all: rtl
 
@@ -27,6 +27,9 @@ test: rtl
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
+
+datasheet:
+	python3 doc/datasheet.py
 
 clean:
 	rm -rf build

@@ -86,11 +86,19 @@ def judge_event(wave, start, half):
     if after.any() and numpy.ptp(tac[after]) * 1e3 > TAC_QUIET_MV:
         return {}, "TAC moved after STOP"
     held = at(time, tac, stop + 3e-9)
-    rate = (held - at(time, tac, zc - 1e-9)) * 1e3 / ((stop - zc) * 1e9)
+    rate = charge_rate(time, tac, zc, stop)
     figures = {"zc_ns": (zc - start) * 1e9, "tac_v": held, "rate_mv_ns": rate}
     if abs(rate / TAC_GAIN_MV_NS - 1) > TAC_GAIN_TOLERANCE:
         return figures, f"TAC charged at {rate:.3g} mV/ns"
     return figures, ""
+
+
+def charge_rate(time, tac, zc, stop):
+    """TAC slope in mV/ns over the middle half of the charge, so that the latch's start and stop delays do not count."""
+    middle = (time >= zc + 0.25 * (stop - zc)) & (time <= stop - 0.25 * (stop - zc))
+    if stop - zc >= 4e-9 and middle.sum() >= 3:
+        return numpy.polyfit(time[middle] * 1e9, tac[middle] * 1e3, 1)[0]
+    return (at(time, tac, stop) - at(time, tac, zc)) * 1e3 / ((stop - zc) * 1e9)
 
 
 def fast_slope(wave, start, zc):

@@ -76,6 +76,8 @@ Vstop STOP_S 0 pwl(
 + )
 Rstop STOP_S STOP 50
 Xtac VDDD 0 EN ZC STOP ARM TAC_OUT IB_TAC tac
+* next stage, the eight-channel block's sampler, estimated
+Ctac_load TAC_OUT 0 50f
 
 .control
 set num_threads=1

@@ -100,9 +100,9 @@ XMrc VREF_CSA ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1   ; references to V
 XMrs VREF_SH ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * VREF_F
-* Rd returns FAST's current to VREF_F, so VREF_F needs ten times Cd to keep
-* the differentiator's time constant and the comparator's common mode. Its
-* own 10 uA divider charges the 20 pF within 3 us and leaves VDIV undisturbed.
+* Rd returns FAST's current to VREF_F, so VREF_F needs several times Cd to
+* hold the comparator's common mode. Its own 10 uA divider charges the 20 pF
+* before the search and leaves VDIV undisturbed.
 XMft F2 ENB VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 XMfb F0 EN VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
 XRf1 F2 VREF_F VSSA rhigh w=1u l=42.6u b=0                   ; 60 kOhm

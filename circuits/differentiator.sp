@@ -1,8 +1,8 @@
 .subckt differentiator VDDA VSSA SLOW FAST VREF_F MUTE
 
 * TAU_D = 100 NS
-XCd SLOW FAST cap_cmim w=36.5u l=36.5u                       ; 2 pF, ten times the comparator's input
-XRd FAST VREF_F VSSA rhigh w=0.5u l=15.7u b=0                ; 50 kOhm
+XCd SLOW FAST cap_cmim w=51.6u l=51.6u                       ; 4 pF, so the comparator's nonlinear input moves the crossing little
+XRd FAST VREF_F VSSA rhigh w=0.5u l=9.0u b=0                 ; 28.7 kOhm, with Cd in series with VREF_F's 20 pF
 
 * MUTE SWITCH
 * A small transmission gate, so the charge that each half injects when MUTE

@@ -13,7 +13,7 @@ XSWR tac_rail enable_b VDDD VDDD sg13_lv_pmos w=4u l=0.13u ng=1
 * IB_TAC is therefore the foot of RCAS, about 65 mV below the diode.
 XPD mirror_gate mirror_gate tac_rail VDDD sg13_lv_pmos w=16u l=2u ng=2    ; 5 uA per 8 um finger
 XRCAS mirror_gate IB_TAC VSSD rppd w=1u l=25.85u    ; a third of the V/R resistor
-XPS source_top mirror_gate tac_rail VDDD sg13_lv_pmos w=25.6u l=2u ng=3    ; 1.5 times the reference, plus 7 % for its lower source-drain voltage
+XPS source_top mirror_gate tac_rail VDDD sg13_lv_pmos w=26.9u l=2u ng=3    ; 1.5 times the reference, plus 7 % for its lower source-drain voltage and 5 % for the 50 fF load
 XPC steer IB_TAC source_top source_top sg13_lv_pmos w=24u l=1u ng=3    ; own well, no body effect
 
 * STEERING

@@ -23,7 +23,7 @@ def step(time, edges, high=VDD, start_high=False):
     return level
 
 
-def channel_wave(events, rate=15.0, zc_delay=None, extra_zc=(), tac_from_arm=False):
+def channel_wave(events, rate=15.0, zc_delay=None, extra_zc=(), tac_from_arm=False, latency=0.0):
     """Waveforms of a working channel: each event is (charge time, zero-cross delay, FAST lobe depth)."""
     time = numpy.arange(0, 2e-6 + len(events) * 1e-6, 0.2e-9)
     wave = {name: numpy.zeros_like(time) for name in measure.COLUMNS}
@@ -47,7 +47,7 @@ def channel_wave(events, rate=15.0, zc_delay=None, extra_zc=(), tac_from_arm=Fal
         after = (time >= zc) & (time < zc + 300e-9)
         wave["fast"][after] += depth * 0.3 * numpy.sin(numpy.pi * (time[after] - zc) / 300e-9)
         stop = min(t for t in numpy.arange(7e-9, time[-1], 40e-9) if t > zc)
-        begin = start + 60e-9 if tac_from_arm else zc
+        begin = start + 60e-9 if tac_from_arm else zc + latency
         charge = numpy.clip((time - begin) * 1e9 * rate * 1e-3, 0, None)
         held = (stop - begin) * 1e9 * rate * 1e-3
         tac = numpy.where(time < begin, 0.0, numpy.where(time < stop, charge, held))
@@ -87,6 +87,15 @@ class KnownAnswers(unittest.TestCase):
         figures, reasons = measure.measure(channel_wave([(1.2e-6, 266e-9, 0.072)], rate=30.0), VDD, "typical")
         self.assertEqual(figures["works"], 0)
         self.assertIn("mV/ns", reasons[0])
+
+    def test_latch_latency_keeps_rate(self):
+        figures, reasons = measure.measure(channel_wave([(1.2e-6, 266e-9, 0.072)], rate=11.0, latency=2e-9), VDD, "typical")
+        self.assertEqual(reasons, [])
+        self.assertEqual(figures["works"], 1)
+
+    def test_rate_just_outside_fails(self):
+        figures, reasons = measure.measure(channel_wave([(1.2e-6, 266e-9, 0.072)], rate=10.2), VDD, "typical")
+        self.assertEqual(figures["works"], 0)
 
     def test_tac_started_by_arm_fails(self):
         figures, _ = measure.measure(channel_wave([(1.2e-6, 266e-9, 0.072)], tac_from_arm=True), VDD, "typical")

@@ -11,3 +11,35 @@ The pair was reduced to 50 um^2 (0.22 pF at FAST, offset sigma about 0.7 mV, sti
 ## The reference divider's new capacitor slowed the V/R current
 
 With the 20 pF placed on the shared reference divider, VDIV (the V/R reference) settled with the whole string, and the startup bench gave 7.5 us at slow_cold against 2 us. The tac bench's INL rose from 0.06 % to 0.92 % at tt, because the current was still drifting during the conversions. VREF_F now has its own divider, and the startup bench gives 0.71 us at slow_cold.
+
+## The charge amplifier's cascode sat in triode
+
+With VREF_CSA at 0.42 of VDDA (0.5 V) the folded cascode's NMOS device had no saturation margin at 1.15 V. VREF_CSA moved to tap 14 of 24 (0.70 V at 1.2 V) and VREF_SH to tap 16 (0.80 V), as the charge amplifier and shaper need.
+
+## A weak-inversion mirror put 43 mV on the amplifier's baseline
+
+The feedback transconductor's sink mirror into IN ran in weak inversion, where the kit's NMOS gained 40 % between the diode's drain voltage and IN's. OUT's baseline moved 43 mV from VREF_CSA. The sink mirror is now cascoded.
+
+## Four replica units left a pole-zero undershoot
+
+The shaper's replica of the feedback element first had four output units and left a 3.6 % undershoot after the peak. Five units cancel it to within 0.2 % at tt and 0.5 % at fast_hot.
+
+## A linear wake path made the amplifier ring
+
+A resistive WAKE path of 20 uA gave the loop so much feedback conductance that the phase margin with 20 pF collapsed. The wake path is now a PMOS diode from OUT into IN, switched by EN and WAKE. It charges the detector with the load current and is reverse biased once the loop has settled.
+
+## Bias and divider noise doubled the ENC
+
+Unfiltered, the bias lines, the sink gate and the references added about 900 electrons to the noise bench's ENC. RC filters with a corner near 1 us now sit on those lines inside the amplifier and the shaper, and WAKE shorts them to settle quickly.
+
+## The shared divider closed a loop through the shaper
+
+While VREF_F and VREF_SH came from one divider, Rd's current moved VREF_F, the divider carried that into VREF_SH, and the shaper loop had a right-half-plane pole that distorted SLOW. VREF_SH is filtered inside the shaper, and VREF_F now has its own divider.
+
+## The clock gate alone still leaked 0.8 uA
+
+With only the kit's latch clock gate ahead of the flops and CLK running in power-down, the gate's own clock inverters and the flops drew 0.82 uA at fast_hot, against the logic's 0.5 uA share. An AND of EN and CLK now sits ahead of the latch gate, and the logic draws 0.45 uA. When EN rises while CLK is high the AND can pass a short pulse, which only the reset synchroniser sees, since every other flop is still held in reset.
+
+## The comparator's operating point did not converge in power-down
+
+With the load and mirror rails left floating by the power-down switches, the operating point at slow_cold with EN low did not converge. Pull-downs on the mirror gates and the third stage's output now define every node.
