@@ -3,18 +3,25 @@ giro-cross powerdown: channel and logic with EN low and the calibration clock ru
 .include ../build/rtl/giro_cal_gates.sp
 
 * SUPPLIES
-Vdda VDDA 0 {vdd}
-Vddd VDDD 0 {vdd}
+* With every branch open the operating point is nearly singular when cold, so
+* the supplies ramp up from zero with EN held low, as at power-on.
+Vdda VDDA 0 pwl(0 0 1u {vdd})
+Vddd VDDD 0 pwl(0 0 1u {vdd})
 
 * CONTROLS
+* Each input has 0.5 pF of pad and wiring.
 Ven EN_S 0 0
 Ren EN_S EN 50
-Vclk CLK_S 0 pulse(0 {vdd} 0.05u 2n 2n 48n 100n)
+Cen EN 0 0.5p
+Vclk CLK_S 0 pulse(0 {vdd} 1.05u 2n 2n 48n 100n)
 Rclk CLK_S CLK 50
+Cclk CLK 0 0.5p
 Varm ARM_S 0 0
 Rarm ARM_S ARM 50
-Vstop STOP_S 0 pulse(0 {vdd} 1u 0.5n 0.5n 19.5n 40n 25)
+Carm ARM 0 0.5p
+Vstop STOP_S 0 pulse(0 {vdd} 2u 0.5n 0.5n 19.5n 40n 100)
 Rstop STOP_S STOP 50
+Cstop STOP 0 0.5p
 
 * APD
 Cdet IN 0 20p
@@ -27,10 +34,10 @@ Xcal VDDD 0 CLK EN COMP WAKE MUTE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL_ERR RE
 .control
 set num_threads=1
 save i(vdda) i(vddd)
-tran 5n 5u
-* The window holds 40 clock cycles and 25 STOP cycles.
-meas tran idda_avg avg i(vdda) from=1u to=5u
-meas tran iddd_avg avg i(vddd) from=1u to=5u
+tran 5n 6u
+* The window holds 40 clock cycles and 100 STOP cycles.
+meas tran idda_avg avg i(vdda) from=2u to=6u
+meas tran iddd_avg avg i(vddd) from=2u to=6u
 let idd_ua = -1e6 * (idda_avg + iddd_avg)
 print idd_ua
 .endc

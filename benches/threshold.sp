@@ -6,9 +6,9 @@ giro-cross threshold: comparator threshold referred to FAST before and after the
 * samples COMP 100 ns apart, so its samples still see independent noise.
 .param vn_cmp=60u
 .param ts_noise=20n
-* FAST is swept by a current through Rd (100 kOhm): 10 nA is about 1 mV.
-.param ipre=80n
-.param ipost=20n
+* FAST is swept by a current through Rd (28.7 kOhm): 35 nA is about 1 mV.
+.param ipre=280n
+.param ipost=50n
 
 * SUPPLIES
 Vdda VDDA_S 0 {vdd}

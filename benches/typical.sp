@@ -25,7 +25,9 @@ Ven EN_S 0 pwl(0 0 0.5u 0 0.502u {vdd})
 Ren EN_S EN 50
 Vclk CLK_S 0 pulse(0 {vdd} 0.05u 2n 2n 48n 100n)
 Rclk CLK_S CLK 50
-Varm ARM_S 0 pwl(0 0 {tq+60n} 0 {tq+62n} {vdd} {tq+1u} {vdd} {tq+1.002u} 0)
+* ARM is the amplitude window. It opens 60 ns after the charge, inside FAST's
+* first lobe, and closes at 600 ns, before FAST's tail returns to VREF_F.
+Varm ARM_S 0 pwl(0 0 {tq+60n} 0 {tq+62n} {vdd} {tq+600n} {vdd} {tq+602n} 0)
 Rarm ARM_S ARM 50
 * 25 MHz system clock, run only around the event, phase-locked to t = 0
 Vstop STOP_S 0 pulse(0 {vdd} {tq+80n} 0.5n 0.5n 19.5n 40n 20)
@@ -47,7 +49,7 @@ Ctac_load TAC_OUT 0 50f
 .control
 set num_threads=1
 save v(en) v(ready) v(arm) v(zc) v(stop) v(tac_out) v(xch.fast) v(xch.vref_f) i(vq) i(vdda) i(vddd)
-tran 5n 13.6u
+tran 5n 13.6u 0 2n
 let en = v(en)
 let ready = v(ready)
 let arm = v(arm)
