@@ -5,7 +5,6 @@ XENB enable_b EN VDDD VSSD sg13g2_inv_1
 XDIS discharge ARM EN VDDD VSSD sg13g2_nand2_1
 XARMED armed discharge VDDD VSSD sg13g2_inv_1
 XSWR tac_rail enable_b VDDD VDDD sg13_lv_pmos w=4u l=0.13u ng=1
-XOFFM mirror_gate EN VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1    ; holds the mirror and IB_TAC in power-down
 
 * CURRENT SOURCE
 * The reference current also flows through RCAS, so the cascode gate sits
@@ -29,8 +28,7 @@ XCLR TAC_OUT discharge VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * START AND STOP LATCHES
 XSTART started started_b ZC VDDD armed VDDD VSSD sg13g2_dfrbp_1
-XSTG stop_gated STOP armed VDDD VSSD sg13g2_and2_1    ; STOP runs on in power-down, so it reaches the flop only while armed
-XSTOP stopped stopped_b stop_gated started armed VDDD VSSD sg13g2_dfrbp_1
+XSTOP stopped stopped_b STOP started armed VDDD VSSD sg13g2_dfrbp_1
 XCHB charge_b started stopped_b VDDD VSSD sg13g2_nand2_1
 XCH charge charge_b VDDD VSSD sg13g2_inv_1
 

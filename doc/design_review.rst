@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, against the requirements
 and the plan alone. Concrete cases were worked by hand, and no simulation was
-run. A second reading of the plan later added the cases S1 and S2.
-Every case below was recomputed before the plan was changed, and no limit was
-eased.
+run. Every R case was recomputed before the plan was changed. A second
+reading of the plan later added S1 and S2, which were taken against the
+design as built: S2 is covered by the power-down bench, and S1 stays open
+until the comparator core is drawn. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +106,9 @@ eased.
        tree and flops switch, about 5 uA against the 2 uA limit, and a bench
        with a quiet clock would not show it.
      - serious
-     - The calibration clock is gated by EN in the kit's latch clock gate
-       ahead of every flop.
+     - The calibration clock passes an AND with EN and then the kit's latch
+       clock gate ahead of every flop. STOP still clocks the TAC's stop flop
+       in power-down, about 0.55 uA at fast_hot.
      - powerdown bench runs CLK at 10 MHz and STOP at 25 MHz
 
 Two proposals were not taken. An untrimmed leading-edge arming comparator was

@@ -3,7 +3,9 @@ BUILD   := $(ROOT)/build/rtl
 RTL     := $(ROOT)/rtl
 TESTS   := $(ROOT)/tests/cases
 
-PDK_ROOT ?= /opt/pdk
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
 KIT      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE := $(KIT)/spice/sg13g2_stdcell.spice

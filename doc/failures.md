@@ -43,3 +43,19 @@ With only the kit's latch clock gate ahead of the flops and CLK running in power
 ## The comparator's operating point did not converge in power-down
 
 With the load and mirror rails left floating by the power-down switches, the operating point at slow_cold with EN low did not converge. Pull-downs on the mirror gates and the third stage's output now define every node.
+
+## STOP keeps the TAC's flop switching in power-down
+
+The 25 MHz STOP clock runs on while the channel sleeps, and it clocks the TAC's stop flop directly. With STOP running through the whole window the powerdown bench gives 1.59 uA at fast_hot, against 1.03 uA with STOP gated. Two gates were tried. An AND with the armed signal raced the flop's reset release whenever ARM rose while STOP was high, and an AND with EN left the tac bench stopping with "timestep too small" at slow_cold. Both were taken out, so the channel meets the 2 uA limit with less margin, and gating STOP stays open.
+
+## The power-down bench found no operating point when cold
+
+With every branch open and leakage near 1e-15 A at -25 C, ngspice found no operating point for the powered-down channel, with or without shunts. The bench now ramps the supplies from zero with EN held low, as at power-on. It converges at tt, slow_hot and fast_hot, and at slow_cold it still stops during the ramp, which is listed as open.
+
+## ARM stayed open past the pulse
+
+With ARM held for 1 us, FAST's tail had returned to VREF_F inside the window, and with the seeded noise COMP rose a second time at 920 ns at fast_hot. ARM stands for the amplitude window, so the benches now close it at 600 ns, while FAST is still well above VREF_F at every corner.
+
+## A transient stopped at the comparator's edge at slow_cold
+
+The channel bench stopped with "timestep too small" at the zero crossing of the 20 fC event at slow_cold. Tighter iteration limits did not cure it reliably, and one set of options broke the noise bench's operating point. A maximum step of 2 ns in the channel and typical benches lets the run finish at every corner.
