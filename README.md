@@ -26,7 +26,7 @@ Every figure below is from the schematic, in the whole `signoff run` of CI on a 
 | jitter at -15 fC (stretch) | at most 1.5 ns | 3.1 to 4.3 ns | all four | noise | missed (stretch) |
 | TAC INL, 2 to 40 ns | at most 1 % FS | 0.29 % | all four | tac | met |
 | active power | at most 1.2 mW | 0.91 mW | tt | typical | met |
-| power-down current | at most 2 uA | 1.59 uA | fast_hot | powerdown | met |
+| power-down current | at most 2 uA | 1.58 uA | fast_hot | powerdown | met |
 | CSA, boost and shaper phase margins | 60, 45, 60 deg | 79.5, 81.5, 103.9 deg | all four | stability | met |
 | bias start-up to 1 % | at most 2 us | 0.86 us | all four | startup | met |
 | logic bench and reset test | 0 | 0, 0 | Icarus | logic | met |
@@ -42,7 +42,7 @@ make typical     # the whole channel at tt: wake-up, trim, one -15 fC event
 make test        # everything from source, the measurement tests, then signoff on each configuration
 ```
 
-`make corners` runs every bench at every corner, `make mismatch` runs the threshold bench with 30 samples a corner and keeps its table in `doc/mismatch_table.md`, and `make datasheet` writes `doc/datasheet.md` from the last whole signoff run. CI takes about 30 minutes on 8 cores, most of it in the channel, typical and threshold benches.
+`make corners` runs every bench at every corner, `make mismatch` runs the threshold bench with 30 samples a corner and keeps its table in `doc/mismatch_table.md`, and `make datasheet` writes `doc/datasheet.md` from the last whole signoff run. CI took 35 minutes on 8 cores in a fresh clone, most of it in the channel, typical, threshold and powerdown benches.
 
 The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff run` judges every bench against the rows of `signoff/giro-cross.limits.toml` at every corner. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 

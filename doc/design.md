@@ -1,6 +1,6 @@
 # giro-cross design notes
 
-These notes describe the channel as it stands in `circuits/` and `rtl/`. Every block is a hand-written SPICE subcircuit of kit devices, and every figure quoted here comes from the schematic, in the run named beside it.
+These notes describe the channel as it stands in `circuits/` and `rtl/`. Every block is a hand-written SPICE subcircuit of kit devices. The levels and currents in the two tables below come from schematic runs at tt of the block benches made while designing, which are not part of CI. The figures of the specification's rows are in the README and in `doc/datasheet.md`, from CI's signoff run.
 
 ## Signal path
 
@@ -27,13 +27,13 @@ The comparator's currents and the TAC's current come from the V/R source, so eac
 
 ## Calibration
 
-`rtl/giro_cal.sv` runs on the 10 MHz calibration clock and is reset by EN through a two-flop synchroniser. It keeps WAKE high for 30 clocks, then searches the trim with MUTE high: each of the six bits is tried for eight clocks, and the majority of COMP at clocks 4 to 8 decides it. A bit is kept when COMP is high, since the threshold is then still below FAST. While MUTE is high the comparator's half-LSB unit lowers the threshold by half an LSB, so when MUTE falls the residual is centred within half an LSB. READY rises 10 clocks later, 10.85 us after EN. CAL_ERR is raised with READY when every decision went the same way.
+`rtl/giro_cal.sv` runs on the 10 MHz calibration clock and is reset by EN through a two-flop synchroniser. It keeps WAKE high for 30 clocks, then searches the trim with MUTE high: each of the six bits is tried for eight clocks, and the majority of COMP at clocks 4 to 8 decides it. A bit is kept when COMP is high, since the threshold is then still below FAST. While MUTE is high the comparator's half-LSB unit lowers the threshold by half an LSB, so when MUTE falls the residual is centred within half an LSB. READY rises 10 clocks later, 10.85 us after EN in the channel bench. CAL_ERR is raised with READY when every decision went the same way.
 
 The clock reaches the flops through an AND with EN and the kit's latch clock gate, so a running CLK costs nothing in power-down.
 
 ## Choices that differ from the plan
 
 - The differentiator's Cd is 4 pF, not 1 pF. The comparator's input capacitance is nonlinear, and with 1 pF it took a third of the 5 fC slope and moved FAST's crossing with amplitude. VREF_F therefore needs 20 pF and its own divider. See `doc/failures.md`.
-- The comparator's first pair is 50 um^2, which gives an offset sigma of about 0.7 mV rather than 0.5 mV. The threshold bench measures the untrimmed threshold between -2.3 and +2.4 mV at tt, inside the trim range of about +-3.6 mV.
-- The TAC's gain spans about -27 % to +27 % of 15 mV/ns over the corners (tac bench), not +-22 %. A V/R current into a MIM follows both the resistor and the capacitor corners, and these add up to about that spread.
+- The comparator's first pair is 50 um^2, which gives an offset sigma of about 0.7 mV rather than 0.5 mV. The threshold bench in CI measures the untrimmed threshold between -3.0 and +4.4 mV over ten samples at each corner, and every sample trims to within 0.09 mV.
+- The TAC's gain spans about 10.9 to 18.7 mV/ns over the corners (tac bench, schematic), about -27 % to +25 % of 15 mV/ns rather than +-22 %. A V/R current into a MIM follows both the resistor and the capacitor corners, and these add up to about that spread.
 - The charge amplifier's wake path is a diode from OUT to IN rather than a 20 uA resistive path, which would have cut the loop's phase margin with 20 pF.

@@ -46,7 +46,7 @@ With the load and mirror rails left floating by the power-down switches, the ope
 
 ## STOP keeps the TAC's flop switching in power-down
 
-The 25 MHz STOP clock runs on while the channel sleeps, and it clocks the TAC's stop flop directly. With STOP running through the whole window the powerdown bench gives 1.59 uA at fast_hot, against 1.03 uA with STOP gated. Two gates were tried. An AND with the armed signal raced the flop's reset release whenever ARM rose while STOP was high, and an AND with EN left the tac bench stopping with "timestep too small" at slow_cold. Both were taken out, so the channel meets the 2 uA limit with less margin, and gating STOP stays open.
+The 25 MHz STOP clock runs on while the channel sleeps, and it clocks the TAC's stop flop directly. With STOP running through the whole window the powerdown bench gives 1.58 uA at fast_hot, against 1.03 uA with STOP gated. Two gates were tried. An AND with the armed signal raced the flop's reset release whenever ARM rose while STOP was high, and an AND with EN left the tac bench stopping with "timestep too small" at slow_cold. Both were taken out, so the channel meets the 2 uA limit with less margin, and gating STOP stays open.
 
 ## The power-down bench found no operating point when cold
 
