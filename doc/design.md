@@ -31,6 +31,11 @@ The comparator's currents and the TAC's current come from the V/R source, so eac
 
 The clock reaches the flops through an AND with EN and the kit's latch clock gate, so a running CLK costs nothing in power-down.
 
+## Known limits of the benches
+
+- The threshold bench's comparator noise is 60 uV rms at every corner, sized from .noise at tt. The comparator's .noise gives 42 to 96 uV over the corners, so the hot corners run with less noise than they have. This is listed in `signoff/pending`.
+- The typical bench's front-end noise is one series source sized from the noise bench's ENC at tt, an estimate from .noise, and it is the same at every corner.
+
 ## Choices that differ from the plan
 
 - The differentiator's Cd is 4 pF, not 1 pF. The comparator's input capacitance is nonlinear, and with 1 pF it took a third of the 5 fC slope and moved FAST's crossing with amplitude. VREF_F therefore needs 20 pF and its own divider. See `doc/failures.md`.

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix that was made.
+Each entry is a failure met while designing, with its cause and the fix that was made. Every figure here is from the schematic. Those named as signoff runs come from `signoff sim` or `signoff run`, and the others from block benches run while designing, which are not part of CI.
 
 ## FAST's reference could not absorb the differentiator's current
 
