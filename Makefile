@@ -2,7 +2,7 @@ CONFIG  := signoff/giro-cross.toml
 SIGNOFF := signoff
 BENCHES := typical channel threshold noise tac stability startup powerdown
 
-.PHONY: all rtl typical corners mismatch test datasheet clean
+.PHONY: all rtl typical corners mismatch crossings test datasheet clean
 
 all: rtl
 
@@ -19,6 +19,11 @@ corners: rtl
 mismatch: rtl
 	$(SIGNOFF) sim $(CONFIG) threshold --samples 30 | tee build/mismatch.log
 	cp build/signoff/giro-cross.sim.threshold/spec/table.md doc/mismatch_table.md
+
+# Outside CI: each block's shortest bench at the corners that CI does not run.
+# The results are kept in doc/crossings.md, misses included.
+crossings: rtl
+	$(SIGNOFF) sim benches/crossings.toml startup stability noise tac --out build/signoff/crossings
 
 test: rtl
 	python3 -m unittest discover -s tests -v

@@ -1,4 +1,4 @@
-giro-cross channel: whole channel from power-down, events of -5 to -50 fC
+giro-cross channel: whole channel from power-down, events of -5, -10, -20, -50 and -5 fC
 .include ../circuits/channel.sp
 .include cal_cosim.inc
 
@@ -8,10 +8,12 @@ giro-cross channel: whole channel from power-down, events of -5 to -50 fC
 .param tau_rise=1n
 
 * SUPPLIES
-Vdda VDDA_S 0 {vdd}
+* The supplies ramp up with EN low, as at power-on. The powered-down channel
+* then starts from an operating point that converges at every corner.
+Vdda VDDA_S 0 pwl(0 0 0.3u {vdd})
 Rdda VDDA_S VDDA 0.5
 Cdda VDDA 0 1n
-Vddd VDDD_S 0 {vdd}
+Vddd VDDD_S 0 pwl(0 0 0.3u {vdd})
 Rddd VDDD_S VDDD 0.5
 Cddd VDDD 0 1n
 
@@ -25,16 +27,20 @@ Rclk CLK_S CLK 50
 Varm ARM_S 0 pwl(0 0 {tq+60n} 0 {tq+62n} {vdd} {tq+600n} {vdd} {tq+602n} 0
 + {tq+gap+60n} 0 {tq+gap+62n} {vdd} {tq+gap+600n} {vdd} {tq+gap+602n} 0
 + {tq+2*gap+60n} 0 {tq+2*gap+62n} {vdd} {tq+2*gap+600n} {vdd} {tq+2*gap+602n} 0
-+ {tq+3*gap+60n} 0 {tq+3*gap+62n} {vdd} {tq+3*gap+600n} {vdd} {tq+3*gap+602n} 0)
++ {tq+3*gap+60n} 0 {tq+3*gap+62n} {vdd} {tq+3*gap+600n} {vdd} {tq+3*gap+602n} 0
++ {tq+4*gap+60n} 0 {tq+4*gap+62n} {vdd} {tq+4*gap+600n} {vdd} {tq+4*gap+602n} 0)
 Rarm ARM_S ARM 50
 * 25 MHz system clock, run only around the event, phase-locked to t = 0
 Vstop1 STOP_S 0 pulse(0 {vdd} {tq+80n} 0.5n 0.5n 19.5n 40n 20)
 Vstop2 STOP_S2 STOP_S pulse(0 {vdd} {tq+gap+80n} 0.5n 0.5n 19.5n 40n 20)
 Vstop3 STOP_S3 STOP_S2 pulse(0 {vdd} {tq+2*gap+80n} 0.5n 0.5n 19.5n 40n 20)
 Vstop4 STOP_S4 STOP_S3 pulse(0 {vdd} {tq+3*gap+80n} 0.5n 0.5n 19.5n 40n 20)
-Rstop STOP_S4 STOP 50
+Vstop5 STOP_S5 STOP_S4 pulse(0 {vdd} {tq+4*gap+80n} 0.5n 0.5n 19.5n 40n 20)
+Rstop STOP_S5 STOP 50
 
 * APD
+* The smallest charge comes first and last, so that charge and time since
+* READY are not in the same order.
 Cdet IN 0 20p
 Ileak IN 0 5n
 Vq QN 0 0
@@ -42,6 +48,7 @@ Iq1 IN QN exp(0 {5f/(tau_lyso-tau_rise)} {tq} {tau_rise} {tq} {tau_lyso})
 Iq2 IN QN exp(0 {10f/(tau_lyso-tau_rise)} {tq+gap} {tau_rise} {tq+gap} {tau_lyso})
 Iq3 IN QN exp(0 {20f/(tau_lyso-tau_rise)} {tq+2*gap} {tau_rise} {tq+2*gap} {tau_lyso})
 Iq4 IN QN exp(0 {50f/(tau_lyso-tau_rise)} {tq+3*gap} {tau_rise} {tq+3*gap} {tau_lyso})
+Iq5 IN QN exp(0 {5f/(tau_lyso-tau_rise)} {tq+4*gap} {tau_rise} {tq+4*gap} {tau_lyso})
 
 * CHANNEL AND LOGIC
 Xch VDDA 0 VDDD 0 EN IN WAKE MUTE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ARM STOP COMP ZC TAC_OUT channel
@@ -52,7 +59,7 @@ Ctac_load TAC_OUT 0 50f
 .control
 set num_threads=1
 save v(en) v(ready) v(arm) v(zc) v(stop) v(tac_out) v(xch.fast) v(xch.vref_f) i(vq) i(vdda) i(vddd)
-tran 5n 25.6u 0 2n
+tran 5n 29.6u 0 2n
 let en = v(en)
 let ready = v(ready)
 let arm = v(arm)

@@ -11,6 +11,8 @@ TAC_GAIN_MV_NS = 15.0
 TAC_GAIN_TOLERANCE = 0.30
 TAC_QUIET_MV = 10.0
 CHARGE_ONSET_A = 10e-9
+QUIET_WINDOW_S = 250e-9
+CHARGE_WINDOW_S = 1e-6
 COLUMNS = ("time", "en", "ready", "arm", "zc", "stop", "tac_out", "fast", "vref_f", "i_charge", "i_vdda", "i_vddd")
 
 
@@ -113,6 +115,41 @@ def fast_slope(wave, start, zc):
     return numpy.polyfit(time[near] * 1e9, fast[near] * 1e3, 1)[0]
 
 
+def event_parts(wave, start, zc):
+    """FAST's quiet level before an event, the event's charge, FAST's upward crossings of its own quiet level
+    and of VREF_F after the first lobe, and the comparator's delay from the latter to ZC."""
+    time, fast = wave["time"], wave["fast"] - wave["vref_f"]
+    before = (time >= start - QUIET_WINDOW_S) & (time <= start)
+    if before.sum() < 3:
+        raise MeasureError("too few points before the charge for FAST's quiet level")
+    quiet = float(numpy.trapezoid(fast[before], time[before]) / numpy.ptp(time[before]))
+    pulse = (time >= start) & (time <= start + CHARGE_WINDOW_S)
+    charge = float(numpy.trapezoid(wave["i_charge"][pulse], time[pulse]))
+    window = (time >= start) & (time <= zc)
+    lobe = time[window][numpy.argmin(fast[window])]
+    own = [edge for edge in crossings(time, fast, quiet) if edge > lobe]
+    against = [edge for edge in crossings(time, fast, 0.0) if edge > lobe]
+    if not own or not against:
+        raise MeasureError("FAST did not cross back after its first lobe")
+    return {"quiet_mv": quiet * 1e3, "charge_fc": charge * 1e15, "own_ns": (own[0] - start) * 1e9,
+            "reference_ns": (against[0] - start) * 1e9, "delay_ns": (zc - against[0]) * 1e9}
+
+
+def walk_parts(parts):
+    """The spreads that make up walk: FAST's own crossing, its quiet level and the comparator's delay."""
+    def spread(values):
+        return max(values) - min(values)
+    smallest = min(parts, key=lambda part: part["charge_fc"])
+    largest = max(parts, key=lambda part: part["charge_fc"])
+    return {
+        "fast_walk_ns": spread([part["own_ns"] for part in parts]),
+        "baseline_walk_ns": spread([part["reference_ns"] - part["own_ns"] for part in parts]),
+        "delay_walk_ns": spread([part["delay_ns"] for part in parts]),
+        "delay_small_ns": smallest["delay_ns"],
+        "delay_large_ns": largest["delay_ns"],
+    }
+
+
 def measure(wave, vdd, bench):
     half = vdd / 2
     figures, reasons = {}, []
@@ -131,25 +168,30 @@ def measure(wave, vdd, bench):
         if quiet.sum() >= 2:
             supply = -(wave["i_vdda"] + wave["i_vddd"])[quiet]
             figures["power_mw"] = float(numpy.trapezoid(supply, wave["time"][quiet]) / numpy.ptp(wave["time"][quiet])) * vdd * 1e3
-    times = []
+    times, parts = [], []
     for number, start in enumerate(starts, 1):
         event, reason = judge_event(wave, start, half)
         if reason:
             reasons.append(f"event {number}: {reason}")
         if "zc_ns" in event:
             times.append(event["zc_ns"])
+            zc = start + event["zc_ns"] * 1e-9
             if number == 1:
                 figures["zc_ns"], figures["tac_v"] = event["zc_ns"], event["tac_v"]
-                if bench == "channel":
-                    figures["fast_slope_5fc"] = fast_slope(wave, start, start + event["zc_ns"] * 1e-9)
+            if bench == "channel":
+                parts.append(event_parts(wave, start, zc) | {"slope": fast_slope(wave, start, zc)})
     if bench == "channel" and len(times) == len(starts) and len(times) > 1:
         figures["walk_ns"] = max(times) - min(times)
+        figures["fast_slope_5fc"] = min(parts, key=lambda part: part["charge_fc"])["slope"]
+        figures |= walk_parts(parts)
+        figures["quiet_mv"] = [part["quiet_mv"] for part in parts]
     figures["works"] = 0 if reasons else 1
     if bench == "typical":
-        figures = {name: figures[name] for name in ("zc_ns", "tac_v", "works", "power_mw", "ready_us") if name in figures}
+        names = ("zc_ns", "tac_v", "works", "power_mw", "ready_us")
     else:
-        figures = {name: figures[name] for name in ("walk_ns", "ready_us", "works", "fast_slope_5fc") if name in figures}
-    return figures, reasons
+        names = ("walk_ns", "ready_us", "works", "fast_slope_5fc", "fast_walk_ns", "baseline_walk_ns",
+                 "delay_walk_ns", "delay_small_ns", "delay_large_ns", "quiet_mv")
+    return {name: figures[name] for name in names if name in figures}, reasons
 
 
 def main(argv=None):
@@ -164,7 +206,8 @@ def main(argv=None):
     for reason in reasons:
         print(f"miss: {reason}")
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        for each in value if isinstance(value, list) else [value]:
+            print(f"{name} = {each:.6g}")
 
 
 if __name__ == "__main__":

@@ -3,10 +3,12 @@ giro-cross tac: TAC gain and integral nonlinearity over 2 to 40 ns
 .include ../circuits/tac.sp
 
 * SUPPLIES
-Vdda VDDA_S 0 {vdd}
+* The supplies ramp up with EN low, as at power-on. The powered-down channel
+* then starts from an operating point that converges at every corner.
+Vdda VDDA_S 0 pwl(0 0 0.3u {vdd})
 Rdda VDDA_S VDDA 0.5
 Cdda VDDA 0 1n
-Vddd VDDD_S 0 {vdd}
+Vddd VDDD_S 0 pwl(0 0 0.3u {vdd})
 Rddd VDDD_S VDDD 0.5
 Cddd VDDD 0 1n
 Vhalf half 0 {vdd/2}

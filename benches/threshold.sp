@@ -1,9 +1,10 @@
 giro-cross threshold: comparator threshold referred to FAST before and after the wake-up trim
 .include cal_cosim.inc
 
-* The comparator's input noise, sized from .noise of the comparator, is drawn
-* as 20 ns gaussian samples in series with its reference input. The logic
-* samples COMP 100 ns apart, so its samples still see independent noise.
+* The comparator's input noise, an estimate from .noise of the comparator at
+* this corner (threshold noise deck), is set by the noise sizing script and
+* drawn as 20 ns gaussian samples in series with its reference input. The
+* logic samples COMP 100 ns apart, so its samples still see independent noise.
 .param vn_cmp=60u
 .param ts_noise=20n
 * FAST is swept by a current through Rd (28.7 kOhm): 35 nA is about 1 mV.

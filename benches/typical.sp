@@ -6,17 +6,20 @@ giro-cross typical: whole channel from power-down, one -15 fC event
 .param tq=12.5u
 .param tau_lyso=40n
 .param tau_rise=1n
-* Series noise of the front end, an estimate from .noise: en is the white
-* voltage noise that, across the 20 pF detector, gives the noise bench's ENC
-* at tt (about 1080 e) in a 100 ns CR-RC. It is drawn as 2 ns gaussian samples.
+* Series noise of the front end, an estimate from .noise: en_input is the
+* white density, in series with the detector, that gives SLOW the rms noise of
+* the typical noise deck at this corner. It is set by the noise sizing script
+* and drawn as 2 ns gaussian samples.
 .param en_input=2.8n
 .param ts_noise=2n
 
 * SUPPLIES
-Vdda VDDA_S 0 {vdd}
+* The supplies ramp up with EN low, as at power-on. The powered-down channel
+* then starts from an operating point that converges at every corner.
+Vdda VDDA_S 0 pwl(0 0 0.3u {vdd})
 Rdda VDDA_S VDDA 0.5
 Cdda VDDA 0 1n
-Vddd VDDD_S 0 {vdd}
+Vddd VDDD_S 0 pwl(0 0 0.3u {vdd})
 Rddd VDDD_S VDDD 0.5
 Cddd VDDD 0 1n
 

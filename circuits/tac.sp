@@ -5,6 +5,7 @@ XENB enable_b EN VDDD VSSD sg13g2_inv_1
 XDIS discharge ARM EN VDDD VSSD sg13g2_nand2_1
 XARMED armed discharge VDDD VSSD sg13g2_inv_1
 XSWR tac_rail enable_b VDDD VDDD sg13_lv_pmos w=4u l=0.13u ng=1
+XOFFR tac_rail enable_b VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1    ; defines the mirror in power-down
 
 * CURRENT SOURCE
 * The reference current also flows through RCAS, so the cascode gate sits

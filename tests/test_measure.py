@@ -24,7 +24,8 @@ def step(time, edges, high=VDD, start_high=False):
 
 
 def channel_wave(events, rate=15.0, zc_delay=None, extra_zc=(), tac_from_arm=False, latency=0.0):
-    """Waveforms of a working channel: each event is (charge time, zero-cross delay, FAST lobe depth)."""
+    """Waveforms of a working channel: each event is (charge time, zero-cross delay, FAST lobe depth), and
+    optionally the comparator's lag behind FAST's crossing, FAST's quiet offset before the charge, and the charge."""
     time = numpy.arange(0, 2e-6 + len(events) * 1e-6, 0.2e-9)
     wave = {name: numpy.zeros_like(time) for name in measure.COLUMNS}
     wave["time"] = time
@@ -36,16 +37,19 @@ def channel_wave(events, rate=15.0, zc_delay=None, extra_zc=(), tac_from_arm=Fal
     wave["i_vddd"][:] = -200e-6
     wave["stop"] = step(time, [t for k in range(int(time[-1] / 20e-9)) for t in (k * 40e-9 + 7e-9, k * 40e-9 + 27e-9)])
     arm_edges, zc_edges = [], []
-    for start, delay, depth in events:
-        wave["i_charge"] += numpy.where(time >= start, 1e-6 * numpy.exp(-(time - start) / 40e-9), 0.0)
+    for start, delay, depth, *more in events:
+        lag, quiet, charge = more if more else (0.0, 0.0, 40e-15)
+        wave["i_charge"] += numpy.where(time >= start, charge / 40e-9 * numpy.exp(-(time - start) / 40e-9), 0.0)
+        wave["fast"][(time >= start - 0.3e-6) & (time < start + 0.7e-6)] += quiet
         arm_edges += [start + 60e-9, start + 800e-9]
-        zc = start + delay
+        zc = start + delay + lag
         zc_edges += [zc, start + 700e-9]
         # FAST: a lobe of the given depth with its minimum half-way, crossing upwards at zc
-        lobe = (time > start) & (time < zc)
+        cross = start + delay
+        lobe = (time > start) & (time < cross)
         wave["fast"][lobe] -= depth * numpy.sin(numpy.pi * (time[lobe] - start) / delay)
-        after = (time >= zc) & (time < zc + 300e-9)
-        wave["fast"][after] += depth * 0.3 * numpy.sin(numpy.pi * (time[after] - zc) / 300e-9)
+        after = (time >= cross) & (time < cross + 300e-9)
+        wave["fast"][after] += depth * 0.3 * numpy.sin(numpy.pi * (time[after] - cross) / 300e-9)
         stop = min(t for t in numpy.arange(7e-9, time[-1], 40e-9) if t > zc)
         begin = start + 60e-9 if tac_from_arm else zc + latency
         charge = numpy.clip((time - begin) * 1e9 * rate * 1e-3, 0, None)
@@ -77,6 +81,33 @@ class KnownAnswers(unittest.TestCase):
             figures, reasons = measure.measure(wave, VDD, "channel")
             self.assertEqual(reasons, [])
             self.assertAlmostEqual(figures["walk_ns"], 7.0, delta=0.3)
+
+    def test_walk_parts_in_both_orders(self):
+        # 5 fC: FAST crosses its quiet level (+0.05 mV) at 262 ns and VREF_F 0.17 ns earlier, ZC lags 6 ns;
+        # 50 fC: 264 ns, VREF_F 0.11 ns later, 3 ns lag, -0.08 mV
+        small = (262e-9, 0.024, 6e-9, 0.05e-3, 5e-15)
+        large = (264e-9, 0.24, 3e-9, -0.08e-3, 50e-15)
+        for first, second in ((small, large), (large, small)):
+            wave = channel_wave([(1.2e-6, *first), (2.2e-6, *second)])
+            figures, reasons = measure.measure(wave, VDD, "channel")
+            self.assertEqual(reasons, [])
+            self.assertAlmostEqual(figures["walk_ns"], 1.0, delta=0.3)
+            self.assertAlmostEqual(figures["delay_walk_ns"], 3.28, delta=0.1)
+            self.assertAlmostEqual(figures["delay_small_ns"], 6.17, delta=0.1)
+            self.assertAlmostEqual(figures["delay_large_ns"], 2.89, delta=0.1)
+            self.assertAlmostEqual(figures["fast_walk_ns"], 2.0, delta=0.1)
+            quiet = [first[3] * 1e3, second[3] * 1e3]
+            for value, expected in zip(figures["quiet_mv"], quiet):
+                self.assertAlmostEqual(value, expected, delta=0.005)
+
+    def test_quiet_level_moves_crossing(self):
+        # FAST sits 0.1 mV below VREF_F around the 5 fC event, so it reaches VREF_F 0.1 mV after its own
+        # level, on the 0.0754 mV/ns slope that follows the crossing in this wave
+        wave = channel_wave([(1.2e-6, 262e-9, 0.024, 0.0, -0.1e-3, 5e-15), (2.2e-6, 264e-9, 0.24, 0.0, 0.0, 50e-15)])
+        figures, reasons = measure.measure(wave, VDD, "channel")
+        self.assertEqual(reasons, [])
+        self.assertAlmostEqual(figures["baseline_walk_ns"], 1.33, delta=0.1)
+        self.assertAlmostEqual(figures["quiet_mv"][0], -0.1, delta=0.005)
 
     def test_fast_slope(self):
         time = numpy.arange(0, 1e-6, 0.5e-9)
