@@ -50,7 +50,11 @@ The 25 MHz STOP clock runs on while the channel sleeps, and it clocks the TAC's 
 
 ## The power-down bench found no operating point when cold
 
-With every branch open and leakage near 1e-15 A at -25 C, ngspice found no operating point for the powered-down channel, with or without shunts. The bench now ramps the supplies from zero with EN held low, as at power-on. It converges at tt, slow_hot and fast_hot, and at slow_cold it still stops during the ramp, which is listed as open.
+With every branch open and leakage near 1e-15 A at -25 C, ngspice found no operating point for the powered-down channel, with or without shunts. The bench ramps the supplies from zero with EN held low, as at power-on, and at slow_cold it still stopped during the ramp. The TAC's mirror rail floated while EN was low, because its supply switch was open and nothing else held it. A pull-down on that rail, driven by the inverted EN like the comparator's, now defines it, and the powerdown bench runs at every corner (0.49 uA at slow_cold in `signoff sim`, schematic).
+
+## Benches reached their operating point only through the transient fallback
+
+The channel, typical and tac benches started with the supplies up and EN low. At slow_cold ngspice's gmin and source stepping both failed on the powered-down circuit, and the run went on from the transient fallback, which can leave a node floating. Operating-point runs of each block alone with EN low showed the charge amplifier, the shaper and the comparator failing the same way, as well as the TAC with its floating mirror rail. We start those benches where the operating point converges instead: the supplies ramp from zero in 0.3 us with EN low, so the operating point at time zero is the unpowered one, and the channel then reaches its power-down state through the ramp. The TAC's mirror rail also got its pull-down (above). The tac bench at slow_cold now converges without any stepping.
 
 ## ARM stayed open past the pulse
 
