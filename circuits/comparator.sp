@@ -137,7 +137,5 @@ XIP2 buf_in inv_out VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XIN2 buf_in inv_out VSSD VSSD sg13_lv_nmos w=0.15u l=0.13u ng=1
 XCOMP COMP buf_in EN VDDD VSSD sg13g2_and2_1
 XZC ZC ARM COMP VDDD VSSD sg13g2_and2_1
-CWC COMP VSSD 5f    ; wire-load estimate
-CWZ ZC VSSD 5f    ; wire-load estimate
 
 .ends comparator
