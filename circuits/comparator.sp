@@ -4,18 +4,22 @@
 * Both rails are pulled to VSSD while EN is low. Left floating they stop the
 * operating point from converging at slow_cold.
 XENB enable_b EN VDDD VSSD sg13g2_inv_1
-XSWL load_rail enable_b VDDD VDDD sg13_lv_pmos w=20u l=0.13u ng=4    ; 150 uA at 16 mV
+XSWL load_rail enable_b VDDD VDDD sg13_lv_pmos w=30u l=0.13u ng=6    ; 200 uA at about 16 mV
 XSWM mirror_rail enable_b VDDD VDDD sg13_lv_pmos w=4u l=0.13u ng=1    ; 18 uA at 9 mV
 XOFFL load_rail enable_b VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1
 XOFFM mirror_rail enable_b VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1
 XOFFN nbias enable_b VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1
+XOFFK sink_bias enable_b VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1
 XOFFD dac_bias enable_b VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1
-XOFFX out3 enable_b VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1
+XOFFX out4 enable_b VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1
+XOFFC decision enable_b VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * BIAS MIRRORS
 XPD IB_CMP IB_CMP mirror_rail VDDD sg13_lv_pmos w=8u l=2u ng=4    ; 2 um fingers, 2.5 uA each
 XPN nbias IB_CMP mirror_rail VDDD sg13_lv_pmos w=4u l=2u ng=2    ; 5 uA
 XPDAC dac_bias IB_CMP mirror_rail VDDD sg13_lv_pmos w=2u l=2u ng=1    ; 2.5 uA
+XPK sink_bias IB_CMP mirror_rail VDDD sg13_lv_pmos w=8u l=2u ng=4    ; 10 uA
+XNK sink_bias sink_bias VSSD VSSD sg13_lv_nmos w=1u l=0.5u ng=1    ; short, for a small sink at the decision node
 XND nbias nbias VSSD VSSD sg13_lv_nmos w=8u l=2u ng=1    ; tail unit, 5 uA
 XNDAC dac_bias dac_bias VSSD VSSD sg13_lv_nmos w=0.5u l=16u ng=1 m=62    ; 40 nA per DAC unit
 
@@ -121,21 +125,34 @@ XRL2A load_rail out2n VSSD rppd w=0.5u l=40.7u    ; drop 0.38 VDDD, keeps stage 
 XRL2B load_rail out2p VSSD rppd w=0.5u l=40.7u
 
 * STAGE 3
-XM3A out3 out2n tail3 VSSD sg13_lv_nmos w=4u l=0.5u ng=2
-XM3B out3b out2p tail3 VSSD sg13_lv_nmos w=4u l=0.5u ng=2
-XT3 tail3 nbias VSSD VSSD sg13_lv_nmos w=48u l=2u ng=6    ; 30 uA
-XRL3A load_rail out3 VSSD rppd w=0.5u l=77.4u    ; out3 at the inverter threshold
-XRL3B load_rail out3b VSSD rppd w=0.5u l=77.4u
+XM3A out3n out2p tail3 VSSD sg13_lv_nmos w=4u l=0.5u ng=2
+XM3B out3p out2n tail3 VSSD sg13_lv_nmos w=4u l=0.5u ng=2
+XT3 tail3 nbias VSSD VSSD sg13_lv_nmos w=32u l=2u ng=4    ; 20 uA
+XRL3A load_rail out3n VSSD rppd w=0.5u l=81.4u    ; two stage 2 loads long, same drop
+XRL3B load_rail out3p VSSD rppd w=0.5u l=81.4u
 
-* INVERTERS AND OUTPUTS
-* Once trimmed, out3 rests at the first inverter's threshold, so both
-* inverters draw crossover current (10 uA at tt, 50 uA at fast_hot). Minimum
-* devices keep it low and keep the Miller load off out3.
-XIP inv_out out3 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XIN inv_out out3 VSSD VSSD sg13_lv_nmos w=0.15u l=0.13u ng=1
-XIP2 buf_in inv_out VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XIN2 buf_in inv_out VSSD VSSD sg13_lv_nmos w=0.15u l=0.13u ng=1
-XCOMP COMP buf_in EN VDDD VSSD sg13g2_and2_1
+* STAGE 4
+* The mirror makes the stage single-ended, and out4 balances exactly at the
+* mirror's gate level. The resistor between them limits the swing to about
+* 0.3 V each way, so the stage leaves the first lobe quickly.
+XM4A out4 out3n tail4 VSSD sg13_lv_nmos w=4u l=0.5u ng=2
+XM4B mirror4 out3p tail4 VSSD sg13_lv_nmos w=4u l=0.5u ng=2
+XT4 tail4 nbias VSSD VSSD sg13_lv_nmos w=48u l=2u ng=6    ; 30 uA
+XP4A out4 mirror4 load_rail VDDD sg13_lv_pmos w=1.2u l=0.3u ng=1
+XP4B mirror4 mirror4 load_rail VDDD sg13_lv_pmos w=1.2u l=0.3u ng=1
+XR4 out4 mirror4 VSSD rppd w=0.5u l=95u    ; 50 kOhm
+
+* DECISION STAGE
+* XP5 is two units of the mirror's PMOS and its sink carries the fourth tail's
+* current, so the stage trips where stage 4 balances. The trip then follows
+* VDDD exactly and no longer depends on an inverter's ratio.
+XP5 decision out4 load_rail VDDD sg13_lv_pmos w=2.4u l=0.3u ng=2
+XT5 decision sink_bias VSSD VSSD sg13_lv_nmos w=3u l=0.5u ng=3    ; 30 uA
+XIP2 decision_b decision VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XIN2 decision_b decision VSSD VSSD sg13_lv_nmos w=0.6u l=0.13u ng=1
+
+* OUTPUTS
+XCOMP COMP decision_b EN VDDD VSSD sg13g2_and2_1
 XZC ZC ARM COMP VDDD VSSD sg13g2_and2_1
 
 .ends comparator
