@@ -4,7 +4,7 @@ giro-cross core: comparator alone, delay from FAST's crossing of its static thre
 .param gap=1.5u
 .param tau_lyso=40n
 .param tau_rise=1n
-.param gain_sh=18.3
+.param gain_sh=18.3    ; first lobe of FAST 24 mV at 5 fC
 
 * SUPPLIES
 Vdda VDDA 0 {vdd}

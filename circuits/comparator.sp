@@ -21,20 +21,21 @@ XPDAC dac_bias IB_CMP mirror_rail VDDD sg13_lv_pmos w=2u l=2u ng=1    ; 2.5 uA
 XPK sink_bias IB_CMP mirror_rail VDDD sg13_lv_pmos w=8u l=2u ng=4    ; 10 uA
 XNK sink_bias sink_bias VSSD VSSD sg13_lv_nmos w=1u l=0.5u ng=1    ; short, for a small sink at the decision node
 XND nbias nbias VSSD VSSD sg13_lv_nmos w=8u l=2u ng=1    ; tail unit, 5 uA
-XNDAC dac_bias dac_bias VSSD VSSD sg13_lv_nmos w=0.5u l=16u ng=1 m=62    ; 40 nA per DAC unit
+XNDAC dac_bias dac_bias VSSD VSSD sg13_lv_nmos w=0.5u l=16u ng=1 m=40    ; 62 nA per DAC unit
 
 * STAGE 1
-XM1A out1n FAST tail1 VSSD sg13_lv_nmos w=50u l=1u ng=10    ; 50 um2, 0.2 pF at FAST, offset sigma 0.7 mV
+XM1A out1n FAST tail1 VSSD sg13_lv_nmos w=50u l=1u ng=10    ; 50 um2, kept small for its 0.2 pF at FAST
 XM1B out1p VREF_F tail1 VSSD sg13_lv_nmos w=50u l=1u ng=10
 XT1 tail1 nbias VSSD VSSD sg13_lv_nmos w=128u l=2u ng=16    ; 80 uA
-XRL1A load_rail out1n VSSD rppd w=2u l=57.4u    ; drop 0.26 VDDD, gain 4.8, wide for matching
+XRL1A load_rail out1n VSSD rppd w=2u l=57.4u    ; drop 0.26 VDDD, gain about 5, wide for matching
 XRL1B load_rail out1p VSSD rppd w=2u l=57.4u
 
 * TRIM DAC
 * Bit k is 2^k repeated units. Each group is steered by NMOS to out1p while
-* its bit is set and by PMOS to out1n while it is clear. The units sit at the
-* outputs' drain voltage, about 10 % above the reference current, which puts
-* the LSB near 0.12 mV at FAST.
+* its bit is set and by PMOS to out1n while it is clear. The LSB referred to
+* FAST is the unit current over the first pair's gm, which runs in weak
+* inversion, so it grows with temperature from 0.15 mV at slow_cold to 0.20 mV
+* at fast_hot. The unit is sized for the range at slow_cold.
 XU0_0 bit0 dac_bias VSSD VSSD sg13_lv_nmos w=0.5u l=16u ng=1
 XU1_0 bit1 dac_bias VSSD VSSD sg13_lv_nmos w=0.5u l=16u ng=1
 XU1_1 bit1 dac_bias VSSD VSSD sg13_lv_nmos w=0.5u l=16u ng=1
