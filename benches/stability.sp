@@ -45,12 +45,12 @@ Cw_slow SLOW 0 10f
 Vprobe_csa xcsa.xcf.1 OUT dc 0 ac 0
 Iprobe_csa 0 xcsa.xcf.1 dc 0 ac 0
 Iprobe_sh xsh.d1 xsh.tail dc 0 ac 0
-Iprobe_boost xcsa.boost xcsa.boost_s dc 0 ac 0
+Iprobe_boost xcsa.boost xcsa.sink_s dc 0 ac 0
 Xreplica_sh replica_sh_d replica_sh_g replica_sh_s 0 sg13_lv_nmos w=10u l=0.5u ng=2
 Vreplica_sh_d replica_sh_d 0 dc 0
 Vreplica_sh_g replica_sh_g 0 dc 0 ac 0
 Vreplica_sh_s replica_sh_s 0 dc 0
-Xreplica_boost replica_boost_d replica_boost_g replica_boost_s 0 sg13_lv_nmos w=1u l=1u ng=1
+Xreplica_boost replica_boost_d replica_boost_g replica_boost_s 0 sg13_lv_nmos w=3u l=1u ng=1
 Vreplica_boost_d replica_boost_d 0 dc 0
 Vreplica_boost_g replica_boost_g 0 dc 0 ac 0
 Vreplica_boost_s replica_boost_s 0 dc 0
@@ -70,7 +70,7 @@ let bias_value = v(xcsa.boost)
 alter vreplica_boost_d dc = $&bias_value
 let bias_value = v(xcsa.x)
 alter vreplica_boost_g dc = $&bias_value
-let bias_value = v(xcsa.boost_s)
+let bias_value = v(xcsa.sink_s)
 alter vreplica_boost_s dc = $&bias_value
 
 * CSA, WAKE LOW
@@ -118,7 +118,7 @@ ac dec 40 10k 2g
 alter vreplica_boost_g acmag=0
 alter iprobe_boost acmag=0
 let y_device = -i(vreplica_boost_d)
-let z_closed = v(xcsa.x) - v(xcsa.boost_s)
+let z_closed = v(xcsa.x) - v(xcsa.sink_s)
 let loop = -y_device*z_closed/(1 + y_device*z_closed)
 let loop_mag = abs(loop)
 let loop_ph = 180/pi*cph(loop)

@@ -66,7 +66,7 @@ XMso4 SO4 EN VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
 
 * REFERENCE DIVIDER
 * 24 units of 10 kOhm rhigh, 5 uA. Taps count from the bottom: VDIV 4,
-* VREF_CSA 14 and VREF_SH 16.
+* VREF_CSA 15 and VREF_SH 16.
 XMdt T24 ENB VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 XMdb T0 EN VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 XRd1 T1 T0 VSSA rhigh w=1u l=7.1u b=0
@@ -82,9 +82,9 @@ XRd10 T10 T9 VSSA rhigh w=1u l=7.1u b=0
 XRd11 T11 T10 VSSA rhigh w=1u l=7.1u b=0
 XRd12 T12 T11 VSSA rhigh w=1u l=7.1u b=0
 XRd13 T13 T12 VSSA rhigh w=1u l=7.1u b=0
-XRd14 VREF_CSA T13 VSSA rhigh w=1u l=7.1u b=0
-XRd15 T15 VREF_CSA VSSA rhigh w=1u l=7.1u b=0
-XRd16 VREF_SH T15 VSSA rhigh w=1u l=7.1u b=0
+XRd14 T14 T13 VSSA rhigh w=1u l=7.1u b=0
+XRd15 VREF_CSA T14 VSSA rhigh w=1u l=7.1u b=0
+XRd16 VREF_SH VREF_CSA VSSA rhigh w=1u l=7.1u b=0
 XRd17 T17 VREF_SH VSSA rhigh w=1u l=7.1u b=0
 XRd18 T18 T17 VSSA rhigh w=1u l=7.1u b=0
 XRd19 T19 T18 VSSA rhigh w=1u l=7.1u b=0

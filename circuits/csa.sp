@@ -15,32 +15,43 @@ Xwk_inv_n wake_on wake_n VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 * copy the bias block's noise into OUT and X. WAKE shorts both filters so they start with the bias.
 Xbias_diode IB_CSA IB_CSA VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2    ; 10 uA, unit of every PMOS mirror
 Xbias_off IB_CSA EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
-Xpb_r IB_CSA pb VSSA rppd w=0.5u l=960u                             ; 500 kOhm
+Xpb_r IB_CSA pb VSSA rhigh w=0.5u l=710u b=0
 Xpb_c pb VDDA cap_cmim w=36.5u l=36.5u                              ; 2 pF
 Xpb_bypass IB_CSA wake_n pb VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 Xpb_off pb EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 Xref_p ref_n pb VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2
-Xref_diode ref_n ref_n ref_s VSSA sg13_lv_nmos w=4u l=2u ng=1
+Xref_diode ref_n ref_n ref_s VSSA sg13_lv_nmos w=16u l=2u ng=4
 Xref_r ref_s ref_sw VSSA rppd w=1u l=75u                            ; 20 kOhm, 34 times the sink's
 Xref_sw ref_sw EN VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1
-Xsink_rf ref_n sink_g VSSA rppd w=0.5u l=1920u                      ; 1 MOhm
+Xsink_rf ref_n sink_g VSSA rhigh w=0.5u l=1420u b=0
 Xsink_cf sink_g VSSA cap_cmim w=58u l=58u                           ; 5 pF
 Xsink_bypass ref_n wake_on sink_g VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 Xsink_off sink_g enb VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * INPUT DEVICE AND FOLDED CASCODE
-Xin x IN VDDA VDDA sg13_lv_pmos w=100u l=0.5u ng=20 m=16             ; 1600 um, gm 6.6 mS at 300 uA, ss and 70 C
-Xsink x sink_g sink_s VSSA sg13_lv_nmos w=136u l=2u ng=16           ; 340 uA
+Xin in_d IN VDDA VDDA sg13_lv_pmos w=100u l=0.25u ng=20 m=20          ; 1600 um, gm 6.6 mS at 300 uA, ss and 70 C
+Xin_casc x in_cg in_d VDDA sg13_lv_pmos w=400u l=0.25u ng=40
+Xsink x sink_g sink_s VSSA sg13_lv_nmos w=544u l=2u ng=64           ; 340 uA
 Xsink_r sink_s sink_sw VSSA rppd w=10u l=22.5u                      ; 0.2 V of degeneration cuts the sink's noise
 Xsink_sw sink_sw EN VSSA VSSA sg13_lv_nmos w=20u l=0.13u ng=4
-Xcasc OUT boost x VSSA sg13_lv_nmos w=20u l=0.5u ng=4
-Xload OUT pb VDDA VDDA sg13_lv_pmos w=24u l=2u ng=6                 ; 30 uA, also the wake charging current
+Xcasc OUT boost x VSSA sg13_lv_nmos w=80u l=0.5u ng=16
+Xload OUT pb VDDA VDDA sg13_lv_pmos w=16u l=2u ng=4                 ; 20 uA, also the wake charging current
 Xcf OUT IN cap_cmim w=18.26u l=18.26u                               ; 0.5 pF
 
+* INPUT CASCODE BIAS
+Xin_cg_r VDDA in_cg_s VSSA rppd w=1u l=188u b=0
+Xin_cg_d in_cg_s in_cg_raw in_cg_raw VDDA sg13_lv_pmos w=4u l=0.25u ng=1
+Xin_cg_n in_cg_raw sink_g in_cg_ns VSSA sg13_lv_nmos w=8u l=2u ng=2
+Xin_cg_nr1 in_cg_ns in_cg_nm VSSA rppd w=1u l=75u b=0
+Xin_cg_nr2 in_cg_nm in_cg_nb VSSA rppd w=1u l=75u b=0
+Xin_cg_sw in_cg_nb EN VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xin_cg_rf in_cg_raw in_cg VSSA rhigh w=0.5u l=710u b=0
+Xin_cg_cf in_cg VDDA cap_cmim w=58u l=58u
+Xin_cg_bypass in_cg_raw wake_on in_cg VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+
 * CASCODE BOOST
-Xboost_load boost pb VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1          ; 5 uA
-Xboost boost x boost_s VSSA sg13_lv_nmos w=1u l=1u ng=1             ; its Vgs sets X near 0.42 V
-Xboost_sw boost_s EN VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xboost_load boost pb VDDA VDDA sg13_lv_pmos w=1.2u l=2u ng=1        ; 1.5 uA
+Xboost boost x sink_s VSSA sg13_lv_nmos w=3u l=1u ng=1
 Xboost_c boost VSSA cap_cmim w=12u l=12u                            ; 0.2 pF, boost loop margin
 
 * FEEDBACK TRANSCONDUCTOR
@@ -48,7 +59,7 @@ Xboost_c boost VSSA cap_cmim w=12u l=12u                            ; 0.2 pF, bo
 Xvref_r VREF_CSA vref_quiet VSSA rppd w=0.5u l=960u
 Xvref_c vref_quiet VSSA cap_cmim w=26u l=26u
 Xvref_bypass VREF_CSA wake_on vref_quiet VSSA sg13_lv_nmos w=1u l=0.13u ng=1
-Xfb_ref_p fb_n pb VDDA VDDA sg13_lv_pmos w=3.2u l=2u ng=1           ; 4 uA
+Xfb_ref_p fb_n pb VDDA VDDA sg13_lv_pmos w=1.6u l=2u ng=1
 Xfb_ref fb_n fb_n fb_ref_s VSSA sg13_lv_nmos w=2u l=4u ng=1
 Xfb_ref_sw fb_ref_s EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xfb_tail_a fb_sa fb_n fb_tail VSSA sg13_lv_nmos w=1u l=4u ng=1      ; 2 uA each
@@ -56,7 +67,7 @@ Xfb_tail_b fb_sb fb_n fb_tail VSSA sg13_lv_nmos w=1u l=4u ng=1
 Xfb_tail_sw fb_tail EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xfb_a fb_da OUT fb_sa VSSA sg13_lv_nmos w=4u l=1u ng=1
 Xfb_b fb_db vref_quiet fb_sb VSSA sg13_lv_nmos w=4u l=1u ng=1
-Xfb_r fb_sa fb_sb VSSA rppd w=0.5u l=115u                           ; 60 kOhm, linear to about 150 mV
+Xfb_r fb_sa fb_sb VSSA rppd w=0.5u l=57.5u                           ; 60 kOhm, linear to about 150 mV
 Xfb_load_a fb_da fb_da VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1
 Xfb_load_b fb_db fb_db VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1
 

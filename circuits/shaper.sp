@@ -42,7 +42,9 @@ Xtail_sw tail_s EN VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 
 * SECOND STAGE
 Xout SLOW o1 VDDA VDDA sg13_lv_pmos w=64u l=1u ng=8
-Xsink SLOW ref_n sink_s VSSA sg13_lv_nmos w=20u l=1u ng=4           ; 62 uA
+Xsink SLOW sink_g sink_s VSSA sg13_lv_nmos w=20u l=1u ng=4          ; 62 uA
+Xsink_rf ref_n sink_g VSSA rhigh w=0.5u l=178u b=0
+Xsink_cf sink_g VSSA cap_cmim w=36.5u l=36.5u
 Xsink_sw sink_s EN VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
 Xr_z o1 cz VSSA rppd w=1u l=3.2u
 Xc_c cz SLOW cap_cmim w=23u l=23u                                   ; 0.8 pF
@@ -51,7 +53,7 @@ Xc_c cz SLOW cap_cmim w=23u l=23u                                   ; 0.8 pF
 * Same transconductor as the CSA's, so R_pz*C_pz tracks R_eff*Cf. Five output units
 * rather than the four of C_pz/Cf cancel the CSA's measured decay, which Cf's
 * parasitics and the loaded loop make shorter than R_eff*Cf.
-Xfb_ref_p fb_n pb VDDA VDDA sg13_lv_pmos w=3.2u l=2u ng=1
+Xfb_ref_p fb_n pb VDDA VDDA sg13_lv_pmos w=1.6u l=2u ng=1
 Xfb_ref fb_n fb_n fb_ref_s VSSA sg13_lv_nmos w=2u l=4u ng=1
 Xfb_ref_sw fb_ref_s EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xfb_tail_a fb_sa fb_n fb_tail VSSA sg13_lv_nmos w=1u l=4u ng=1
@@ -59,7 +61,7 @@ Xfb_tail_b fb_sb fb_n fb_tail VSSA sg13_lv_nmos w=1u l=4u ng=1
 Xfb_tail_sw fb_tail EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xfb_a fb_da IN fb_sa VSSA sg13_lv_nmos w=4u l=1u ng=1
 Xfb_b fb_db csa_quiet fb_sb VSSA sg13_lv_nmos w=4u l=1u ng=1
-Xfb_r fb_sa fb_sb VSSA rppd w=0.5u l=115u
+Xfb_r fb_sa fb_sb VSSA rppd w=0.5u l=57.5u
 Xfb_load_a fb_da fb_da VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1
 Xfb_load_b fb_db fb_db VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1
 
