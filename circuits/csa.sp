@@ -20,7 +20,7 @@ Xpb_c pb VDDA cap_cmim w=36.5u l=36.5u                              ; 2 pF
 Xpb_bypass IB_CSA wake_n pb VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 Xpb_off pb EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 Xref_p ref_n pb VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2
-Xref_diode ref_n ref_n ref_s VSSA sg13_lv_nmos w=16u l=2u ng=4
+Xref_diode ref_n ref_n ref_s VSSA sg13_lv_nmos w=8u l=1u ng=2
 Xref_r ref_s ref_sw VSSA rppd w=1u l=75u                            ; 20 kOhm, 34 times the sink's
 Xref_sw ref_sw EN VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1
 Xsink_rf ref_n sink_g VSSA rhigh w=0.5u l=1420u b=0
@@ -31,23 +31,24 @@ Xsink_off sink_g enb VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 * INPUT DEVICE AND FOLDED CASCODE
 Xin in_d IN VDDA VDDA sg13_lv_pmos w=100u l=0.25u ng=20 m=20          ; 1600 um, gm 6.6 mS at 300 uA, ss and 70 C
 Xin_casc x in_cg in_d VDDA sg13_lv_pmos w=400u l=0.25u ng=40
-Xsink x sink_g sink_s VSSA sg13_lv_nmos w=544u l=2u ng=64           ; 340 uA
-Xsink_r sink_s sink_sw VSSA rppd w=10u l=22.5u                      ; 0.2 V of degeneration cuts the sink's noise
+Xsink x sink_g sink_s VSSA sg13_lv_nmos w=320u l=1u ng=40           ; 340 uA
+Xsink_r sink_s sink_sw VSSA rppd w=12u l=22.5u                      ; 0.2 V of degeneration cuts the sink's noise
 Xsink_sw sink_sw EN VSSA VSSA sg13_lv_nmos w=20u l=0.13u ng=4
 Xcasc OUT boost x VSSA sg13_lv_nmos w=80u l=0.5u ng=16
-Xload OUT pb VDDA VDDA sg13_lv_pmos w=16u l=2u ng=4                 ; 20 uA, also the wake charging current
+Xload OUT pb VDDA VDDA sg13_lv_pmos w=24u l=2u ng=6                 ; 30 uA, also the wake charging current
 Xcf OUT IN cap_cmim w=18.26u l=18.26u                               ; 0.5 pF
 
 * INPUT CASCODE BIAS
 Xin_cg_r VDDA in_cg_s VSSA rppd w=1u l=188u b=0
 Xin_cg_d in_cg_s in_cg_raw in_cg_raw VDDA sg13_lv_pmos w=4u l=0.25u ng=1
-Xin_cg_n in_cg_raw sink_g in_cg_ns VSSA sg13_lv_nmos w=8u l=2u ng=2
+Xin_cg_n in_cg_raw sink_g in_cg_ns VSSA sg13_lv_nmos w=4u l=1u ng=1
 Xin_cg_nr1 in_cg_ns in_cg_nm VSSA rppd w=1u l=75u b=0
 Xin_cg_nr2 in_cg_nm in_cg_nb VSSA rppd w=1u l=75u b=0
 Xin_cg_sw in_cg_nb EN VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1
 Xin_cg_rf in_cg_raw in_cg VSSA rhigh w=0.5u l=710u b=0
-Xin_cg_cf in_cg VDDA cap_cmim w=58u l=58u
-Xin_cg_bypass in_cg_raw wake_on in_cg VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+Xin_cg_cf in_cg VDDA cap_cmim w=36.5u l=36.5u
+Xin_cg_bypass_n in_cg_raw wake_on in_cg VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+Xin_cg_bypass_p in_cg_raw wake_n in_cg VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 
 * CASCODE BOOST
 Xboost_load boost pb VDDA VDDA sg13_lv_pmos w=1.2u l=2u ng=1        ; 1.5 uA
@@ -58,7 +59,8 @@ Xboost_c boost VSSA cap_cmim w=12u l=12u                            ; 0.2 pF, bo
 * R_eff = N / Gm, with Gm set by Xfb_r and N by the output mirrors below (3.3 MOhm at tt).
 Xvref_r VREF_CSA vref_quiet VSSA rppd w=0.5u l=960u
 Xvref_c vref_quiet VSSA cap_cmim w=26u l=26u
-Xvref_bypass VREF_CSA wake_on vref_quiet VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+Xvref_bypass_n VREF_CSA wake_on vref_quiet VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+Xvref_bypass_p VREF_CSA wake_n vref_quiet VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 Xfb_ref_p fb_n pb VDDA VDDA sg13_lv_pmos w=1.6u l=2u ng=1
 Xfb_ref fb_n fb_n fb_ref_s VSSA sg13_lv_nmos w=2u l=4u ng=1
 Xfb_ref_sw fb_ref_s EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -83,12 +85,18 @@ Xfb_nm fb_nm fb_nm VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1
 Xfb_snk_c IN fb_nc fb_snk_d VSSA sg13_lv_nmos w=1u l=4u ng=1
 Xfb_snk fb_snk_d fb_nm VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1
 
+* WAKE FEEDBACK
+Xfb_src_wsw fb_srcw_s wake_n VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
+Xfb_src_w IN fb_da fb_srcw_s VDDA sg13_lv_pmos w=6u l=12u ng=1
+Xfb_snk_wsw fb_snkw_s wake_n VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
+Xfb_snk_pw fb_nc fb_db fb_snkw_s VDDA sg13_lv_pmos w=6u l=12u ng=1
+
 * WAKE PATH
 * The wake diode conducts from OUT into IN only while OUT is above IN. It charges the
 * detector with the load current (30 uA) and is reverse biased once the loop has settled,
 * so it adds no gain to the settled loop in either mode.
-Xwk_sw wake_s wake_n OUT wake_s sg13_lv_pmos w=10u l=0.13u ng=2
-Xwk_diode IN IN wake_s wake_s sg13_lv_pmos w=20u l=0.25u ng=4
+Xwk_sw wake_s wake_n OUT wake_s sg13_lv_pmos w=20u l=0.13u ng=4
+Xwk_diode IN IN wake_s wake_s sg13_lv_pmos w=80u l=0.25u ng=16
 
 * POWER-DOWN CLAMP
 Xclamp IN enb VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1            ; narrow, it leaks into IN at 70 C

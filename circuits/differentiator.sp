@@ -7,10 +7,10 @@ XRd FAST VREF_F VSSA rhigh w=0.5u l=9.0u b=0                 ; 28.7 kOhm, with C
 * MUTE SWITCH
 * A small transmission gate, so the charge that each half injects when MUTE
 * falls mostly cancels. What is left decays through Rd within 1 us.
-XMi_p MUTEB MUTE VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMi_n MUTEB MUTE VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMsw_n FAST MUTE VREF_F VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMsw_p FAST MUTEB VREF_F VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+XMi_p MUTEB MUTE VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+XMi_n MUTEB MUTE VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+XMsw_n FAST MUTE VREF_F VSSA sg13_lv_nmos w=8u l=0.13u ng=2
+XMsw_p FAST MUTEB VREF_F VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 Cw_fast FAST VSSA 5f                                          ; wire estimate to the comparator
 
 .ends differentiator

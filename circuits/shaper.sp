@@ -19,10 +19,10 @@ Xref_off ref_n enb VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 * VREF_SH reaches SLOW with the noise gain of the shaper, and the differentiator's current
 * moves the divider that feeds it. Both are cut here with a 1 us corner. VREF_CSA gets the
 * same filter for the replica.
-Xsh_r VREF_SH sh_quiet VSSA rppd w=0.5u l=384u                      ; 200 kOhm
-Xsh_c sh_quiet VSSA cap_cmim w=58u l=58u                            ; 5 pF
-Xcsa_r VREF_CSA csa_quiet VSSA rppd w=0.5u l=384u
-Xcsa_c csa_quiet VSSA cap_cmim w=58u l=58u
+Xsh_r VREF_SH sh_quiet VSSA rppd w=0.5u l=96u                       ; 50 kOhm
+Xsh_c sh_quiet VSSA cap_cmim w=82u l=82u                            ; 10 pF
+Xcsa_r VREF_CSA csa_quiet VSSA rppd w=0.5u l=96u
+Xcsa_c csa_quiet VSSA cap_cmim w=82u l=82u
 
 * POLE-ZERO INPUT
 Xc_pz IN mid cap_cmim w=36.5u l=36.5u                               ; 2 pF
@@ -71,13 +71,11 @@ Xfb_src1 mid fb_da fb_src_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
 Xfb_src2 mid fb_da fb_src_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
 Xfb_src3 mid fb_da fb_src_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
 Xfb_src4 mid fb_da fb_src_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
-Xfb_src5 mid fb_da fb_src_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
 Xfb_snk_sw fb_snk_s enb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
 Xfb_snk_p1 fb_nc fb_db fb_snk_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
 Xfb_snk_p2 fb_nc fb_db fb_snk_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
 Xfb_snk_p3 fb_nc fb_db fb_snk_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
 Xfb_snk_p4 fb_nc fb_db fb_snk_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
-Xfb_snk_p5 fb_nc fb_db fb_snk_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
 Xfb_nc fb_nc fb_nc fb_nm VSSA sg13_lv_nmos w=4u l=4u ng=1
 Xfb_nm fb_nm fb_nm VSSA VSSA sg13_lv_nmos w=4u l=4u ng=1
 Xfb_snk_c mid fb_nc fb_snk_d VSSA sg13_lv_nmos w=4u l=4u ng=1

@@ -14,8 +14,8 @@ module giro_cal (
 
     // PHASES
 
-    localparam int BIAS_CLOCKS     = 28;
-    localparam int FEEDBACK_CLOCKS = 20;
+    localparam int BIAS_CLOCKS     = 44;
+    localparam int FEEDBACK_CLOCKS = 12;
     localparam int SEARCH_CLOCKS   = 48;  // 6 bits of 8 clocks
     localparam int UNMUTE_CLOCKS   = 10;
 

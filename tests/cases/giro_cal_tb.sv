@@ -53,7 +53,7 @@ module giro_cal_tb;
             int edges, next_edge;
             edges = edges_after_wake + 1;
             edges_after_wake <= edges;
-            next_edge = edges + 1 - 20;  // counted from the first trial edge
+            next_edge = edges + 1 - dut.FEEDBACK_CLOCKS;  // counted from the first trial edge
             if (next_edge >= 1 && next_edge <= 48)
                 disturb <= disturb_pattern[(next_edge % 8 == 0) ? 8 : next_edge % 8];
             else
@@ -133,10 +133,10 @@ module giro_cal_tb;
             fail($sformatf("offset %0.3f mV gives code %0d and CAL_ERR %b, expected %0d and %b",
                            offset, TRIM, CAL_ERR, wanted_code, wanted_error));
         check_near("EN to MUTE rise", mute_rise - en_rise, 100.0, 300.0);
-        check_near("MUTE rise to WAKE fall", wake_fall - mute_rise, 2799.0, 2801.0);
-        check_near("WAKE fall to MUTE fall", mute_fall - wake_fall, 6799.0, 6801.0);
+        check_near("MUTE rise to WAKE fall", wake_fall - mute_rise, 4399.0, 4401.0);
+        check_near("WAKE fall to MUTE fall", mute_fall - wake_fall, 5999.0, 6001.0);
         check_near("MUTE fall to READY", ready_rise - mute_fall, 999.0, 1001.0);
-        check_near("EN to READY", ready_rise - en_rise, 10700.0, 10900.0);
+        check_near("EN to READY", ready_rise - en_rise, 11500.0, 11700.0);
         if (mute_changes != 2 || wake_changes != 1 || ready_changes != 1)
             fail($sformatf("MUTE, WAKE and READY changed %0d, %0d and %0d times",
                            mute_changes, wake_changes, ready_changes));
