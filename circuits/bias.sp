@@ -66,7 +66,9 @@ XMso4 SO4 EN VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
 
 * REFERENCE DIVIDER
 * 24 units of 2.5 kOhm rhigh, 20 uA. Taps count from the bottom: VDIV 4,
-* VREF_CSA 15 and VREF_SH 16.
+* VREF_CSA 15 and VREF_SH 16. The low impedance lets the shaper's 10 pF reference
+* filters settle within a few microseconds of EN. The end switches are scaled with the
+* current, so VDIV keeps its ratio of VDDA and the V/R currents do not move.
 XMdt T24 ENB VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 XMdb T0 EN VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=1
 XRd1 T1 T0 VSSA rhigh w=4u l=7.1u b=0

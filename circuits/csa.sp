@@ -12,26 +12,28 @@ Xwk_inv_n wake_on wake_n VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * BIAS MIRRORS
 * The PMOS gate line and the sink gate are RC filtered, because the mirrors would otherwise
-* copy the bias block's noise into OUT and X. WAKE shorts both filters so they start with the bias.
+* copy the bias block's noise into OUT and x. WAKE shorts the filters so they start with the bias.
 Xbias_diode IB_CSA IB_CSA VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2    ; 10 uA, unit of every PMOS mirror
 Xbias_off IB_CSA EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
-Xpb_r IB_CSA pb VSSA rhigh w=0.5u l=710u b=0
+Xpb_r IB_CSA pb VSSA rhigh w=0.5u l=710u b=0                         ; 2 MOhm
 Xpb_c pb VDDA cap_cmim w=36.5u l=36.5u                              ; 2 pF
 Xpb_bypass IB_CSA wake_n pb VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 Xpb_off pb EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 Xref_p ref_n pb VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2
 Xref_diode ref_n ref_n ref_s VSSA sg13_lv_nmos w=8u l=1u ng=2
-Xref_r ref_s ref_sw VSSA rppd w=1u l=75u                            ; 20 kOhm, 34 times the sink's
+Xref_r ref_s ref_sw VSSA rppd w=1u l=75u                            ; 20 kOhm, 41 times the sink's
 Xref_sw ref_sw EN VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1
-Xsink_rf ref_n sink_g VSSA rhigh w=0.5u l=1420u b=0
+Xsink_rf ref_n sink_g VSSA rhigh w=0.5u l=1420u b=0                  ; 4 MOhm
 Xsink_cf sink_g VSSA cap_cmim w=58u l=58u                           ; 5 pF
 Xsink_bypass ref_n wake_on sink_g VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 Xsink_off sink_g enb VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * INPUT DEVICE AND FOLDED CASCODE
-Xin in_d IN VDDA VDDA sg13_lv_pmos w=100u l=0.25u ng=20 m=20          ; 1600 um, gm 6.6 mS at 300 uA, ss and 70 C
+* The input device is cascoded because the booster's noise at x otherwise reached IN
+* through the input device's drain capacitance and output conductance.
+Xin in_d IN VDDA VDDA sg13_lv_pmos w=100u l=0.25u ng=20 m=20        ; 2000 um, gm 8.4 mS at 370 uA, ss and 70 C
 Xin_casc x in_cg in_d VDDA sg13_lv_pmos w=400u l=0.25u ng=40
-Xsink x sink_g sink_s VSSA sg13_lv_nmos w=320u l=1u ng=40           ; 340 uA
+Xsink x sink_g sink_s VSSA sg13_lv_nmos w=320u l=1u ng=40           ; 420 uA, wide for a low Vdsat
 Xsink_r sink_s sink_sw VSSA rppd w=12u l=22.5u                      ; 0.2 V of degeneration cuts the sink's noise
 Xsink_sw sink_sw EN VSSA VSSA sg13_lv_nmos w=20u l=0.13u ng=4
 Xcasc OUT boost x VSSA sg13_lv_nmos w=80u l=0.5u ng=16
@@ -39,45 +41,51 @@ Xload OUT pb VDDA VDDA sg13_lv_pmos w=24u l=2u ng=6                 ; 30 uA, als
 Xcf OUT IN cap_cmim w=18.26u l=18.26u                               ; 0.5 pF
 
 * INPUT CASCODE BIAS
-Xin_cg_r VDDA in_cg_s VSSA rppd w=1u l=188u b=0
+* A replica of the cascode at its current density, 0.25 V below VDDA, holds the input
+* device's drain about 0.25 V below its source at every corner.
+Xin_cg_r VDDA in_cg_s VSSA rppd w=1u l=188u b=0                     ; 50 kOhm
 Xin_cg_d in_cg_s in_cg_raw in_cg_raw VDDA sg13_lv_pmos w=4u l=0.25u ng=1
-Xin_cg_n in_cg_raw sink_g in_cg_ns VSSA sg13_lv_nmos w=4u l=1u ng=1
+Xin_cg_n in_cg_raw sink_g in_cg_ns VSSA sg13_lv_nmos w=4u l=1u ng=1 ; 5 uA
 Xin_cg_nr1 in_cg_ns in_cg_nm VSSA rppd w=1u l=75u b=0
 Xin_cg_nr2 in_cg_nm in_cg_nb VSSA rppd w=1u l=75u b=0
 Xin_cg_sw in_cg_nb EN VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1
-Xin_cg_rf in_cg_raw in_cg VSSA rhigh w=0.5u l=710u b=0
-Xin_cg_cf in_cg VDDA cap_cmim w=36.5u l=36.5u
+Xin_cg_rf in_cg_raw in_cg VSSA rhigh w=0.5u l=710u b=0               ; 2 MOhm
+Xin_cg_cf in_cg VDDA cap_cmim w=36.5u l=36.5u                       ; 2 pF
 Xin_cg_bypass_n in_cg_raw wake_on in_cg VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 Xin_cg_bypass_p in_cg_raw wake_n in_cg VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 
 * CASCODE BOOST
+* The booster's source is the sink's source, so x sits one gate-source voltage above the
+* degeneration and follows its drop, which grows with the constant-gm current at ff and 70 C.
+* Its Vgs at 1.5 uA leaves at least 50 mV of margin on the sink and on the cascode.
 Xboost_load boost pb VDDA VDDA sg13_lv_pmos w=1.2u l=2u ng=1        ; 1.5 uA
 Xboost boost x sink_s VSSA sg13_lv_nmos w=3u l=1u ng=1
 Xboost_c boost VSSA cap_cmim w=12u l=12u                            ; 0.2 pF, boost loop margin
 
 * FEEDBACK TRANSCONDUCTOR
-* R_eff = N / Gm, with Gm set by Xfb_r and N by the output mirrors below (3.3 MOhm at tt).
-Xvref_r VREF_CSA vref_quiet VSSA rppd w=0.5u l=960u
+* R_eff = N / Gm, with Gm set by Xfb_r and N by the output mirrors below (about 3 MOhm at tt).
+Xvref_r VREF_CSA vref_quiet VSSA rppd w=0.5u l=960u                 ; 500 kOhm
 Xvref_c vref_quiet VSSA cap_cmim w=26u l=26u
 Xvref_bypass_n VREF_CSA wake_on vref_quiet VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 Xvref_bypass_p VREF_CSA wake_n vref_quiet VDDA sg13_lv_pmos w=2u l=0.13u ng=1
-Xfb_ref_p fb_n pb VDDA VDDA sg13_lv_pmos w=1.6u l=2u ng=1
+Xfb_ref_p fb_n pb VDDA VDDA sg13_lv_pmos w=1.6u l=2u ng=1           ; 2 uA
 Xfb_ref fb_n fb_n fb_ref_s VSSA sg13_lv_nmos w=2u l=4u ng=1
 Xfb_ref_sw fb_ref_s EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
-Xfb_tail_a fb_sa fb_n fb_tail VSSA sg13_lv_nmos w=1u l=4u ng=1      ; 2 uA each
+Xfb_tail_a fb_sa fb_n fb_tail VSSA sg13_lv_nmos w=1u l=4u ng=1      ; 1 uA each
 Xfb_tail_b fb_sb fb_n fb_tail VSSA sg13_lv_nmos w=1u l=4u ng=1
 Xfb_tail_sw fb_tail EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xfb_a fb_da OUT fb_sa VSSA sg13_lv_nmos w=4u l=1u ng=1
 Xfb_b fb_db vref_quiet fb_sb VSSA sg13_lv_nmos w=4u l=1u ng=1
-Xfb_r fb_sa fb_sb VSSA rppd w=0.5u l=57.5u                           ; 60 kOhm, linear to about 150 mV
+Xfb_r fb_sa fb_sb VSSA rppd w=0.5u l=57.5u                          ; 30 kOhm
 Xfb_load_a fb_da fb_da VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1
 Xfb_load_b fb_db fb_db VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1
 
 * SCALED OUTPUTS INTO IN
+* The standing current of these mirrors is shot noise at IN, so the tails run at 1 uA.
 * The sink mirror is cascoded because a plain weak-inversion NMOS mirror gains 40 % between
 * the diode's drain voltage and IN's.
 Xfb_src_sw fb_src_s enb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
-Xfb_src IN fb_da fb_src_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1       ; N about 60, 34 nA standing
+Xfb_src IN fb_da fb_src_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1       ; N about 50, 20 nA standing
 Xfb_snk_sw fb_snk_s enb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 Xfb_snk_p fb_nc fb_db fb_snk_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
 Xfb_nc fb_nc fb_nc fb_nm VSSA sg13_lv_nmos w=1u l=4u ng=1
@@ -86,17 +94,20 @@ Xfb_snk_c IN fb_nc fb_snk_d VSSA sg13_lv_nmos w=1u l=4u ng=1
 Xfb_snk fb_snk_d fb_nm VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1
 
 * WAKE FEEDBACK
+* While WAKE is high, ten more units make the feedback eleven times stronger, so OUT
+* reaches VREF_CSA within a few millivolts before the search and the normal feedback
+* only has the leakage's offset left to settle.
 Xfb_src_wsw fb_srcw_s wake_n VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
-Xfb_src_w IN fb_da fb_srcw_s VDDA sg13_lv_pmos w=6u l=12u ng=1
+Xfb_src_w IN fb_da fb_srcw_s VDDA sg13_lv_pmos w=6u l=12u ng=1      ; ten units
 Xfb_snk_wsw fb_snkw_s wake_n VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
-Xfb_snk_pw fb_nc fb_db fb_snkw_s VDDA sg13_lv_pmos w=6u l=12u ng=1
+Xfb_snk_pw fb_nc fb_db fb_snkw_s VDDA sg13_lv_pmos w=6u l=12u ng=1   ; ten units
 
 * WAKE PATH
 * The wake diode conducts from OUT into IN only while OUT is above IN. It charges the
 * detector with the load current (30 uA) and is reverse biased once the loop has settled,
 * so it adds no gain to the settled loop in either mode.
 Xwk_sw wake_s wake_n OUT wake_s sg13_lv_pmos w=20u l=0.13u ng=4
-Xwk_diode IN IN wake_s wake_s sg13_lv_pmos w=80u l=0.25u ng=16
+Xwk_diode IN IN wake_s wake_s sg13_lv_pmos w=80u l=0.25u ng=16      ; wide for a small drop, so the load still charges IN at ss and -25 C
 
 * POWER-DOWN CLAMP
 Xclamp IN enb VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1            ; narrow, it leaks into IN at 70 C
