@@ -65,36 +65,36 @@ XMo4 IB_TAC NBV SO4 VSSA sg13_lv_nmos w=4u l=2u ng=2
 XMso4 SO4 EN VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
 
 * REFERENCE DIVIDER
-* 24 units of 2.5 kOhm rhigh, 20 uA. Taps count from the bottom: VDIV 4,
+* 24 units of 5 kOhm rhigh, 10 uA. Taps count from the bottom: VDIV 4,
 * VREF_CSA 15 and VREF_SH 16. The low impedance lets the shaper's 10 pF reference
 * filters settle within a few microseconds of EN. The end switches are scaled with the
 * current, so VDIV keeps its ratio of VDDA and the V/R currents do not move.
-XMdt T24 ENB VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=2
-XMdb T0 EN VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=1
-XRd1 T1 T0 VSSA rhigh w=4u l=7.1u b=0
-XRd2 T2 T1 VSSA rhigh w=4u l=7.1u b=0
-XRd3 T3 T2 VSSA rhigh w=4u l=7.1u b=0
-XRd4 VDIV T3 VSSA rhigh w=4u l=7.1u b=0
-XRd5 T5 VDIV VSSA rhigh w=4u l=7.1u b=0
-XRd6 T6 T5 VSSA rhigh w=4u l=7.1u b=0
-XRd7 T7 T6 VSSA rhigh w=4u l=7.1u b=0
-XRd8 T8 T7 VSSA rhigh w=4u l=7.1u b=0
-XRd9 T9 T8 VSSA rhigh w=4u l=7.1u b=0
-XRd10 T10 T9 VSSA rhigh w=4u l=7.1u b=0
-XRd11 T11 T10 VSSA rhigh w=4u l=7.1u b=0
-XRd12 T12 T11 VSSA rhigh w=4u l=7.1u b=0
-XRd13 T13 T12 VSSA rhigh w=4u l=7.1u b=0
-XRd14 T14 T13 VSSA rhigh w=4u l=7.1u b=0
-XRd15 VREF_CSA T14 VSSA rhigh w=4u l=7.1u b=0
-XRd16 VREF_SH VREF_CSA VSSA rhigh w=4u l=7.1u b=0
-XRd17 T17 VREF_SH VSSA rhigh w=4u l=7.1u b=0
-XRd18 T18 T17 VSSA rhigh w=4u l=7.1u b=0
-XRd19 T19 T18 VSSA rhigh w=4u l=7.1u b=0
-XRd20 T20 T19 VSSA rhigh w=4u l=7.1u b=0
-XRd21 T21 T20 VSSA rhigh w=4u l=7.1u b=0
-XRd22 T22 T21 VSSA rhigh w=4u l=7.1u b=0
-XRd23 T23 T22 VSSA rhigh w=4u l=7.1u b=0
-XRd24 T24 T23 VSSA rhigh w=4u l=7.1u b=0
+XMdt T24 ENB VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1
+XMdb T0 EN VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
+XRd1 T1 T0 VSSA rhigh w=2u l=7.1u b=0
+XRd2 T2 T1 VSSA rhigh w=2u l=7.1u b=0
+XRd3 T3 T2 VSSA rhigh w=2u l=7.1u b=0
+XRd4 VDIV T3 VSSA rhigh w=2u l=7.1u b=0
+XRd5 T5 VDIV VSSA rhigh w=2u l=7.1u b=0
+XRd6 T6 T5 VSSA rhigh w=2u l=7.1u b=0
+XRd7 T7 T6 VSSA rhigh w=2u l=7.1u b=0
+XRd8 T8 T7 VSSA rhigh w=2u l=7.1u b=0
+XRd9 T9 T8 VSSA rhigh w=2u l=7.1u b=0
+XRd10 T10 T9 VSSA rhigh w=2u l=7.1u b=0
+XRd11 T11 T10 VSSA rhigh w=2u l=7.1u b=0
+XRd12 T12 T11 VSSA rhigh w=2u l=7.1u b=0
+XRd13 T13 T12 VSSA rhigh w=2u l=7.1u b=0
+XRd14 T14 T13 VSSA rhigh w=2u l=7.1u b=0
+XRd15 VREF_CSA T14 VSSA rhigh w=2u l=7.1u b=0
+XRd16 VREF_SH VREF_CSA VSSA rhigh w=2u l=7.1u b=0
+XRd17 T17 VREF_SH VSSA rhigh w=2u l=7.1u b=0
+XRd18 T18 T17 VSSA rhigh w=2u l=7.1u b=0
+XRd19 T19 T18 VSSA rhigh w=2u l=7.1u b=0
+XRd20 T20 T19 VSSA rhigh w=2u l=7.1u b=0
+XRd21 T21 T20 VSSA rhigh w=2u l=7.1u b=0
+XRd22 T22 T21 VSSA rhigh w=2u l=7.1u b=0
+XRd23 T23 T22 VSSA rhigh w=2u l=7.1u b=0
+XRd24 T24 T23 VSSA rhigh w=2u l=7.1u b=0
 XCdiv VDIV VSSA cap_cmim w=14u l=14u                         ; 0.3 pF
 XCcsa VREF_CSA VSSA cap_cmim w=26u l=26u                     ; 1 pF
 XCsh VREF_SH VSSA cap_cmim w=26u l=26u                       ; 1 pF
@@ -103,12 +103,14 @@ XMrs VREF_SH ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * VREF_F
 * Rd returns FAST's current to VREF_F, so VREF_F needs several times Cd to
-* hold the comparator's common mode. Its own 10 uA divider charges the 20 pF
-* before the search and leaves VDIV undisturbed.
-XMft F2 ENB VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
-XMfb F0 EN VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
-XRf1 F2 VREF_F VSSA rhigh w=1u l=42.6u b=0                   ; 60 kOhm
-XRf2 VREF_F F0 VSSA rhigh w=1u l=42.6u b=0                   ; 60 kOhm
+* hold the comparator's common mode. Its own 20 uA divider charges the 20 pF
+* before the search and leaves VDIV undisturbed. FAST follows VREF_F through Rd,
+* so the divider's 15 kOhm must let VREF_F recover from a 50 fC event well
+* before the next one, or FAST's quiet level moves with the last charge.
+XMft F2 ENB VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1
+XMfb F0 EN VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=1
+XRf1 F2 VREF_F VSSA rhigh w=2u l=42.6u b=0                   ; 30 kOhm
+XRf2 VREF_F F0 VSSA rhigh w=2u l=42.6u b=0                   ; 30 kOhm
 XCf VREF_F VSSA cap_cmim w=115u l=115u                       ; 20 pF
 XMrf VREF_F ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 
