@@ -50,7 +50,7 @@ Xreplica_sh replica_sh_d replica_sh_g replica_sh_s 0 sg13_lv_nmos w=10u l=0.5u n
 Vreplica_sh_d replica_sh_d 0 dc 0
 Vreplica_sh_g replica_sh_g 0 dc 0 ac 0
 Vreplica_sh_s replica_sh_s 0 dc 0
-Xreplica_boost replica_boost_d replica_boost_g replica_boost_s 0 sg13_lv_nmos w=3u l=1u ng=1
+Xreplica_boost replica_boost_d replica_boost_g replica_boost_s 0 sg13_lv_nmos w=5u l=1u ng=1
 Vreplica_boost_d replica_boost_d 0 dc 0
 Vreplica_boost_g replica_boost_g 0 dc 0 ac 0
 Vreplica_boost_s replica_boost_s 0 dc 0

@@ -35,7 +35,7 @@ Xin in_d IN VDDA VDDA sg13_lv_pmos w=100u l=0.25u ng=20 m=20        ; 2000 um, g
 Xin_casc x in_cg in_d VDDA sg13_lv_pmos w=400u l=0.25u ng=40
 Xsink x sink_g sink_s VSSA sg13_lv_nmos w=320u l=1u ng=40           ; 420 uA, wide for a low Vdsat
 Xsink_r sink_s sink_sw VSSA rppd w=12u l=22.5u                      ; 0.2 V of degeneration cuts the sink's noise
-Xsink_sw sink_sw EN VSSA VSSA sg13_lv_nmos w=20u l=0.13u ng=4
+Xsink_sw sink_sw EN VSSA VSSA sg13_lv_nmos w=40u l=0.13u ng=8
 Xcasc OUT boost x VSSA sg13_lv_nmos w=80u l=0.5u ng=16
 Xload OUT pb VDDA VDDA sg13_lv_pmos w=24u l=2u ng=6                 ; 30 uA, also the wake charging current
 Xcf OUT IN cap_cmim w=18.26u l=18.26u                               ; 0.5 pF
@@ -49,7 +49,7 @@ Xin_cg_n in_cg_raw sink_g in_cg_ns VSSA sg13_lv_nmos w=4u l=1u ng=1 ; 5 uA
 Xin_cg_nr1 in_cg_ns in_cg_nm VSSA rppd w=1u l=75u b=0
 Xin_cg_nr2 in_cg_nm in_cg_nb VSSA rppd w=1u l=75u b=0
 Xin_cg_sw in_cg_nb EN VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1
-Xin_cg_rf in_cg_raw in_cg VSSA rhigh w=0.5u l=710u b=0               ; 2 MOhm
+Xin_cg_rf in_cg_raw in_cg VSSA rhigh w=0.5u l=1420u b=0              ; 4 MOhm
 Xin_cg_cf in_cg VDDA cap_cmim w=36.5u l=36.5u                       ; 2 pF
 Xin_cg_bypass_n in_cg_raw wake_on in_cg VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 Xin_cg_bypass_p in_cg_raw wake_n in_cg VDDA sg13_lv_pmos w=2u l=0.13u ng=1
@@ -57,9 +57,9 @@ Xin_cg_bypass_p in_cg_raw wake_n in_cg VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 * CASCODE BOOST
 * The booster's source is the sink's source, so x sits one gate-source voltage above the
 * degeneration and follows its drop, which grows with the constant-gm current at ff and 70 C.
-* Its Vgs at 1.5 uA leaves at least 50 mV of margin on the sink and on the cascode.
-Xboost_load boost pb VDDA VDDA sg13_lv_pmos w=1.2u l=2u ng=1        ; 1.5 uA
-Xboost boost x sink_s VSSA sg13_lv_nmos w=3u l=1u ng=1
+* Its Vgs at 3 uA leaves at least 50 mV of margin on the sink and on the cascode.
+Xboost_load boost pb VDDA VDDA sg13_lv_pmos w=2.4u l=2u ng=1        ; 3 uA
+Xboost boost x sink_s VSSA sg13_lv_nmos w=5u l=1u ng=1
 Xboost_c boost VSSA cap_cmim w=12u l=12u                            ; 0.2 pF, boost loop margin
 
 * FEEDBACK TRANSCONDUCTOR
@@ -97,9 +97,9 @@ Xfb_snk fb_snk_d fb_nm VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1
 * While WAKE is high, ten more units make the feedback eleven times stronger, so OUT
 * reaches VREF_CSA within a few millivolts before the search and the normal feedback
 * only has the leakage's offset left to settle.
-Xfb_src_wsw fb_srcw_s wake_n VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
+Xfb_src_wsw fb_srcw_s wake_n VDDA VDDA sg13_lv_pmos w=0.6u l=1u ng=1
 Xfb_src_w IN fb_da fb_srcw_s VDDA sg13_lv_pmos w=6u l=12u ng=1      ; ten units
-Xfb_snk_wsw fb_snkw_s wake_n VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
+Xfb_snk_wsw fb_snkw_s wake_n VDDA VDDA sg13_lv_pmos w=0.6u l=1u ng=1
 Xfb_snk_pw fb_nc fb_db fb_snkw_s VDDA sg13_lv_pmos w=6u l=12u ng=1   ; ten units
 
 * WAKE PATH
