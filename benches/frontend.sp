@@ -69,7 +69,7 @@ meas tran t_high when v(out)=out_high rise=1 from=4u
 meas tran cascode_high find cascode_margin at=t_high
 meas tran sink_high find sink_margin at=t_high
 
-* A failed measurement keeps an old value, so each one is checked.
+* A failed measurement keeps an old value, so the crossing is checked.
 if t_high < 4u
   echo ERROR: OUT never rose 100 mV above its quiet level
   quit 1
