@@ -21,7 +21,7 @@ Xpb_bypass IB_CSA wake_n pb VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 Xpb_off pb EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 Xref_p ref_n pb VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2
 Xref_diode ref_n ref_n ref_s VSSA sg13_lv_nmos w=8u l=1u ng=2
-Xref_r ref_s ref_sw VSSA rppd w=1u l=75u                            ; 20 kOhm, 41 times the sink's
+Xref_r ref_s ref_sw VSSA rppd w=1u l=73u                            ; 19.5 kOhm, 40 times the sink's
 Xref_sw ref_sw EN VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1
 Xsink_rf ref_n sink_g VSSA rhigh w=0.5u l=1420u b=0                  ; 4 MOhm
 Xsink_cf sink_g VSSA cap_cmim w=58u l=58u                           ; 5 pF
@@ -43,11 +43,13 @@ Xcf OUT IN cap_cmim w=18.26u l=18.26u                               ; 0.5 pF
 * INPUT CASCODE BIAS
 * A replica of the cascode at its current density, 0.25 V below VDDA, holds the input
 * device's drain about 0.25 V below its source at every corner.
-Xin_cg_r VDDA in_cg_s VSSA rppd w=1u l=188u b=0                     ; 50 kOhm
-Xin_cg_d in_cg_s in_cg_raw in_cg_raw VDDA sg13_lv_pmos w=4u l=0.25u ng=1
-Xin_cg_n in_cg_raw sink_g in_cg_ns VSSA sg13_lv_nmos w=4u l=1u ng=1 ; 5 uA
+Xin_cg_r VDDA in_cg_s VSSA rppd w=1u l=376u b=0                     ; 100 kOhm
+Xin_cg_d in_cg_s in_cg_raw in_cg_raw VDDA sg13_lv_pmos w=2u l=0.25u ng=1
+Xin_cg_n in_cg_raw sink_g in_cg_ns VSSA sg13_lv_nmos w=2u l=1u ng=1 ; 2.5 uA
 Xin_cg_nr1 in_cg_ns in_cg_nm VSSA rppd w=1u l=75u b=0
-Xin_cg_nr2 in_cg_nm in_cg_nb VSSA rppd w=1u l=75u b=0
+Xin_cg_nr2 in_cg_nm in_cg_nm2 VSSA rppd w=1u l=75u b=0
+Xin_cg_nr3 in_cg_nm2 in_cg_nm3 VSSA rppd w=1u l=75u b=0
+Xin_cg_nr4 in_cg_nm3 in_cg_nb VSSA rppd w=1u l=75u b=0
 Xin_cg_sw in_cg_nb EN VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1
 Xin_cg_rf in_cg_raw in_cg VSSA rhigh w=0.5u l=1420u b=0              ; 4 MOhm
 Xin_cg_cf in_cg VDDA cap_cmim w=36.5u l=36.5u                       ; 2 pF
@@ -68,8 +70,8 @@ Xvref_r VREF_CSA vref_quiet VSSA rppd w=0.5u l=960u                 ; 500 kOhm
 Xvref_c vref_quiet VSSA cap_cmim w=26u l=26u
 Xvref_bypass_n VREF_CSA wake_on vref_quiet VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 Xvref_bypass_p VREF_CSA wake_n vref_quiet VDDA sg13_lv_pmos w=2u l=0.13u ng=1
-Xfb_ref_p fb_n pb VDDA VDDA sg13_lv_pmos w=1.6u l=2u ng=1           ; 2 uA
-Xfb_ref fb_n fb_n fb_ref_s VSSA sg13_lv_nmos w=2u l=4u ng=1
+Xfb_ref_p fb_n pb VDDA VDDA sg13_lv_pmos w=0.8u l=2u ng=1           ; 1 uA
+Xfb_ref fb_n fb_n fb_ref_s VSSA sg13_lv_nmos w=1u l=4u ng=1
 Xfb_ref_sw fb_ref_s EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xfb_tail_a fb_sa fb_n fb_tail VSSA sg13_lv_nmos w=1u l=4u ng=1      ; 1 uA each
 Xfb_tail_b fb_sb fb_n fb_tail VSSA sg13_lv_nmos w=1u l=4u ng=1

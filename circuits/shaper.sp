@@ -54,8 +54,8 @@ Xc_c cz SLOW cap_cmim w=23u l=23u                                   ; 0.8 pF
 * C_pz/Cf, the replica's current follows the CSA's feedback current even where the
 * transconductors limit, and SLOW's tail after 1 us stays within 0.1 % of its peak from
 * 5 to 50 fC. The same cancellation keeps the CSA's slow settling after WAKE off SLOW.
-Xfb_ref_p fb_n pb VDDA VDDA sg13_lv_pmos w=1.6u l=2u ng=1
-Xfb_ref fb_n fb_n fb_ref_s VSSA sg13_lv_nmos w=2u l=4u ng=1
+Xfb_ref_p fb_n pb VDDA VDDA sg13_lv_pmos w=0.8u l=2u ng=1
+Xfb_ref fb_n fb_n fb_ref_s VSSA sg13_lv_nmos w=1u l=4u ng=1
 Xfb_ref_sw fb_ref_s EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xfb_tail_a fb_sa fb_n fb_tail VSSA sg13_lv_nmos w=1u l=4u ng=1
 Xfb_tail_b fb_sb fb_n fb_tail VSSA sg13_lv_nmos w=1u l=4u ng=1
