@@ -42,7 +42,8 @@ Xcf OUT IN cap_cmim w=18.26u l=18.26u                               ; 0.5 pF
 
 * INPUT CASCODE BIAS
 * A replica of the cascode at its current density, 0.25 V below VDDA, holds the input
-* device's drain about 0.25 V below its source at every corner.
+* device's drain about 0.25 V below its source at every corner. Its gate line is filtered
+* like the bias lines.
 Xin_cg_r VDDA in_cg_s VSSA rppd w=1u l=376u b=0                     ; 100 kOhm
 Xin_cg_d in_cg_s in_cg_raw in_cg_raw VDDA sg13_lv_pmos w=2u l=0.25u ng=1
 Xin_cg_n in_cg_raw sink_g in_cg_ns VSSA sg13_lv_nmos w=2u l=1u ng=1 ; 2.5 uA
@@ -106,8 +107,8 @@ Xfb_snk_pw fb_nc fb_db fb_snkw_s VDDA sg13_lv_pmos w=6u l=12u ng=1   ; ten units
 
 * WAKE PATH
 * The wake diode conducts from OUT into IN only while OUT is above IN. It charges the
-* detector with the load current (30 uA) and is reverse biased once the loop has settled,
-* so it adds no gain to the settled loop in either mode.
+* detector with the load current (30 uA) and carries almost nothing once the loop has
+* settled, so it adds no gain to the settled loop in either mode.
 Xwk_sw wake_s wake_n OUT wake_s sg13_lv_pmos w=20u l=0.13u ng=4
 Xwk_diode IN IN wake_s wake_s sg13_lv_pmos w=80u l=0.25u ng=16      ; wide for a small drop, so the load still charges IN at ss and -25 C
 
