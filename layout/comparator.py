@@ -32,7 +32,7 @@ NWELL = (31, 0)
 
 TRACK_PITCH = 0.44    # Metal3 channel tracks
 GAP_PITCH = 0.44      # Metal2 tracks between DAC columns
-ROW_PITCH = 1.7       # DAC rows
+ROW_PITCH = 1.8       # DAC rows
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -40,11 +40,22 @@ layout.dbu = 0.001
 top = layout.create_cell("comparator")
 
 
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
 def box(cell, layer, x1, y1, x2, y2):
+    x1, y1, x2, y2 = map(grid, (x1, y1, x2, y2))
     cell.shapes(layout.layer(*layer)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
+def place(cell, x, y, mirror=False):
+    trans = pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, grid(x), grid(y))
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+
 def centred(cell, layer, x, y, width, height):
+    x, y = grid(x), grid(y)
     box(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
@@ -113,7 +124,8 @@ class Mos:
 
         # Gate bar
         box(self.cell, GATPOLY, fingers_x[0].left, top_edge + 0.10, active.right + 0.62, top_edge + 0.50)
-        box(self.cell, METAL1, fingers_x[0].left, top_edge + 0.185, active.right + 0.60, top_edge + 0.475)
+        box(self.cell, METAL1, fingers_x[0].left, top_edge + 0.23, active.right + 0.60, top_edge + 0.475)
+        centred(self.cell, METAL1, active.right + 0.40, top_edge + 0.33, 0.21, 0.29)
         contacts = [active.right + 0.40]
         for finger in fingers_x:
             if finger.width() >= 0.30:
@@ -152,11 +164,11 @@ class Channel:
         self.drops = {}
 
     def connect(self, net, x, y, side):
-        self.drops.setdefault(net, []).append((x, y, side))
+        self.drops.setdefault(net, []).append((grid(x), grid(y), side))
 
     def draw(self, bottom, order):
         self.bottom = bottom
-        self.y = {net: bottom + 0.4 + index * TRACK_PITCH for index, net in enumerate(order)}
+        self.y = {net: grid(bottom + 0.4) + index * TRACK_PITCH for index, net in enumerate(order)}
         missing = set(self.drops) - set(order)
         assert not missing, missing
         for net, drops in self.drops.items():
@@ -240,8 +252,8 @@ def draw_array(x0, y0):
 
     drain, source = device.strips[1], device.strips[0]
     active_top = device.active.top
-    bar_low, bar_high = active_top + 0.185, active_top + 0.475
-    bus_low, bus_high = -0.52, -0.22
+    bar_low, bar_high = active_top + 0.23, active_top + 0.475
+    bus_low, bus_high = -0.55, -0.25
     column_pitch = device.right + 0.8 + len(BIT_NETS) * GAP_PITCH + 0.44
     columns, rows = ARRAY_COLUMNS + 2, ARRAY_ROWS + 2
     width = columns * column_pitch
@@ -261,7 +273,7 @@ def draw_array(x0, y0):
             x = x0 + column * column_pitch
             inner = 0 < row < rows - 1 and 0 < column < columns - 1
             net = plan[(column - 1, row - 1)] if inner else "dummy"
-            top.insert(pya.DCellInstArray(device.cell.cell_index(), pya.DTrans(x, y)))
+            place(device.cell, x, y)
             box(top, METAL1, x + source.left, y + bus_low, x + source.right, y + source.bottom)
             if net == "dummy":
                 box(top, METAL1, x + drain.left, y + bus_low, x + drain.right, y + drain.bottom)
@@ -290,7 +302,7 @@ def draw_array(x0, y0):
     tie_high = top_y + 0.6
     for tie_y in (tie_low, tie_high):
         tie = layout.create_cell("ptap1", "SG13_dev", {"w": "%gu" % (width - 0.2), "l": "1u"})
-        top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(x0, tie_y)))
+        place(tie, x0, tie_y)
         via1(top, ground_x, tie_y + 0.5)
         box(top, METAL1, x0 + width - 0.5, tie_y + 0.03, ground_x + 0.145, tie_y + 0.97)
 
@@ -333,14 +345,17 @@ class Row:
                          fingers or int(values.get("ng", 1)))
         assert nets[3] == ("VDDD" if kind == "pmos" else "VSSD"), name
         x = self.x
-        trans = pya.DTrans(pya.DTrans.M0, x, self.y + device.bar_top)
-        top.insert(pya.DCellInstArray(device.cell.cell_index(), trans))
+        x = grid(x)
+        place(device.cell, x, self.y + device.bar_top, mirror=True)
         drain, gate, source = nets[0], nets[1], nets[2]
         for index in range(len(device.strips)):
             px, py = device.strip_pin(index)
+            # Small strips get a longer pad for the Metal1 minimum area
+            box(top, METAL1, x + px - 0.105, self.y + device.bar_top - device.active.top,
+                x + px + 0.105, self.y + device.bar_top - device.active.top + 0.5)
             drop(source if index % 2 == 0 else drain, x + px, self.y + device.bar_top - py)
         drop(gate, x + device.gate[0], self.y + device.bar_top - device.gate[1])
-        self.x = x + device.right + gap
+        self.x = grid(x + device.right + gap)
         self.extent = max(self.extent, device.height)
         return x, device
 
@@ -373,7 +388,7 @@ def draw_loads(x, y, first, second):
     spots = {}
     for index, segment in enumerate(order):
         sx = x + index * pitch
-        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(sx, base)))
+        place(cell, sx, base)
         spots[segment] = sx + width / 2
         if segment == "dummy":
             via_stack(sx + width / 2, near)
@@ -416,7 +431,7 @@ def draw_standard_cells(x, y, names):
     for name in names:
         values = DEVICES[name]
         copy, pins, extent = copies[values["model"]]
-        top.insert(pya.DCellInstArray(copy.cell_index(), pya.DTrans(x, y)))
+        place(copy, x, y)
         ports = [pin for pin in ("A", "B", "Y", "X") if pin in pins]
         nets = dict(zip(["Y" if "Y" in pins else "X"] + [pin for pin in ("A", "B") if pin in pins], values["nets"]))
         for pin in ports:
@@ -440,9 +455,9 @@ def draw_standard_cells(x, y, names):
 def build():
     array_top, array_right = draw_array(0.0, 3.0)
     net_names = sorted({net for values in DEVICES.values() for net in values["nets"]} | set(BIT_NETS) | {"dac_bias"})
-    channel_bottom = array_top + 0.3
+    channel_bottom = grid(array_top + 0.3)
     tracks = len(net_names)
-    row_y = channel_bottom + 0.4 + tracks * TRACK_PITCH + 0.6
+    row_y = grid(channel_bottom + 0.4 + tracks * TRACK_PITCH + 0.6)
 
     # NMOS devices
     row = Row(1.5, row_y)
@@ -477,13 +492,13 @@ def build():
     extent = row.extent
 
     # Wells and ties beyond the far ends of the devices
-    far = row_y + extent + 0.6
+    far = grid(row_y + extent + 0.6)
     tie = layout.create_cell("ptap1", "SG13_dev", {"w": "%gu" % (nmos_end - 0.5), "l": "1u"})
-    top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(0.5, far)))
+    place(tie, 0.5, far)
     drop("VSSD", 0.9, far + 0.5)
     box(top, NWELL, pmos_start - 1.8, row_y - 0.6, pmos_end - 0.3, far + 1.6)
     tie = layout.create_cell("ntap1", "SG13_dev", {"w": "%gu" % (pmos_end - pmos_start + 0.9), "l": "1u"})
-    top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(pmos_start - 1.5, far + 0.2)))
+    place(tie, pmos_start - 1.5, far + 0.2)
     drop("VDDD", pmos_start - 1.0, far + 0.7)
 
     # Standard cells and loads
