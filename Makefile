@@ -33,3 +33,11 @@ datasheet:
 
 clean:
 	rm -rf build
+
+.PHONY: layout core
+
+layout:
+	$${PYTHON_EXE:-python3} layout/comparator.py build/layout/comparator.gds
+
+core: layout
+	$(SIGNOFF) run signoff/comparator.toml
