@@ -10,7 +10,7 @@ sys.path += [KIT + "/libs.tech/klayout/python",
              KIT + "/libs.tech/klayout/python/pycell4klayout-api/source/python"]
 
 import pya
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "circuits", "comparator.sp")
@@ -35,7 +35,7 @@ NWELL = (31, 0)
 
 TRACK_PITCH = 0.44    # Metal3 channel tracks
 GAP_PITCH = 0.44      # Metal2 tracks between DAC columns
-ROW_PITCH = 1.8       # DAC rows, Metal1 at 0.22 um where the lines are wide
+ROW_PITCH = 1.8       # DAC rows, 0.22 um between wide Metal1
 ARRAY_COLUMNS = 8
 
 layout = pya.Layout()
@@ -131,7 +131,7 @@ class Mos:
         self.right = self.active.right
         edge = self.active.top
 
-        # Gate bar above the active area, contacted over each wide finger and past the last strip
+        # Gate bar and contacts
         box(self.cell, GATPOLY, poly[0].left, edge + 0.10, self.right + 0.62, edge + 0.50)
         box(self.cell, METAL1, poly[0].left, edge + 0.23, self.right + 0.60, edge + 0.475)
         centred(self.cell, METAL1, self.right + 0.40, edge + 0.33, 0.21, 0.29)
@@ -211,9 +211,8 @@ def drop(net, x, y):
 
 
 # TRIM DAC ARRAY
-# The reference mirror, the binary units and the half-LSB unit share one array with a common gate
-# (dac_bias) and source, inside a ring of dummies. Every net's units come in pairs that are
-# point-symmetric about the centre, and the pairs of each net are spread over the array.
+# The reference mirror, the binary units and the half-LSB unit share one array inside a ring of
+# dummies. Every net's units come in pairs that are point-symmetric about the centre.
 
 def dac_units():
     units = collections.Counter()
@@ -235,7 +234,7 @@ def array_plan(units, rows):
     def reverse(value, bits):
         return int(format(value, "0%db" % bits)[::-1], 2)
 
-    # Nets with an odd count meet in the pairs nearest the centre
+    # Odd counts share the centre pairs
     plan = {}
     odd = sorted(net for net, count in units.items() if count % 2)
     centre = sorted(spots, key=lambda spot: (abs(spot[0] - (ARRAY_COLUMNS - 1) / 2) + abs(spot[1] - (rows - 1) / 2), spot))
@@ -247,7 +246,7 @@ def array_plan(units, rows):
     pairs = {net: count // 2 for net, count in units.items()}
     pairs["dummy"] = len(spots) - sum(pairs.values())
     assert pairs["dummy"] >= 0, pairs
-    # Bit-reversed Morton order visits the half array evenly in both directions
+    # Bit-reversed Morton order
     bits = max(math.ceil(math.log2(half_rows)), math.ceil(math.log2(ARRAY_COLUMNS)))
 
     def morton(spot):
@@ -297,14 +296,14 @@ def draw_array(x0, y0):
             place(device.cell, x, y)
             box(top, METAL1, x + source.left, y + bus_low, x + source.right, y + source.bottom)
 
-            # Dummies are grounded at every terminal
+            # Grounded dummies
             if net == "dummy":
                 box(top, METAL1, x + drain.left, y + bus_low, x + drain.right, y + drain.bottom)
                 box(top, METAL1, x + source.left, y + source.top, x + source.right, y + bar_high)
                 box(top, METAL1, x + source.left, y + bar_low, x + device.right, y + bar_high)
                 continue
 
-            # Drain to the gate bus or to its bit's track
+            # Drain to gate bus or track
             if net == "dac_bias":
                 box(top, METAL1, x + drain.left, y + drain.top, x + drain.right, y + bar_high)
             else:
@@ -313,7 +312,8 @@ def draw_array(x0, y0):
                 via1(top, track, y + (drain.bottom + drain.top) / 2)
                 lowest.setdefault((column, net), y)
 
-            # Gate bus, broken at a dummy and fed from both ends
+            # Gate bus between both straps
+            # It must stop at an inner dummy, whose gate is grounded, so it is fed from both ends.
             if column == 1:
                 box(top, METAL1, bias_left - 0.105, y + bar_low, x + device.right, y + bar_high)
                 via1(top, bias_left, y + (bar_low + bar_high) / 2)
@@ -323,7 +323,7 @@ def draw_array(x0, y0):
                 box(top, METAL1, x + device.right, y + bar_low, bias_right + 0.105, y + bar_high)
                 via1(top, bias_right, y + (bar_low + bar_high) / 2)
 
-    # Substrate ties below and above
+    # Substrate ties
     tie_low = y0 + bus_low - 1.4
     tie_high = y0 + (rows - 1) * ROW_PITCH + device.bar_top + 0.6
     tie = pcell("ptap1", w=width - 0.2, l=1.0)
@@ -332,7 +332,7 @@ def draw_array(x0, y0):
         box(top, METAL1, x0 + width - 0.5, tie_y + 0.03, ground_x + 0.145, tie_y + 0.97)
         via1(top, ground_x, tie_y + 0.5)
 
-    # Straps up to the channel
+    # Straps to the channel
     end_y = tie_high + 1.2
     for (column, net), low in sorted(lowest.items()):
         track = track_x(column, net)
@@ -347,8 +347,7 @@ def draw_array(x0, y0):
 
 
 # DEVICES ABOVE THE CHANNEL
-# Each transistor is mirrored so that its gate bar faces the channel, and every strip and gate drops
-# to its net on Metal4. Transistors of one kind form a group with a tie strip along its far side.
+# Transistors are mirrored so that their gate bars face the channel.
 
 class Row:
     def __init__(self, x, y):
@@ -395,7 +394,7 @@ class Row:
             drop("VSSD", start + 0.6, far + 0.5)
         self.x = grid(end + 2.0)
 
-    # Two loads as series halves in the order dummy A B B A dummy, with the halves joined at the far end
+    # Load pair, dummy A B B A dummy
     def loads(self, first, second):
         values = DEVICES[first]
         assert (DEVICES[second]["w"], DEVICES[second]["l"]) == (values["w"], values["l"])
@@ -423,7 +422,7 @@ class Row:
         box(top, METAL2, centre["a1"], far - 0.145, centre["a2"], far + 0.145)
         self.x = grid(self.x + 6 * (width + 1.2) + 1.0)
 
-    # Kit cells abut in one row, and their rails run on past the last one to reach the channel
+    # Kit standard cells
     def standard_cells(self, names):
         library = pya.Layout()
         library.read(STDCELLS)
@@ -457,9 +456,8 @@ class Row:
 
 
 # FLOORPLAN
-# The trim array sits below the channel. Above it, from left to right: bias and power switches, tails,
-# trim switches, then each stage beside its loads so that out1, out2 and out3 stay short. The fast
-# nodes take the channel tracks next to the devices.
+# Each stage sits beside its loads, and the fast nodes take the tracks next to the devices, to keep
+# the wiring on out1, out2 and out3 short.
 
 FAST_NETS = ["tail1", "tail2", "tail3", "FAST", "VREF_F", "out1n", "out1p", "out2n", "out2p",
              "out3b", "out3", "inv_out", "buf_in"]
