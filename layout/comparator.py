@@ -34,6 +34,8 @@ METAL4 = (50, 0)
 NWELL = (31, 0)
 
 TRACK_PITCH = 0.44    # Metal3 channel tracks
+FAST_PITCH = 1.2      # channel tracks of the fast nodes, against coupling
+GATE_REACH = 0.7      # gate drop beyond the last strip, away from the drain's drop
 GAP_PITCH = 0.44      # Metal2 tracks between DAC columns
 ROW_PITCH = 1.8       # DAC rows, 0.22 um between wide Metal1
 ARRAY_COLUMNS = 8
@@ -132,10 +134,10 @@ class Mos:
         edge = self.active.top
 
         # Gate bar and contacts
-        box(self.cell, GATPOLY, poly[0].left, edge + 0.10, self.right + 0.62, edge + 0.50)
-        box(self.cell, METAL1, poly[0].left, edge + 0.23, self.right + 0.60, edge + 0.475)
-        centred(self.cell, METAL1, self.right + 0.40, edge + 0.33, 0.21, 0.29)
-        contacts = [self.right + 0.40]
+        box(self.cell, GATPOLY, poly[0].left, edge + 0.10, self.right + GATE_REACH + 0.22, edge + 0.50)
+        box(self.cell, METAL1, poly[0].left, edge + 0.23, self.right + GATE_REACH + 0.20, edge + 0.475)
+        centred(self.cell, METAL1, self.right + GATE_REACH, edge + 0.33, 0.21, 0.29)
+        contacts = [self.right + GATE_REACH]
         for finger in poly:
             if finger.width() >= 0.30:
                 count = max(1, int((finger.width() - 0.14) / 1.0))
@@ -146,7 +148,7 @@ class Mos:
                     contacts += [finger.left + 0.15 + index * step for index in range(count)]
         for x in contacts:
             centred(self.cell, CONT, x, edge + 0.33, 0.16, 0.16)
-        self.gate = (self.right + 0.40, edge + 0.33)
+        self.gate = (self.right + GATE_REACH, edge + 0.33)
         self.bar_top = edge + 0.50
         self.height = self.bar_top - min(self.active.bottom, poly[0].bottom)
 
@@ -169,9 +171,16 @@ class Channel:
     def connect(self, net, x, y, side):
         self.drops[net].append((grid(x), grid(y), side))
 
-    def draw(self, bottom, order):
-        assert not set(self.drops) - set(order), set(self.drops) - set(order)
-        self.y = {net: grid(bottom + 0.4) + index * TRACK_PITCH for index, net in enumerate(order)}
+    def arrange(self, bottom, order, fast):
+        self.y, y = {}, bottom + 0.4
+        for net in order:
+            y += FAST_PITCH / 2 if net in fast else 0
+            self.y[net] = grid(y)
+            y += FAST_PITCH / 2 if net in fast else TRACK_PITCH
+        return y
+
+    def draw(self):
+        assert not set(self.drops) - set(self.y), set(self.drops) - set(self.y)
         for net, drops in self.drops.items():
             y = self.y[net]
             xs = [x for x, _, _ in drops]
@@ -280,7 +289,7 @@ def draw_array(x0, y0):
     def track_x(column, net):
         return x0 + column * column_pitch + device.right + 0.8 + tracks.index(net) * GAP_PITCH
 
-    bias_left = x0 + device.right + 1.2
+    bias_left = x0 + device.right + GATE_REACH + 1.0
     bias_right = track_x(columns - 2, tracks[-1]) + GAP_PITCH
     ground_x = x0 + width + 0.5
     lowest = {}
@@ -371,7 +380,7 @@ class Row:
             box(top, METAL1, x + px - 0.105, base - device.active.top, x + px + 0.105, base - device.active.top + 0.5)
             drop(source if index % 2 == 0 else drain, x + px, base - py)
         drop(gate, x + device.gate[0], base - device.gate[1])
-        self.x = grid(x + device.right + 1.0)
+        self.x = grid(x + device.right + GATE_REACH + 0.6)
         self.extent = max(self.extent, device.height)
 
     def group(self, kind, names):
@@ -459,8 +468,8 @@ class Row:
 # Each stage sits beside its loads, and the fast nodes take the tracks next to the devices, to keep
 # the wiring on out1, out2 and out3 short.
 
-FAST_NETS = ["tail1", "tail2", "tail3", "FAST", "VREF_F", "out1n", "out1p", "out2n", "out2p",
-             "out3b", "out3", "inv_out", "buf_in"]
+FAST_NETS = ["tail3", "tail2", "out3b", "tail1", "out1n", "VREF_F", "out2n", "FAST", "out3", "out1p",
+             "buf_in", "out2p", "inv_out"]
 
 
 def build():
@@ -469,7 +478,9 @@ def build():
     slow = sorted(nets - set(FAST_NETS) - set(bit_nets) - {"VSSD", "dac_bias"})
     order = ["VSSD", "dac_bias"] + bit_nets + slow + [net for net in FAST_NETS if net in nets]
     channel_bottom = grid(array_top + 0.3)
-    row = Row(0.0, grid(channel_bottom + 0.4 + len(order) * TRACK_PITCH + 0.6))
+    fast = [net for net in FAST_NETS if net in nets]
+    channel_top = channel.arrange(channel_bottom, order, fast)
+    row = Row(0.0, grid(channel_top + 0.6))
 
     # Bias, tails and trim switches
     row.group("pmos", ["XSWL", "XSWM", "XPD", "XPN", "XPDAC"])
@@ -494,7 +505,7 @@ def build():
     row.group("pmos", ["XIP", "XIP2"])
     row.standard_cells(["XENB", "XCOMP", "XZC"])
 
-    channel.draw(channel_bottom, order)
+    channel.draw()
     for port in PORTS:
         channel.label(port)
 
