@@ -431,6 +431,32 @@ class Row:
         box(top, METAL2, centre["a1"], far - 0.145, centre["a2"], far + 0.145)
         self.x = grid(self.x + 6 * (width + 1.2) + 1.0)
 
+    # Single resistor, folded in an even number of series segments between dummies
+    def resistor(self, name, tallest=40.0):
+        values = DEVICES[name]
+        width, length = microns(values["w"]), microns(values["l"])
+        count = 2 * math.ceil(length / (2 * tallest))
+        cell = pcell("rppd", w=width, l=grid(length / count), b=0)
+        placed[name] += 1
+        base = self.y + 0.8
+        near, far = base - 0.28, base + grid(length / count) + 0.28
+        pitch = width + 1.2
+        centres = []
+        for index in range(count + 2):
+            x = grid(self.x + index * pitch)
+            place(cell, x, base)
+            centres.append(x + width / 2)
+        for x in (centres[0], centres[-1]):
+            drop("VSSD", x, near)
+            via1(top, x, far)
+            box(top, METAL2, x - 0.1, near, x + 0.1, far)
+        drop(values["nets"][0], centres[1], near)
+        drop(values["nets"][1], centres[-2], near)
+        for index in range(1, count):
+            y = far if index % 2 else near
+            box(top, METAL1, centres[index], y - 0.15, centres[index + 1], y + 0.15)
+        self.x = grid(self.x + (count + 2) * pitch + 1.0)
+
     # Kit standard cells
     def standard_cells(self, names):
         library = pya.Layout()
@@ -468,8 +494,8 @@ class Row:
 # Each stage sits beside its loads, and the fast nodes take the tracks next to the devices, to keep
 # the wiring on out1, out2 and out3 short.
 
-FAST_NETS = ["tail3", "tail2", "out3b", "tail1", "out1n", "VREF_F", "out2n", "FAST", "out3", "out1p",
-             "buf_in", "out2p", "inv_out"]
+FAST_NETS = ["tail4", "tail3", "tail2", "tail1", "out1p", "out3n", "VREF_F", "out2p", "mirror4", "FAST",
+             "out3p", "out1n", "out4", "decision_b", "out2n", "decision"]
 
 
 def build():
@@ -482,9 +508,9 @@ def build():
     channel_top = channel.arrange(channel_bottom, order, fast)
     row = Row(0.0, grid(channel_top + 0.6))
 
-    # Bias, tails and trim switches
-    row.group("pmos", ["XSWL", "XSWM", "XPD", "XPN", "XPDAC"])
-    row.group("nmos", ["XT1", "XT2", "XT3", "XND", "XOFFN", "XOFFL", "XOFFM", "XOFFD",
+    # Bias and trim switches
+    row.group("pmos", ["XSWL", "XSWM", "XPD", "XPN", "XPDAC", "XPK"])
+    row.group("nmos", ["XND", "XNK", "XOFFN", "XOFFK", "XOFFL", "XOFFM", "XOFFD",
                        "XSP0", "XSP1", "XSP2", "XSP3", "XSP4", "XSP5", "XSH"])
     row.group("pmos", ["XSN0", "XSN1", "XSN2", "XSN3", "XSN4", "XSN5", "XSHD"])
 
@@ -493,16 +519,20 @@ def build():
     fingers = int(pair["ng"])
     half = {"width": microns(pair["w"]) / 2, "fingers": fingers // 2}
     dummy = {"nets": ["VSSD"] * 4, "width": microns(pair["w"]) / fingers, "fingers": 1, "length": microns(pair["l"])}
-    row.group("nmos", [("DUMMY", dummy), ("XM1A", half), ("XM1B", half), ("XM1B", half), ("XM1A", half),
+    row.group("nmos", ["XT1", ("DUMMY", dummy), ("XM1A", half), ("XM1B", half), ("XM1B", half), ("XM1A", half),
                        ("DUMMY", dummy)])
     row.loads("XRL1A", "XRL1B")
 
-    # Second and third stages, inverters and gates
-    row.group("nmos", ["XM2A", "XM2B"])
+    # Second to fourth stages
+    row.group("nmos", ["XT2", "XM2A", "XM2B"])
     row.loads("XRL2A", "XRL2B")
     row.loads("XRL3A", "XRL3B")
-    row.group("nmos", ["XM3A", "XM3B", "XOFFX", "XIN", "XIN2"])
-    row.group("pmos", ["XIP", "XIP2"])
+    row.group("nmos", ["XT3", "XM3A", "XM3B", "XM4A", "XM4B", "XT4", "XOFFX"])
+    row.resistor("XR4")
+
+    # Decision stage and gates
+    row.group("pmos", ["XP4A", "XP4B", "XP5", "XIP2"])
+    row.group("nmos", ["XT5", "XOFFC", "XIN2"])
     row.standard_cells(["XENB", "XCOMP", "XZC"])
 
     channel.draw()
