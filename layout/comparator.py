@@ -408,21 +408,21 @@ class Row:
         values = DEVICES[first]
         assert (DEVICES[second]["w"], DEVICES[second]["l"]) == (values["w"], values["l"])
         assert DEVICES[second]["nets"][0] == values["nets"][0]
-        width, length = microns(values["w"]), microns(values["l"]) / 2
-        cell = pcell("rppd", w=width, l=length, b=0)
+        width, length = microns(values["w"]), microns(values["l"])
+        lengths = {1: grid(length / 2), 2: length - grid(length / 2)}    # halves on the 5 nm grid
         placed[first] += 1
         placed[second] += 1
         nets = {"a1": values["nets"][0], "b1": values["nets"][0], "b2": DEVICES[second]["nets"][1],
-                "a2": values["nets"][1], "dummy": "VSSD"}
+                "a2": values["nets"][1], "dummy1": "VSSD", "dummy2": "VSSD"}
         base = self.y + 0.8
-        near, far = base - 0.28, base + length + 0.28
+        near, far = base - 0.28, base + lengths[1] + 0.28
         centre = {}
-        for index, segment in enumerate(["dummy", "a1", "b1", "b2", "a2", "dummy"]):
+        for index, segment in enumerate(["dummy1", "a1", "b1", "b2", "a2", "dummy2"]):
             x = grid(self.x + index * (width + 1.2))
-            place(cell, x, base)
+            place(pcell("rppd", w=width, l=lengths[int(segment[-1])], b=0), x, base)
             centre[segment] = x + width / 2
             drop(nets[segment], centre[segment], near)
-            if segment == "dummy":
+            if segment.startswith("dummy"):
                 via1(top, centre[segment], far)
                 box(top, METAL2, centre[segment] - 0.1, near, centre[segment] + 0.1, far)
         box(top, METAL1, centre["b1"], far - 0.15, centre["b2"], far + 0.15)
@@ -436,15 +436,17 @@ class Row:
         values = DEVICES[name]
         width, length = microns(values["w"]), microns(values["l"])
         count = 2 * math.ceil(length / (2 * tallest))
-        cell = pcell("rppd", w=width, l=grid(length / count), b=0)
+        segment = grid(length / count)
+        lengths = [segment] * count
+        lengths[-1] = length - segment * (count - 1)
         placed[name] += 1
         base = self.y + 0.8
-        near, far = base - 0.28, base + grid(length / count) + 0.28
+        near, far = base - 0.28, base + segment + 0.28
         pitch = width + 1.2
         centres = []
-        for index in range(count + 2):
+        for index, piece in enumerate([segment] + lengths + [segment]):
             x = grid(self.x + index * pitch)
-            place(cell, x, base)
+            place(pcell("rppd", w=width, l=piece, b=0), x, base)
             centres.append(x + width / 2)
         for x in (centres[0], centres[-1]):
             drop("VSSD", x, near)
@@ -517,6 +519,7 @@ def build():
     # First stage, common centroid between dummies
     pair = DEVICES["XM1A"]
     fingers = int(pair["ng"])
+    assert fingers % 2 == 0 and DEVICES["XM1B"]["ng"] == pair["ng"], "the pair splits in equal halves"
     half = {"width": microns(pair["w"]) / 2, "fingers": fingers // 2}
     dummy = {"nets": ["VSSD"] * 4, "width": microns(pair["w"]) / fingers, "fingers": 1, "length": microns(pair["l"])}
     row.group("nmos", ["XT1", ("DUMMY", dummy), ("XM1A", half), ("XM1B", half), ("XM1B", half), ("XM1A", half),
