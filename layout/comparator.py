@@ -352,17 +352,27 @@ def draw_array(x0, y0):
         channel.connect("dac_bias", x, end_y, "below")
     box(top, METAL2, ground_x - 0.1, tie_low + 0.3, ground_x + 0.1, end_y)
     channel.connect("VSSD", ground_x, end_y, "below")
-    return end_y, tracks
+    return end_y, tracks, ground_x
 
 
-# DEVICES ABOVE THE CHANNEL
-# Transistors are mirrored so that their gate bars face the channel.
+# DEVICE ROWS
+# Above the channel, transistors are mirrored so that their gate bars face it, and they drop to it on
+# Metal4. Below it, right of the array, they stand upright and reach it on Metal2.
 
 class Row:
-    def __init__(self, x, y):
+    def __init__(self, x, y, side="above"):
         self.x = x
         self.y = y
+        self.side = side
+        self.sign = 1 if side == "above" else -1
         self.extent = 0.0
+
+    def drop(self, net, x, y):
+        if self.side == "above":
+            drop(net, x, y)
+        else:
+            via1(top, x, y)
+            channel.connect(net, x, y, "below")
 
     def mos(self, name, nets=None, width=None, fingers=None, length=None):
         values = DEVICES.get(name, {})
@@ -372,14 +382,18 @@ class Row:
         device = Mos.get(kind, width or microns(values["w"]), length or microns(values["l"]),
                          fingers or int(values.get("ng", 1)))
         placed[name] += 1
-        x, base = grid(self.x), self.y + device.bar_top
-        place(device.cell, x, base, mirror=True)
+        x, base = grid(self.x), self.y + self.sign * device.bar_top
+
+        def at(local):
+            return base - self.sign * local
+
+        place(device.cell, x, base, mirror=self.side == "above")
         drain, gate, source = nets[:3]
         for index, strip in enumerate(device.strips):
-            px, py = strip.center().x, device.active.top - 0.145
-            box(top, METAL1, x + px - 0.105, base - device.active.top, x + px + 0.105, base - device.active.top + 0.5)
-            drop(source if index % 2 == 0 else drain, x + px, base - py)
-        drop(gate, x + device.gate[0], base - device.gate[1])
+            px = strip.center().x
+            box(top, METAL1, x + px - 0.105, at(device.active.top), x + px + 0.105, at(device.active.top - 0.5))
+            self.drop(source if index % 2 == 0 else drain, x + px, at(device.active.top - 0.145))
+        self.drop(gate, x + device.gate[0], at(device.gate[1]))
         self.x = grid(x + device.right + GATE_REACH + 0.6)
         self.extent = max(self.extent, device.height)
 
@@ -393,14 +407,15 @@ class Row:
             else:
                 self.mos(name)
         end = self.x
-        far = grid(self.y + self.extent + 0.6)
+        far = grid(self.y + self.sign * (self.extent + 0.6))
+        strip = far + (0.0 if self.sign > 0 else -1.0)
         if kind == "pmos":
-            box(top, NWELL, start - 0.3, self.y - 0.6, end - 0.3, far + 1.6)
-            place(pcell("ntap1", w=end - start - 0.6, l=1.0), start, far + 0.2)
-            drop("VDDD", start + 0.6, far + 0.7)
+            box(top, NWELL, start - 0.3, self.y - self.sign * 0.6, end - 0.3, far + self.sign * 1.6)
+            place(pcell("ntap1", w=end - start - 0.6, l=1.0), start, strip + self.sign * 0.2)
+            self.drop("VDDD", start + 0.6, strip + self.sign * 0.2 + 0.5)
         else:
-            place(pcell("ptap1", w=end - start - 0.6, l=1.0), start, far)
-            drop("VSSD", start + 0.6, far + 0.5)
+            place(pcell("ptap1", w=end - start - 0.6, l=1.0), start, strip)
+            self.drop("VSSD", start + 0.6, strip + 0.5)
         self.x = grid(end + 2.0)
 
     # Load pair, dummy A B B A dummy
@@ -501,7 +516,7 @@ FAST_NETS = ["tail4", "tail3", "tail2", "tail1", "out1p", "out3n", "VREF_F", "ou
 
 
 def build():
-    array_top, bit_nets = draw_array(0.0, 3.0)
+    array_top, bit_nets, array_right = draw_array(0.0, 3.0)
     nets = {net for values in DEVICES.values() for net in values["nets"]}
     slow = sorted(nets - set(FAST_NETS) - set(bit_nets) - {"VSSD", "dac_bias"})
     order = ["VSSD", "dac_bias"] + bit_nets + slow + [net for net in FAST_NETS if net in nets]
@@ -510,10 +525,13 @@ def build():
     channel_top = channel.arrange(channel_bottom, order, fast)
     row = Row(0.0, grid(channel_top + 0.6))
 
-    # Bias and trim switches
+    # Tails and bias sinks, right of the array
+    Row(grid(array_right + 2.0), channel_bottom, "below").group(
+        "nmos", ["XT1", "XT2", "XT3", "XT4", "XND", "XNK", "XOFFN", "XOFFK", "XOFFL", "XOFFM", "XOFFD"])
+
+    # Bias mirrors and trim switches
     row.group("pmos", ["XSWL", "XSWM", "XPD", "XPN", "XPDAC", "XPK"])
-    row.group("nmos", ["XND", "XNK", "XOFFN", "XOFFK", "XOFFL", "XOFFM", "XOFFD",
-                       "XSP0", "XSP1", "XSP2", "XSP3", "XSP4", "XSP5", "XSH"])
+    row.group("nmos", ["XSP0", "XSP1", "XSP2", "XSP3", "XSP4", "XSP5", "XSH"])
     row.group("pmos", ["XSN0", "XSN1", "XSN2", "XSN3", "XSN4", "XSN5", "XSHD"])
 
     # First stage, common centroid between dummies
@@ -522,15 +540,15 @@ def build():
     assert fingers % 2 == 0 and DEVICES["XM1B"]["ng"] == pair["ng"], "the pair splits in equal halves"
     half = {"width": microns(pair["w"]) / 2, "fingers": fingers // 2}
     dummy = {"nets": ["VSSD"] * 4, "width": microns(pair["w"]) / fingers, "fingers": 1, "length": microns(pair["l"])}
-    row.group("nmos", ["XT1", ("DUMMY", dummy), ("XM1A", half), ("XM1B", half), ("XM1B", half), ("XM1A", half),
+    row.group("nmos", [("DUMMY", dummy), ("XM1A", half), ("XM1B", half), ("XM1B", half), ("XM1A", half),
                        ("DUMMY", dummy)])
     row.loads("XRL1A", "XRL1B")
 
     # Second to fourth stages
-    row.group("nmos", ["XT2", "XM2A", "XM2B"])
+    row.group("nmos", ["XM2A", "XM2B"])
     row.loads("XRL2A", "XRL2B")
     row.loads("XRL3A", "XRL3B")
-    row.group("nmos", ["XT3", "XM3A", "XM3B", "XM4A", "XM4B", "XT4", "XOFFX"])
+    row.group("nmos", ["XM3A", "XM3B", "XM4A", "XM4B", "XOFFX"])
     row.resistor("XR4")
 
     # Decision stage and gates
