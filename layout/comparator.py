@@ -508,9 +508,10 @@ class Row:
 
 
 # FLOORPLAN
-# Each stage sits beside its loads, and the fast nodes take the tracks next to the devices, to keep
-# the wiring on out1, out2 and out3 short.
+# Each stage sits beside its loads to keep the wiring on its outputs short.
 
+# Fast tracks from the bottom up. No stage's input runs next to its output, where the stage's gain
+# would multiply the coupling, and the decision nodes lie nearest the devices.
 FAST_NETS = ["tail4", "tail3", "tail2", "tail1", "out1p", "out3n", "VREF_F", "out2p", "mirror4", "FAST",
              "out3p", "out1n", "out4", "decision_b", "out2n", "decision"]
 
