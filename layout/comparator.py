@@ -233,41 +233,46 @@ def dac_units():
     return units
 
 
-def array_plan(units, rows):
+def array_plan(units, rows, column_pitch):
     half_rows = rows // 2
     spots = [(column, row) for row in range(half_rows) for column in range(ARRAY_COLUMNS)]
+    middle = ((ARRAY_COLUMNS - 1) / 2, (rows - 1) / 2)
 
     def mirror(spot):
         return (ARRAY_COLUMNS - 1 - spot[0], rows - 1 - spot[1])
 
-    def reverse(value, bits):
-        return int(format(value, "0%db" % bits)[::-1], 2)
+    def distance(one, other):
+        return math.hypot((one[0] - other[0]) * column_pitch, (one[1] - other[1]) * ROW_PITCH)
 
     # Odd counts share the centre pairs
     plan = {}
     odd = sorted(net for net, count in units.items() if count % 2)
-    centre = sorted(spots, key=lambda spot: (abs(spot[0] - (ARRAY_COLUMNS - 1) / 2) + abs(spot[1] - (rows - 1) / 2), spot))
+    spots.sort(key=lambda spot: (distance(spot, middle), spot))
     for first, second in zip(odd[0::2], odd[1::2] + ["dummy"]):
-        spot = centre.pop(0)
+        spot = spots.pop(0)
         plan[spot], plan[mirror(spot)] = first, second
+
+    # Spare spots become dummies in the outer columns, one a row, so that no stretch of the gate bus
+    # is cut off from both straps
+    pairs = {net: count // 2 for net, count in units.items() if count > 1}
+    spare = len(spots) - sum(pairs.values())
+    assert 0 <= spare <= half_rows and "dummy" not in plan.values(), (spare, plan)
+    for index in range(spare):
+        spot = (0, int((index + 0.5) * half_rows / spare))
         spots.remove(spot)
+        plan[spot] = plan[mirror(spot)] = "dummy"
 
-    pairs = {net: count // 2 for net, count in units.items()}
-    pairs["dummy"] = len(spots) - sum(pairs.values())
-    assert pairs["dummy"] >= 0, pairs
-    # Bit-reversed Morton order
-    bits = max(math.ceil(math.log2(half_rows)), math.ceil(math.log2(ARRAY_COLUMNS)))
-
-    def morton(spot):
-        return sum(((spot[0] >> bit) & 1) << (2 * bit) | ((spot[1] >> bit) & 1) << (2 * bit + 1) for bit in range(bits))
-
-    spots.sort(key=lambda spot: reverse(morton(spot), 2 * bits))
-    given = dict.fromkeys(pairs, 0)
-    for index, spot in enumerate(spots):
-        open_nets = sorted(name for name in pairs if given[name] < pairs[name])
-        net = max(open_nets, key=lambda name: (pairs[name] * (index + 1) / len(spots) - given[name], pairs[name]))
-        given[net] += 1
-        plan[spot] = plan[mirror(spot)] = net
+    # Smaller nets first, each pair as far as it can be from the net's others; the largest takes the rest
+    order = sorted(pairs, key=lambda net: (pairs[net], net))
+    for net in order[:-1]:
+        for _ in range(pairs[net]):
+            own = [spot for spot, name in plan.items() if name == net]
+            spot = max(spots, key=lambda spot: (min((distance(end, other) for end in (spot, mirror(spot))
+                                                     for other in own), default=0.0), -distance(spot, middle)))
+            spots.remove(spot)
+            plan[spot] = plan[mirror(spot)] = net
+    for spot in spots:
+        plan[spot] = plan[mirror(spot)] = order[-1]
     return plan
 
 
@@ -276,13 +281,13 @@ def draw_array(x0, y0):
     device = Mos.get("nmos", microns(unit["w"]), microns(unit["l"]), 1)
     units = dac_units()
     rows_inside = 2 * math.ceil(sum(units.values()) / ARRAY_COLUMNS / 2)
-    plan = array_plan(units, rows_inside)
     tracks = sorted(net for net in units if net != "dac_bias")
+    column_pitch = device.right + 0.8 + (len(tracks) + 1) * GAP_PITCH
+    plan = array_plan(units, rows_inside, column_pitch)
 
     drain, source = device.strips[1], device.strips[0]
     bar_low, bar_high = device.active.top + 0.23, device.active.top + 0.475
     bus_low, bus_high = -0.55, -0.25
-    column_pitch = device.right + 0.8 + (len(tracks) + 1) * GAP_PITCH
     columns, rows = ARRAY_COLUMNS + 2, rows_inside + 2
     width = columns * column_pitch
 
