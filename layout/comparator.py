@@ -409,7 +409,7 @@ class Row:
         for name in names:
             if isinstance(name, tuple):
                 self.mos(name[0], **name[1])
-            else:
+            elif name in DEVICES:
                 self.mos(name)
         end = self.x
         far = grid(self.y + self.sign * (self.extent + 0.6))
@@ -561,6 +561,16 @@ def build():
     row.group("pmos", ["XP4A", "XP4B", "XP5", "XIP2"])
     row.group("nmos", ["XT5", "XOFFC", "XIN2"])
     row.standard_cells(["XENB", "XCOMP", "XZC"])
+
+    # Devices that the floorplan does not name yet
+    left = sorted(set(DEVICES) - set(placed))
+    for kind in ("nmos", "pmos"):
+        names = [name for name in left if DEVICES[name]["model"] == "sg13_lv_" + kind]
+        if names:
+            row.group(kind, names)
+    for name in left:
+        if DEVICES[name]["model"] == "rppd":
+            row.resistor(name)
 
     channel.draw()
     for port in PORTS:
