@@ -23,7 +23,7 @@ mismatch: rtl
 # Outside CI: each block's shortest bench at the corners that CI does not run.
 # The results are kept in doc/crossings.md, misses included.
 crossings: rtl
-	$(SIGNOFF) sim benches/crossings.toml startup stability noise tac --out build/signoff/crossings
+	$(SIGNOFF) sim benches/crossings.toml startup stability noise tac frontend core --out build/signoff/crossings
 
 test: rtl
 	python3 -m unittest discover -s tests -v
