@@ -5,7 +5,7 @@ giro-cross frontend: saturation margins of the charge amplifier's sink and casco
 .include ../circuits/differentiator.sp
 .include ../circuits/comparator.sp
 
-.param q_event=60f
+.param q_event=80f
 .param t_event=4u
 
 * SUPPLIES AND CONTROLS
