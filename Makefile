@@ -25,7 +25,7 @@ mismatch: rtl
 crossings: rtl
 	$(SIGNOFF) sim benches/crossings.toml startup stability noise tac frontend core --out build/signoff/crossings
 
-test: rtl
+test: rtl layout
 	python3 -m unittest discover -s tests -v
 	$(MAKE) -C rtl test
 	for config in signoff/*.toml; do \
