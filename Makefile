@@ -15,10 +15,14 @@ typical: rtl
 corners: rtl
 	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --samples 0 || exit 1; done
 
-# Thirty samples a corner, against ten in CI. The table is kept, misses included.
-mismatch: rtl
-	$(SIGNOFF) sim $(CONFIG) threshold --samples 30 | tee build/mismatch.log
-	cp build/signoff/giro-cross.sim.threshold/spec/table.md doc/mismatch_table.md
+# Thirty samples a corner of the trim, and 300 of the comparator's untrimmed
+# offset, against ten and none in CI. The tables are kept, misses included.
+mismatch: rtl layout
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) threshold --samples 30 --out build/signoff/mismatch_threshold | tee build/mismatch.log
+	cp build/signoff/mismatch_threshold/spec/table.md doc/mismatch_table.md
+	$(SIGNOFF) sim $(CONFIG) offset --samples 300 --out build/signoff/mismatch_offset | tee build/offset_mismatch.log
+	cp build/signoff/mismatch_offset/spec/table.md doc/offset_table.md
 
 # Outside CI: each block's shortest bench at the corners that CI does not run.
 # The results are kept in doc/crossings.md, misses included.
