@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn, against the requirements
 and the plan alone. Concrete cases were worked by hand, and no simulation was
 run. Every R case was recomputed before the plan was changed. A second
 reading of the plan later added S1 and S2, which were taken against the
-design as built: S2 is covered by the power-down bench, and S1 stays open
-until the comparator core is drawn. No limit was eased.
+design as built. A review of the first transistor channel added T1 to T5,
+worked from its netlists, benches and CI waveforms. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -98,9 +98,10 @@ until the comparator core is drawn. No limit was eased.
        the load of the three stages would double the overdrive recovery and
        pass unseen.
      - serious
-     - The channel bench is to be run with the extracted comparator core once
-       it is drawn.
-     - not built yet (listed in signoff/pending)
+     - The comparator and its trim DAC are drawn (``make core``), and every
+       channel bench runs on the extracted core.
+     - comparator configuration: DRC, LVS, ``core.walk_ns`` on the extraction;
+       channel bench ``walk_ns`` on the extraction, at every corner
    * - S2
      - With EN low and the calibration clock still running, the logic's clock
        tree and flops switch, about 5 uA against the 2 uA limit, and a bench
@@ -110,6 +111,50 @@ until the comparator core is drawn. No limit was eased.
        clock gate ahead of every flop. STOP still clocks the TAC's stop flop
        in power-down, about 0.55 uA at fast_hot.
      - powerdown bench runs CLK at 10 MHz and STOP at 25 MHz
+   * - T1
+     - The charge amplifier's sink is in triode at fast_hot (Vds 0.143 V
+       against Vdsat 0.246 V), so node x sees about 2 kOhm and the booster's
+       noise becomes output current, 54 % of SLOW's noise there.
+     - serious
+     - A wider sink (low Vdsat), an input cascode, the booster referred to the
+       sink's source at 3 uA, and quieter filtered bias lines.
+     - frontend bench ``sink_margin_mv`` and ``cascode_margin_mv``, at least
+       50 mV at every corner; noise bench ``enc_e``
+   * - T2
+     - OUT still drifts 2.8 to 4.9 mV/us at READY, so FAST's quiet level moves
+       from -0.136 to +0.158 mV across the events at slow_hot, and the search
+       runs while FAST settles behind a small MUTE switch.
+     - serious
+     - A wake feedback path and a longer bias phase settle the front end before
+       the search, the MUTE switch is stronger, and VREF_F's divider recovers
+       faster. READY is still within 12 us.
+     - channel bench ``quiet_mv`` for each event within +-0.1 mV, a 5 fC event
+       first and last
+   * - T3
+     - Walk is one number. At slow_hot the comparator's delay spreads 2.45 ns
+       between 5 and 50 fC, and at slow_cold a residual threshold hides part of
+       it.
+     - serious
+     - Four stages, the fourth with a mirror load whose swing is limited, and a
+       matched decision stage at 30 uA, so the late stages recover at once.
+       The channel bench prints the parts of walk.
+     - core bench ``walk_ns``; channel bench ``fast_walk_ns``,
+       ``baseline_walk_ns``, ``delay_walk_ns``; budget in doc/design.md
+   * - T4
+     - Ten samples give an untrimmed sigma near 1.5 mV and a +1.7 mV mean at
+       fast_hot, against a range top of 4.4 to 4.8 mV.
+     - moderate
+     - The decision stage removes the systematic shift and the DAC unit grows
+       to cover the mean plus 4.5 sigma of 300 samples at every corner.
+     - offset bench rows ``trim_range_high``, ``trim_range_low``,
+       ``trim_lsb``, ``offset_systematic``; ``make mismatch``
+   * - T5
+     - The threshold follows VDDD at about 9 mV/V referred to FAST, because
+       out3 is single-ended from VDDD against an inverter trip near VDDD/2.
+     - moderate
+     - The decision stage is a PMOS matched to the fourth stage's mirror, so
+       its trip moves with VDDD as the balance point does.
+     - supply bench ``step_shift_mv`` at most 0.1 mV at slow_hot
 
 Two proposals were not taken. An untrimmed leading-edge arming comparator was
 proposed for R4, but ARM is a pin and the amplitude window joins in the

@@ -17,10 +17,10 @@ Negative charge from the APD (20 pF, 5 nA leakage) makes the charge amplifier's 
 | block | what it is | current (tt) |
 |---|---|---|
 | bias | Constant-gm beta multiplier on rppd (10 uA outputs to the amplifier and shaper), a V/R source that forces VDDA/6 across 40 kOhm of rppd (10 uA outputs to the comparator and TAC), a start-up that is off once NB rises, a 24-unit rhigh divider for VDIV, VREF_CSA and VREF_SH, and a separate divider with 20 pF for VREF_F | about 40 uA of its own |
-| csa | PMOS-input folded cascode with a one-transistor cascode booster, Cf of 0.5 pF, and a degenerated transconductor whose output is scaled down into IN (R_eff about 3.3 MOhm). WAKE switches in a PMOS diode from OUT to IN. EN low clamps IN to VSSA. | about 390 uA |
+| csa | PMOS-input folded cascode (2000 um input device with its own cascode, a wide degenerated sink) with a one-transistor cascode booster referred to the sink's source, Cf of 0.5 pF, and a degenerated transconductor whose output is scaled down into IN (R_eff about 3.3 MOhm). WAKE switches in a PMOS diode from OUT to IN. EN low clamps IN to VSSA. | about 390 uA |
 | shaper | Two-stage Miller amplifier with R_s in series with C_pz (2 pF) at the input, C_pz shunted by a five-unit replica of the amplifier's feedback element, and R_sh with C_sh in feedback | about 120 uA |
 | differentiator | Cd of 4 pF from SLOW to FAST and Rd of 28.7 kOhm to VREF_F, and a transmission gate that shorts FAST to VREF_F while MUTE is high | none |
-| comparator | Three NMOS pairs with rppd loads (gain about 4.9, 4.1 and 2.8), two inverters and kit AND gates for COMP and ZC. A 6-bit DAC of 63 repeated units steers current between the first stage's loads, and a half-LSB unit is on while MUTE is high. | about 180 uA |
+| comparator | Three NMOS pairs with rppd loads, a fourth pair with a PMOS mirror load whose swing a 50 kOhm rppd limits, a PMOS decision stage matched to that mirror at 30 uA, an inverter and kit AND gates for COMP and ZC. A 6-bit DAC of 63 repeated units steers current between the first stage's loads, and a half-LSB unit is on while MUTE is high. | about 240 uA |
 | tac | Cascoded PMOS source of about 15 uA from the V/R current, steered by two PMOS switches into a 1 pF MIM, with kit flops for the start and stop latches | about 25 uA |
 
 The comparator's currents and the TAC's current come from the V/R source, so each comparator stage's drop is a ratio of rppd resistors and holds the third stage's output at the inverter's trip point at every corner.
@@ -31,14 +31,22 @@ The comparator's currents and the TAC's current come from the V/R source, so eac
 
 The clock reaches the flops through an AND with EN and the kit's latch clock gate, so a running CLK costs nothing in power-down.
 
-## Known limits of the benches
+## Noise in the transient benches
 
-- The threshold bench's comparator noise is 60 uV rms at every corner, sized from .noise at tt. The comparator's .noise gives 42 to 96 uV over the corners, so the hot corners run with less noise than they have. This is listed in `signoff/pending`.
-- The typical bench's front-end noise is one series source sized from the noise bench's ENC at tt, an estimate from .noise, and it is the same at every corner.
+ngspice's devices are silent in transient, so the typical and threshold benches draw their noise from seeded sources, and both are estimates from .noise at the same corner and sample. `benches/noise_sizing.py` runs a .noise deck first. For the typical bench it sizes a white source in series with the detector so that SLOW gets the rms noise that .noise gives (about 3.4 nV/rtHz at tt). For the threshold bench it takes the second stage's output noise over its own bandwidth, divided by the gain to it (about 100 uV rms at tt), and puts that in series with the comparator's reference input. The transient then runs with that size.
+
+## Benches start from a supply ramp
+
+The channel, typical and tac benches ramp the supplies up from zero in 0.3 us with EN low. The powered-down blocks alone have no operating point that ngspice finds at slow_cold, and starting from the ramp keeps every node defined, so no bench leans on the transient fallback.
+
+## Walk budget
+
+The channel bench splits walk into FAST's own crossing spread (against its quiet level before each event), the shift of the crossing by that quiet level against VREF_F, and the spread of the comparator's delay from that crossing to ZC. The core bench gives the comparator's share alone, from its own static threshold. The budget per part is 1.5 ns for FAST's own crossing, 0.5 ns for the quiet level and the residual threshold, and 1.5 ns for the comparator, 3.5 ns in all against 4 ns. The figures at every corner are in the README.
 
 ## Choices that differ from the plan
 
 - The differentiator's Cd is 4 pF, not 1 pF. The comparator's input capacitance is nonlinear, and with 1 pF it took a third of the 5 fC slope and moved FAST's crossing with amplitude. VREF_F therefore needs 20 pF and its own divider. See `doc/failures.md`.
-- The comparator's first pair is 50 um^2, which gives an offset sigma of about 0.7 mV rather than 0.5 mV. The threshold bench in CI measures the untrimmed threshold between -3.0 and +4.4 mV over ten samples at each corner, and every sample trims to within 0.09 mV.
+- The comparator's first pair is 50 um^2. The offset bench with 300 mismatch samples a corner, on the comparator before its final merge (schematic), gave a sigma of 0.87 to 0.92 mV and a mean within 0.12 mV of zero. The trim range covers the mean plus 4.5 sigma at every corner, even on the worst sample (tightest at slow_cold, -4.33 mV against -4.03 mV).
+- The trim's LSB is the DAC unit's current over the first pair's gm in weak inversion, so it grows with temperature: 0.149 mV at slow_cold to 0.198 mV at fast_hot (offset bench, schematic), above the plan's 0.08 to 0.15 mV. Covering 4.5 sigma with six bits at slow_cold forces that. The half-LSB correction keeps the residual within about 0.1 mV.
 - The TAC's gain spans about 10.9 to 18.7 mV/ns over the corners (tac bench, schematic), about -27 % to +25 % of 15 mV/ns rather than +-22 %. A V/R current into a MIM follows both the resistor and the capacitor corners, and these add up to about that spread.
 - The charge amplifier's wake path is a diode from OUT to IN rather than a 20 uA resistive path, which would have cut the loop's phase margin with 20 pF.

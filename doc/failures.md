@@ -20,9 +20,17 @@ With VREF_CSA at 0.42 of VDDA (0.5 V) the folded cascode's NMOS device had no sa
 
 The feedback transconductor's sink mirror into IN ran in weak inversion, where the kit's NMOS gained 40 % between the diode's drain voltage and IN's. OUT's baseline moved 43 mV from VREF_CSA. The sink mirror is now cascoded.
 
-## Four replica units left a pole-zero undershoot
+## Five replica units left a pole-zero tail
 
-The shaper's replica of the feedback element first had four output units and left a 3.6 % undershoot after the peak. Five units cancel it to within 0.2 % at tt and 0.5 % at fast_hot.
+The shaper's replica of the feedback element first had four output units and left an undershoot after the peak, and five units were then taken. Runs of the shaper with the later charge amplifier showed that five units left a tail of -2.8 % at tt and -3.2 % at slow_hot, 1 us after a 20 fC event, which is part of what moved FAST's quiet level from event to event. With the quieter feedback transconductor the replica is back at four units, and the tail stays within 0.1 % from 1 us on for 5, 20 and 50 fC.
+
+## The references settled slowly after the wake-up
+
+VREF_CSA and VREF_SH settled with a time constant near 2 us, because the shaper's 200 kOhm and 5 pF filters loaded the 240 kOhm divider. With OUT still relaxing from its leakage offset after WAKE, that drift moved FAST's quiet level after READY. The divider now runs at 10 uA, the filters are 50 kOhm and 10 pF, the charge amplifier has extra feedback units while WAKE is high, and the bias phase is 44 clocks. VREF_F's own divider runs at 20 uA, so VREF_F recovers within the 4 us between events after 50 fC.
+
+## The booster's noise reached the input
+
+With the booster on its own tracking resistor, its input-referred noise rose (its load alone gave 736 e at tt). Its source now sits on the sink's source, so x stays one gate drop above the degeneration. Its noise still reached IN through the input device's drain, so the input device got its own cascode, whose gate is RC filtered and bypassed by a transmission gate while WAKE is high. An NMOS bypass alone could not pull that gate down from near VDDA and left the charge amplifier at the rail after WAKE.
 
 ## A linear wake path made the amplifier ring
 
@@ -63,3 +71,19 @@ With ARM held for 1 us, FAST's tail had returned to VREF_F inside the window, an
 ## A transient stopped at the comparator's edge at slow_cold
 
 The channel bench stopped with "timestep too small" at the zero crossing of the 20 fC event at slow_cold. Tighter iteration limits did not cure it reliably, and one set of options broke the noise bench's operating point. A maximum step of 2 ns in the channel and typical benches lets the run finish at every corner.
+
+## The comparator's mirror stage recovered slowly from the first lobe
+
+With the third stage on a PMOS mirror load and a decision stage after it, the mirror's high-impedance output sat about 0.2 V below its balance during FAST's first lobe, and a 2.3 ns pole at the decision node added to it. The core bench's walk rose to 1.67 ns at slow_hot. A 50 kOhm rppd between the mirror's output and its gate now limits the swing to about 0.3 V, a resistive stage ahead of it makes four stages, and the decision node has a short, narrow sink in place of a 24 um long-channel one.
+
+## A wider decision stage stopped the transient at slow_cold
+
+A decision stage at 30 uA built by doubling the device widths stopped the core bench with "timestep too small" at slow_cold, and it was slower too. The devices keep their size and the current was raised instead.
+
+## Two capacitor names clashed in a bench
+
+ngspice ignores case in instance names, so `XCf` and `Xcf` in one bench were the same device ("device already exists"). They were renamed. A value measured in one analysis is also not visible after the next, so the threshold passes between the analyses through a `set` variable.
+
+## The front-end bench's event was too small at one crossing
+
+At ff MOS with wcs passives, the front-end bench's 60 fC event left OUT short of 100 mV above its quiet level, so the cascode's margin had no measuring point and the run gave no figure (`make crossings`). The bench now injects 80 fC.
