@@ -84,7 +84,9 @@ Ctac_load TAC_OUT 0 50f
 .control
 set num_threads=1
 save v(zc) v(stop) v(arm) v(tac_out) v(half)
-tran 0.5n 5000n
+* The step is held to 0.25 ns: with the default of 0.5 ns the solver stalled
+* at the ARM edge of the last conversion at slow_hot (doc/failures.md).
+tran 0.5n 5000n 0 0.25n
 
 * SAMPLES
 * Each sample is read 20 ns after its STOP edge, while the value is held. The

@@ -87,3 +87,7 @@ ngspice ignores case in instance names, so `XCf` and `Xcf` in one bench were the
 ## The front-end bench's event was too small at one crossing
 
 At ff MOS with wcs passives, the front-end bench's 60 fC event left OUT short of 100 mV above its quiet level, so the cascode's margin had no measuring point and the run gave no figure (`make crossings`). The bench now injects 80 fC.
+
+## The tac bench stopped at the last conversion at slow_hot
+
+CI's fresh-clone run of the corners gave no TAC INL at slow_hot: ngspice stopped with "timestep too small" at 4.75 us, where ARM falls after the tenth conversion and the hold capacitor is cleared, naming VDDA as the node in trouble. The same deck finished when the step was capped, so the stall came from the step control at that edge, not from the circuit. The tac bench now caps the step at 0.25 ns, against 0.5 ns before; `signoff sim` of the tac bench at the four corners then gives 0.016 to 0.284 % FS (schematic).
