@@ -15,14 +15,21 @@ typical: rtl
 corners: rtl
 	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --samples 0 || exit 1; done
 
-# Thirty samples a corner of the trim, and 300 of the comparator's untrimmed
-# offset, against ten and none in CI. The tables are kept, misses included.
+# Thirty samples a corner of the trim, and 300 a corner of the comparator's
+# untrimmed offset, against ten and none in CI. The tables are kept, misses
+# included. signoff draws mismatch samples at the typical corner unless told a
+# corner, so the offset bench runs once for each corner.
+OFFSET_CORNERS := tt slow_cold slow_hot fast_hot
+
 mismatch: rtl layout
 	mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) threshold --samples 30 --out build/signoff/mismatch_threshold | tee build/mismatch.log
 	cp build/signoff/mismatch_threshold/spec/table.md doc/mismatch_table.md
-	$(SIGNOFF) sim $(CONFIG) offset --samples 300 --out build/signoff/mismatch_offset | tee build/offset_mismatch.log
-	cp build/signoff/mismatch_offset/spec/table.md doc/offset_table.md
+	for corner in $(OFFSET_CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 300 --out build/signoff/mismatch_offset_$$corner \
+	        | tee build/offset_mismatch_$$corner.log || exit 1; \
+	done
+	python3 benches/offset_table.py doc/offset_table.md $(foreach corner,$(OFFSET_CORNERS),build/signoff/mismatch_offset_$(corner)/spec/offset)
 
 # Outside CI: each block's shortest bench at the corners that CI does not run.
 # The results are kept in doc/crossings.md, misses included.

@@ -4,7 +4,9 @@ giro-cross powerdown: channel and logic with EN low and the calibration clock ru
 
 * SUPPLIES
 * With every branch open the operating point is nearly singular when cold, so
-* the supplies ramp up from zero with EN held low, as at power-on.
+* the supplies ramp up from zero with EN held low, as at power-on. The APD's
+* leakage ramps with them, as its bias does: 5 nA into the unpowered channel
+* left the operating point at slow_cold to ngspice's transient fallback.
 Vdda VDDA 0 pwl(0 0 1u {vdd})
 Vddd VDDD 0 pwl(0 0 1u {vdd})
 
@@ -25,7 +27,7 @@ Cstop STOP 0 0.5p
 
 * APD
 Cdet IN 0 20p
-Ileak IN 0 5n
+Ileak IN 0 pwl(0 0 1u 5n)
 
 * CHANNEL AND LOGIC AT TRANSISTOR LEVEL
 Xch VDDA 0 VDDD 0 EN IN WAKE MUTE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ARM STOP COMP ZC TAC_OUT channel

@@ -37,7 +37,7 @@ ngspice's devices are silent in transient, so the typical and threshold benches 
 
 ## Benches start from a supply ramp
 
-The channel, typical and tac benches ramp the supplies up from zero in 0.3 us with EN low. The powered-down blocks alone have no operating point that ngspice finds at slow_cold, and starting from the ramp keeps every node defined, so no bench leans on the transient fallback.
+The channel, typical and tac benches ramp the supplies up from zero in 0.3 us with EN low. The powered-down blocks alone have no operating point that ngspice finds at slow_cold, and starting from the ramp keeps every node defined, so no bench leans on the transient fallback. The powerdown bench ramps its supplies over 1 us, and the APD's leakage ramps with them, since 5 nA forced into the unpowered input left slow_cold's operating point to the fallback.
 
 ## Walk budget
 

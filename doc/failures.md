@@ -64,6 +64,8 @@ With every branch open and leakage near 1e-15 A at -25 C, ngspice found no opera
 
 The channel, typical and tac benches started with the supplies up and EN low. At slow_cold ngspice's gmin and source stepping both failed on the powered-down circuit, and the run went on from the transient fallback, which can leave a node floating. Operating-point runs of each block alone with EN low showed the charge amplifier, the shaper and the comparator failing the same way, as well as the TAC with its floating mirror rail. We start those benches where the operating point converges instead: the supplies ramp from zero in 0.3 us with EN low, so the operating point at time zero is the unpowered one, and the channel then reaches its power-down state through the ramp. The TAC's mirror rail also got its pull-down (above). The tac bench at slow_cold now converges without any stepping.
 
+CI's fresh-clone run still noted the fallback in the powerdown bench. At slow_cold, with the supplies at zero, ngspice's gmin and source stepping failed there, because the APD's 5 nA leakage had to flow into the unpowered channel through its junctions. The leakage now ramps up with the supplies, as the APD's bias does, and the operating point at time zero converges without stepping at slow_cold (`signoff sim` of the powerdown bench, 0.49 uA, schematic); the run also took 8.5 minutes there in place of about 20.
+
 ## ARM stayed open past the pulse
 
 With ARM held for 1 us, FAST's tail had returned to VREF_F inside the window, and with the seeded noise COMP rose a second time at 920 ns at fast_hot. ARM stands for the amplitude window, so the benches now close it at 600 ns, while FAST is still well above VREF_F at every corner.
