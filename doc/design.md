@@ -46,7 +46,7 @@ The channel bench splits walk into FAST's own crossing spread (against its quiet
 ## Choices that differ from the plan
 
 - The differentiator's Cd is 4 pF, not 1 pF. The comparator's input capacitance is nonlinear, and with 1 pF it took a third of the 5 fC slope and moved FAST's crossing with amplitude. VREF_F therefore needs 20 pF and its own divider. See `doc/failures.md`.
-- The comparator's first pair is 50 um^2. The offset bench with 300 mismatch samples a corner, on the comparator before its final merge (schematic), gave a sigma of 0.87 to 0.92 mV and a mean within 0.12 mV of zero. The trim range covers the mean plus 4.5 sigma at every corner, even on the worst sample (tightest at slow_cold, -4.33 mV against -4.03 mV).
+- The comparator's first pair is 50 um^2. `make mismatch` runs the offset bench with 300 mismatch samples at each corner on the merged comparator (schematic, 2026-12-22; table in doc/offset_table.md): sigma 0.85 to 0.91 mV and a mean within 0.13 mV of zero. The trim range covers the mean plus and minus 4.5 sigma at every corner, even on the worst sample; the tightest margin is at slow_cold, +4.50 mV against +3.82 mV.
 - The trim's LSB is the DAC unit's current over the first pair's gm in weak inversion, so it grows with temperature: 0.149 mV at slow_cold to 0.198 mV at fast_hot (offset bench, schematic), above the plan's 0.08 to 0.15 mV. Covering 4.5 sigma with six bits at slow_cold forces that. The half-LSB correction keeps the residual within about 0.1 mV.
 - The TAC's gain spans about 10.9 to 18.7 mV/ns over the corners (tac bench, schematic), about -27 % to +25 % of 15 mV/ns rather than +-22 %. A V/R current into a MIM follows both the resistor and the capacitor corners, and these add up to about that spread.
 - The charge amplifier's wake path is a diode from OUT to IN rather than a 20 uA resistive path, which would have cut the loop's phase margin with 20 pF.
