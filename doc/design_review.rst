@@ -156,6 +156,18 @@ worked from its netlists, benches and CI waveforms. No limit was eased.
        its trip moves with VDDD as the balance point does.
      - supply bench ``step_shift_mv`` at most 0.1 mV at slow_hot
 
+The figures that close T1 to T5 and S1, from CI's run on a fresh clone of
+commit 98b37b7 (2026-12-22), with the comparator's extraction (capacitance)
+in every bench that holds it and the other blocks as schematic: T1, sink
+margin 76 to 226 mV and cascode margin 186 to 250 mV (at least 50 mV); T2,
+FAST's quiet level -0.010 to +0.069 mV over the five events at every corner
+(+-0.1 mV); T3, comparator share 0.55 to 0.73 ns (at most 2 ns), with the
+parts of walk at every corner in doc/design.md; T4, trim range -4.64 to
++4.77 mV at its narrowest (slow_cold) against a 300-sample sigma of 0.85 to
+0.91 mV, doc/offset_table.md; T5, 0.008 mV at slow_hot (at most 0.1 mV); S1,
+core walk 0.56 to 0.73 ns on the extracted core, DRC clean and LVS matched,
+and channel walk 0.78 to 3.26 ns.
+
 Two proposals were not taken. An untrimmed leading-edge arming comparator was
 proposed for R4, but ARM is a pin and the amplitude window joins in the
 eight-channel block, so ARM's timing and the edge-triggered start were used

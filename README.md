@@ -12,28 +12,32 @@ giro-cross is the timing channel of an APD readout chip for a time-of-flight PET
 
 ## Results
 
-Every figure below is from the schematic, in the whole `signoff run` of CI on a fresh clone (2026-12-22), worst value over the corners named, with the bench that made it. `doc/datasheet.md` lists every row at every corner.
+Every figure below is from CI's `signoff run` on a fresh clone of commit 98b37b7 (2026-12-22), worst value over the corners named, with the bench that made it. The comparator and its trim DAC are drawn (`layout/comparator.py`), and every bench that holds the comparator runs on its extraction (capacitance only); the other blocks run as schematic. signoff labels such a figure "schematic", since not every cell of the bench is drawn; the source column here says which. `doc/datasheet.md` lists every row at every corner.
 
-| row | limit | figure (schematic) | corners | bench | status |
-|---|---|---|---|---|---|
-| whole channel at -15 fC works | 1 | 1 | all four, with seeded front-end noise | typical | met |
-| whole channel, -5 to -50 fC, works | 1 | 1 | all four | channel | met |
-| walk, 5 to 50 fC, after calibration | at most 4 ns | 3.30 ns (tt), 4.50 ns (slow_hot) | all four | channel | missed at slow_hot, pending |
-| enable to calibrated-ready | at most 20 us | 10.85 us | all four | channel | met |
-| threshold after calibration, 10 mismatch samples | +-0.5 mV | -0.086 to +0.075 mV | all four | threshold | met |
-| threshold before calibration, 10 mismatch samples | reported | -2.99 to +4.36 mV | all four | threshold | reported |
-| ENC with 20 pF | at most 1000 e | 937 (slow_cold) to 1630 e (fast_hot) | all four | noise | missed, pending |
-| jitter at -15 fC (stretch) | at most 1.5 ns | 3.1 to 4.3 ns | all four | noise | missed (stretch) |
-| TAC INL, 2 to 40 ns | at most 1 % FS | 0.29 % | all four | tac | met |
-| active power | at most 1.2 mW | 0.91 mW | tt | typical | met |
-| power-down current | at most 2 uA | 1.58 uA | fast_hot | powerdown | met |
-| CSA, boost and shaper phase margins | 60, 45, 60 deg | 79.5, 81.5, 103.9 deg | all four | stability | met |
-| bias start-up to 1 % | at most 2 us | 0.86 us | all four | startup | met |
-| logic bench and reset test | 0 | 0, 0 | Icarus | logic | met |
+| row | limit | figure | source | corners | bench | status |
+|---|---|---|---|---|---|---|
+| whole channel at -15 fC works | 1 | 1 | schematic, comparator extracted | all four, with seeded front-end noise | typical | met |
+| whole channel, -5 to -50 fC, works | 1 | 1 | schematic, comparator extracted | all four | channel | met |
+| walk, 5 to 50 fC, after calibration | at most 4 ns | 0.78 (slow_hot) to 3.26 ns (slow_cold) | schematic, comparator extracted | all four | channel | met |
+| comparator core walk, 5 to 50 fC | at most 4 ns | 0.56 to 0.73 ns | extracted | all four | core (comparator configuration) | met |
+| enable to calibrated-ready | at most 20 us | 11.65 us | schematic, comparator extracted | all four | channel | met |
+| threshold after calibration, 10 mismatch samples a corner | +-0.5 mV | -0.13 to +0.20 mV | schematic, comparator extracted | all four | threshold | met |
+| threshold before calibration, 10 mismatch samples a corner | reported | -1.45 to +0.95 mV | schematic, comparator extracted | all four | threshold | reported |
+| ENC with 20 pF | at most 1000 e | 769 (slow_cold) to 915 e (fast_hot) | schematic, comparator extracted, from .noise | all four | noise | met |
+| ENC, stretch | at most 700 e | 769 to 915 e | schematic, comparator extracted, from .noise | all four | noise | missed (stretch) |
+| jitter at -15 fC, stretch | at most 1.5 ns | 2.35 to 3.17 ns | schematic, comparator extracted, from .noise | all four | noise | missed (stretch) |
+| TAC INL, 2 to 40 ns | at most 1 % FS | 0.28 % | schematic | all four | tac | met |
+| active power | at most 1.2 mW | 1.07 mW | schematic, comparator extracted | tt | typical | met |
+| power-down current | at most 2 uA | 1.55 uA (0.49 to 1.55 uA over the corners) | schematic, comparator extracted | fast_hot (own row: all four) | powerdown | met |
+| CSA, boost and shaper phase margins | 60, 45, 60 deg | 79.4, 83.0, 105.2 deg | schematic, comparator extracted | all four | stability | met |
+| bias start-up to 1 % | at most 2 us | 0.44 us | schematic | all four | startup | met |
+| logic bench and reset test | 0 | 0, 0 | RTL in Icarus | none | logic | met |
 
-The real-number model, the OpenROAD flow of the logic and the drawn comparator core are not built yet, so their rows are open.
+![The comparator and its trim DAC as drawn by layout/comparator.py](doc/comparator_layout.png)
 
-Schematic figures come from transistor-level simulation of the hand-written netlists in `circuits/`, with the kit's junction areas and estimated wire loads. No block is drawn yet, so no figure is extracted. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints. The TAC's gain spans about 10.9 to 18.7 mV/ns over the corners (tac bench), inside the 30 % window that the channel benches check.
+The comparator core has zero DRC errors and an LVS match against `circuits/comparator.sp`, and its area is 33 820 um^2 (comparator configuration, SIGNOFF PASS in the same CI run). The review cases T1 to T5 each have an own row, all met in the same run: the charge amplifier's sink margin 76 mV and cascode margin 186 mV at the worst corners (at least 50 mV, frontend bench), FAST's quiet level before each event -0.010 to +0.069 mV (+-0.1 mV, channel bench), the comparator's share of walk 0.55 to 0.73 ns (at most 2 ns, core bench), the trim range -4.64 to +4.77 mV at its narrowest against the 300-sample offset spread (offset bench and `doc/offset_table.md`), and the threshold's shift for a 20 mV step of VDDD 0.008 mV at slow_hot (at most 0.1 mV, supply bench). The walk budget by part at every corner is in `doc/design.md`.
+
+The real-number model and the OpenROAD flow of the logic are not built yet, so their rows are open. Every row that is not met and every part not built yet is listed in `signoff/pending`, which CI prints. The TAC's gain spans about 10.9 to 18.7 mV/ns over the corners (tac bench), inside the 30 % window that the channel benches check.
 
 ## Using it
 
@@ -42,15 +46,16 @@ make typical     # the whole channel at tt: wake-up, trim, one -15 fC event
 make test        # everything from source, the measurement tests, then signoff on each configuration
 ```
 
-`make corners` runs every bench at every corner, `make mismatch` runs the threshold bench with 30 samples a corner and keeps its table in `doc/mismatch_table.md`, and `make datasheet` writes `doc/datasheet.md` from the last whole signoff run. CI took 35 minutes on 8 cores in a fresh clone, most of it in the channel, typical, threshold and powerdown benches.
+`make corners` runs every bench at every corner. `make mismatch` runs the threshold bench with 30 samples a corner (table in `doc/mismatch_table.md`, not yet run on this design) and the offset bench with 300 samples at each corner (table in `doc/offset_table.md`). `make core` draws the comparator and signs it off, `make crossings` runs each block's shortest bench at the corners that CI does not run (`doc/crossings.md`), and `make datasheet` writes `doc/datasheet.md` from the last whole signoff run. CI took 27 minutes on 8 cores in a fresh clone of commit 98b37b7, 25 of them in the channel configuration's spec check (1517 s).
 
-The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff run` judges every bench against the rows of `signoff/giro-cross.limits.toml` at every corner. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys, KLayout's Python module, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff run` judges every bench against the rows of `signoff/giro-cross.limits.toml` at every corner, and the drawn core against `signoff/comparator.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `circuits/` | one subcircuit a block: `bias`, `csa`, `shaper`, `differentiator`, `comparator`, `tac`, and `channel` above them |
+| `layout/` | `comparator.py`, the KLayout script that draws the comparator and its trim DAC from the kit's PCells and standard cells, and `picture.py`, which renders `doc/comparator_layout.png` |
 | `rtl/` | `giro_cal.sv`, the wake-up and trim logic, with its build for d_cosim and its gate-level netlist |
 | `benches/` | ngspice decks, one a bench, and `measure.py`, which reads the channel waveforms |
 | `signoff/` | the configuration, the locked limits and the pending list |

@@ -41,12 +41,24 @@ The channel, typical and tac benches ramp the supplies up from zero in 0.3 us wi
 
 ## Walk budget
 
-The channel bench splits walk into FAST's own crossing spread (against its quiet level before each event), the shift of the crossing by that quiet level against VREF_F, and the spread of the comparator's delay from that crossing to ZC. The core bench gives the comparator's share alone, from its own static threshold. The budget per part is 1.5 ns for FAST's own crossing, 0.5 ns for the quiet level and the residual threshold, and 1.5 ns for the comparator, 3.5 ns in all against 4 ns. The figures at every corner are in the README.
+The channel bench splits walk into FAST's own crossing spread (against its quiet level before each event), the shift of the crossing by that quiet level against VREF_F, and the spread of the comparator's delay from that crossing to ZC. The core bench gives the comparator's share alone, from its own static threshold. The budget per part is 1.5 ns for FAST's own crossing, 0.5 ns for the quiet level and the residual threshold, and 1.5 ns for the comparator, 3.5 ns in all against 4 ns.
+
+Figures from CI's run on a fresh clone of commit 98b37b7 (2026-12-22): channel bench (`walk_ns`, `fast_walk_ns`, `baseline_walk_ns`, `delay_walk_ns`, `quiet_mv`) and core bench (`walk_ns`, comparator configuration), all with the comparator's extraction (capacitance) and the other blocks as schematic. The parts are spreads over the five events, so they need not add up to walk: their extremes fall on different events and partly cancel.
+
+| corner | walk (ns) | FAST's own crossing (ns) | quiet level (ns) | comparator delay in the channel (ns) | core bench (ns) | quiet level (mV) |
+|---|---|---|---|---|---|---|
+| budget | 4.0 | 1.5 | 0.5 | 1.5 | 2.0 | +-0.1 |
+| tt | 1.24 | 1.08 | 0.08 | 0.27 | 0.56 | +0.001 to +0.010 |
+| slow_cold | 3.26 | 2.31 | 0.82 | 1.13 | 0.73 | -0.010 to +0.069 |
+| slow_hot | 0.78 | 0.88 | 0.47 | 0.32 | 0.72 | -0.006 to +0.037 |
+| fast_hot | 1.16 | 0.54 | 0.04 | 0.66 | 0.58 | +0.003 to +0.007 |
+
+At slow_cold FAST's own crossing (2.31 ns) and the quiet level (0.82 ns) overrun their parts of the budget, while walk stays within its 4 ns; that corner has the least margin, 0.74 ns.
 
 ## Choices that differ from the plan
 
 - The differentiator's Cd is 4 pF, not 1 pF. The comparator's input capacitance is nonlinear, and with 1 pF it took a third of the 5 fC slope and moved FAST's crossing with amplitude. VREF_F therefore needs 20 pF and its own divider. See `doc/failures.md`.
-- The comparator's first pair is 50 um^2. `make mismatch` runs the offset bench with 300 mismatch samples at each corner on the merged comparator (schematic, 2026-12-22; table in doc/offset_table.md): sigma 0.85 to 0.91 mV and a mean within 0.13 mV of zero. The trim range covers the mean plus and minus 4.5 sigma at every corner, even on the worst sample; the tightest margin is at slow_cold, +4.50 mV against +3.82 mV.
-- The trim's LSB is the DAC unit's current over the first pair's gm in weak inversion, so it grows with temperature: 0.149 mV at slow_cold to 0.198 mV at fast_hot (offset bench, schematic), above the plan's 0.08 to 0.15 mV. Covering 4.5 sigma with six bits at slow_cold forces that. The half-LSB correction keeps the residual within about 0.1 mV.
+- The comparator's first pair is 50 um^2. `make mismatch` runs the offset bench with 300 mismatch samples at each corner on the merged comparator's extraction (capacitance, 2026-12-22; table in doc/offset_table.md): sigma 0.85 to 0.91 mV and a mean within 0.13 mV of zero. The trim range covers the mean plus and minus 4.5 sigma at every corner, even on the worst sample; the tightest margin is at slow_cold, +4.50 mV against +3.82 mV.
+- The trim's LSB is the DAC unit's current over the first pair's gm in weak inversion, so it grows with temperature: 0.149 mV at slow_cold to 0.198 mV at fast_hot (offset bench in CI, extracted comparator), above the plan's 0.08 to 0.15 mV. Covering 4.5 sigma with six bits at slow_cold forces that. Without noise the half-LSB correction leaves at most half an LSB, about 0.1 mV. CI's threshold bench, with seeded comparator noise, gave -0.13 to +0.20 mV over its 40 samples, so up to one LSB at fast_hot (sample 4); the noise deciding the last bits is the likely cause, not yet run apart. The limit is +-0.5 mV.
 - The TAC's gain spans about 10.9 to 18.7 mV/ns over the corners (tac bench, schematic), about -27 % to +25 % of 15 mV/ns rather than +-22 %. A V/R current into a MIM follows both the resistor and the capacitor corners, and these add up to about that spread.
 - The charge amplifier's wake path is a diode from OUT to IN rather than a 20 uA resistive path, which would have cut the loop's phase margin with 20 pF.
