@@ -23,30 +23,32 @@ class OffsetTable(unittest.TestCase):
     def run_script(self, folder, out):
         return subprocess.run([sys.executable, str(SCRIPT), str(out), str(folder)], capture_output=True, text=True)
 
-    def test_mean_sigma_and_cover(self):
+    def table_for(self, corner, offsets):
+        """Runs the script on one corner's samples and returns its exit code and table."""
         with tempfile.TemporaryDirectory() as temp:
             folder = pathlib.Path(temp) / "offset"
-            for number, offset in enumerate((-1.0, 0.0, 1.0), start=1):
-                write_sample(folder, "tt", number, offset)
+            for number, offset in enumerate(offsets, start=1):
+                write_sample(folder, corner, number, offset)
             out = pathlib.Path(temp) / "table.md"
             result = self.run_script(folder, out)
-            self.assertEqual(result.returncode, 0, result.stderr)
-            row = [line for line in out.read_text().splitlines() if line.startswith("| tt ")][0]
-            cells = [cell.strip() for cell in row.strip("|").split("|")]
-            self.assertEqual(cells[1], "3")
-            self.assertEqual(cells[2], "+0.000")
-            self.assertEqual(cells[3], "1.000")
-            # 4.5 sigma is 4.5 mV, inside the range of -5.0 to +5.2 mV
-            self.assertEqual(cells[-1], "yes")
+            return result.returncode, out.read_text() if out.exists() else ""
+
+    def test_mean_sigma_and_cover(self):
+        code, table = self.table_for("tt", (-1.0, 0.0, 1.0))
+        self.assertEqual(code, 0)
+        row = [line for line in table.splitlines() if line.startswith("| tt ")][0]
+        cells = [cell.strip() for cell in row.strip("|").split("|")]
+        self.assertEqual(cells[1], "3")
+        self.assertEqual(cells[2], "+0.000")
+        self.assertEqual(cells[3], "1.000")
+        # 4.5 sigma is 4.5 mV, inside the range of -5.0 to +5.2 mV
+        self.assertEqual(cells[-1], "yes")
 
     def test_range_short_of_the_spread(self):
-        with tempfile.TemporaryDirectory() as temp:
-            folder = pathlib.Path(temp) / "offset"
-            for number, offset in enumerate((-2.0, 0.0, 2.0), start=1):
-                write_sample(folder, "fast_hot", number, offset)
-            out = pathlib.Path(temp) / "table.md"
-            self.assertEqual(self.run_script(folder, out).returncode, 0)
-            self.assertTrue(out.read_text().rstrip().endswith("| no |"))
+        # 4.5 sigma is 9 mV, beyond the range of -5.0 to +5.2 mV
+        code, table = self.table_for("fast_hot", (-2.0, 0.0, 2.0))
+        self.assertEqual(code, 0)
+        self.assertTrue(table.rstrip().endswith("| no |"))
 
     def test_missing_figure_fails(self):
         with tempfile.TemporaryDirectory() as temp:
