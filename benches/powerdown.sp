@@ -5,8 +5,9 @@ giro-cross powerdown: channel and logic with EN low and the calibration clock ru
 * SUPPLIES
 * With every branch open the operating point is nearly singular when cold, so
 * the supplies ramp up from zero with EN held low, as at power-on. The APD's
-* leakage ramps with them, as its bias does: 5 nA into the unpowered channel
-* left the operating point at slow_cold to ngspice's transient fallback.
+* leakage starts at zero too and reaches 5 nA with the supplies, well before
+* the window from 2 us: 5 nA forced into the unpowered channel left the
+* operating point at slow_cold to ngspice's transient fallback.
 Vdda VDDA 0 pwl(0 0 1u {vdd})
 Vddd VDDD 0 pwl(0 0 1u {vdd})
 

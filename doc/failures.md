@@ -92,4 +92,4 @@ At ff MOS with wcs passives, the front-end bench's 60 fC event left OUT short of
 
 ## The tac bench stopped at the last conversion at slow_hot
 
-CI's fresh-clone run of the corners gave no TAC INL at slow_hot: ngspice stopped with "timestep too small" at 4.75 us, where ARM falls after the tenth conversion and the hold capacitor is cleared, naming VDDA as the node in trouble. The same deck finished when the step was capped, so the stall came from the step control at that edge, not from the circuit. The tac bench now caps the step at 0.25 ns, against 0.5 ns before; `signoff sim` of the tac bench at the four corners then gives 0.016 to 0.284 % FS (schematic).
+CI's fresh-clone run of the corners gave no TAC INL at slow_hot: ngspice stopped with "timestep too small" at 4.75 us, where ARM falls after the tenth conversion and the hold capacitor is cleared, naming VDDA as the node in trouble. The same deck finished when the step was capped at 0.25 ns or the output step cut to 0.2 ns, which points to the step control at that edge rather than to the circuit; the cause inside ngspice was not traced. The tac bench now caps the step at 0.25 ns, against 0.5 ns before; `signoff sim` of the tac bench at the four corners then gives 0.016 to 0.284 % FS (schematic).
