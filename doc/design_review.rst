@@ -157,7 +157,7 @@ worked from its netlists, benches and CI waveforms. No limit was eased.
      - supply bench ``step_shift_mv`` at most 0.1 mV at slow_hot
 
 The figures that close T1 to T5 and S1, from CI's run on a fresh clone of
-commit 98b37b7 (2026-12-22), with the comparator's extraction (capacitance)
+commit c2564b9 (2026-12-22), with the comparator's extraction (capacitance)
 in every bench that holds it and the other blocks as schematic: T1, sink
 margin 76 to 226 mV and cascode margin 186 to 250 mV (at least 50 mV); T2,
 FAST's quiet level -0.010 to +0.069 mV over the five events at every corner

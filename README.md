@@ -12,7 +12,7 @@ giro-cross is the timing channel of an APD readout chip for a time-of-flight PET
 
 ## Results
 
-Every figure below is from CI's `signoff run` on a fresh clone of commit 98b37b7 (2026-12-22), worst value over the corners named, with the bench that made it. The comparator and its trim DAC are drawn (`layout/comparator.py`), and every bench that holds the comparator runs on its extraction (capacitance only); the other blocks run as schematic. signoff labels such a figure "schematic", since not every cell of the bench is drawn; the source column here says which. `doc/datasheet.md` lists every row at every corner.
+Every figure below is from CI's `signoff run` on a fresh clone of commit c2564b9 (2026-12-22), worst value over the corners named, with the bench that made it. The comparator and its trim DAC are drawn (`layout/comparator.py`), and every bench that holds the comparator runs on its extraction (capacitance only); the other blocks run as schematic. signoff labels such a figure "schematic", since not every cell of the bench is drawn; the source column here says which. `doc/datasheet.md` lists every row at every corner.
 
 | row | limit | figure | source | corners | bench | status |
 |---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ make typical     # the whole channel at tt: wake-up, trim, one -15 fC event
 make test        # everything from source, the measurement tests, then signoff on each configuration
 ```
 
-`make corners` runs every bench at every corner. `make mismatch` runs the threshold bench with 30 samples a corner (table in `doc/mismatch_table.md`, not yet run on this design) and the offset bench with 300 samples at each corner (table in `doc/offset_table.md`). `make core` draws the comparator and signs it off, `make crossings` runs each block's shortest bench at the corners that CI does not run (`doc/crossings.md`), and `make datasheet` writes `doc/datasheet.md` from the last whole signoff run. CI took 27 minutes on 8 cores in a fresh clone of commit 98b37b7, 25 of them in the channel configuration's spec check (1517 s).
+`make corners` runs every bench at every corner. `make mismatch` runs the threshold bench with 30 samples a corner (table in `doc/mismatch_table.md`, not yet run on this design) and the offset bench with 300 samples at each corner (table in `doc/offset_table.md`). `make core` draws the comparator and signs it off, `make crossings` runs each block's shortest bench at the corners that CI does not run (`doc/crossings.md`), and `make datasheet` writes `doc/datasheet.md` from the last whole signoff run. CI took 24 minutes on 8 cores in a fresh clone of commit c2564b9, 23 of them in the channel configuration's spec check (1371 s).
 
 The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys, KLayout's Python module, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff run` judges every bench against the rows of `signoff/giro-cross.limits.toml` at every corner, and the drawn core against `signoff/comparator.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 

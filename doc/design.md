@@ -43,7 +43,7 @@ The channel, typical and tac benches ramp the supplies up from zero in 0.3 us wi
 
 The channel bench splits walk into FAST's own crossing spread (against its quiet level before each event), the shift of the crossing by that quiet level against VREF_F, and the spread of the comparator's delay from that crossing to ZC. The core bench gives the comparator's share alone, from its own static threshold. The budget per part is 1.5 ns for FAST's own crossing, 0.5 ns for the quiet level and the residual threshold, and 1.5 ns for the comparator, 3.5 ns in all against 4 ns.
 
-Figures from CI's run on a fresh clone of commit 98b37b7 (2026-12-22): channel bench (`walk_ns`, `fast_walk_ns`, `baseline_walk_ns`, `delay_walk_ns`, `quiet_mv`) and core bench (`walk_ns`, comparator configuration), all with the comparator's extraction (capacitance) and the other blocks as schematic. The parts are spreads over the five events, so they need not add up to walk: their extremes fall on different events and partly cancel.
+Figures from CI's run on a fresh clone of commit c2564b9 (2026-12-22): channel bench (`walk_ns`, `fast_walk_ns`, `baseline_walk_ns`, `delay_walk_ns`, `quiet_mv`) and core bench (`walk_ns`, comparator configuration), all with the comparator's extraction (capacitance) and the other blocks as schematic. The parts are spreads over the five events, so they need not add up to walk: their extremes fall on different events and partly cancel.
 
 | corner | walk (ns) | FAST's own crossing (ns) | quiet level (ns) | comparator delay in the channel (ns) | core bench (ns) | quiet level (mV) |
 |---|---|---|---|---|---|---|
