@@ -37,10 +37,12 @@ Xcal VDDD 0 CLK EN COMP WAKE MUTE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL_ERR RE
 .control
 set num_threads=1
 save i(vdda) i(vddd)
-tran 5n 6u
-* The window holds 40 clock cycles and 100 STOP cycles.
-meas tran idda_avg avg i(vdda) from=2u to=6u
-meas tran iddd_avg avg i(vddd) from=2u to=6u
+tran 5n 4u
+* The window holds 20 clock cycles and 50 STOP cycles. The current still
+* falls slowly through it (1.59 uA over 2 to 4 us against 1.50 uA over 4 to
+* 6 us at fast_hot), so this window reads a little high.
+meas tran idda_avg avg i(vdda) from=2u to=4u
+meas tran iddd_avg avg i(vddd) from=2u to=4u
 let idd_ua = -1e6 * (idda_avg + iddd_avg)
 print idd_ua
 .endc
