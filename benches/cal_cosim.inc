@@ -9,8 +9,11 @@ aread [%vd(CLK VSSD) %vd(EN VSSD) %vd(COMP VSSD)] [clk_d en_d comp_d] cal_read
 * Icarus runs once per ngspice process, so a deck may hold one cal_logic and
 * one transient. A second instance crashes ngspice, and after a reset the logic
 * no longer runs. The delay stands in for the clock-to-output time of the flops.
+* make rtl writes the d_cosim model line beside the build. Without the build
+* d_cosim only warns and the deck would run on without the logic, so a missing
+* include stops it here instead.
 alogic [clk_d en_d comp_d] [wake_d mute_d trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d cal_err_d ready_d] cal_model
-.model cal_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/giro_cal.vvp"] delay=200p
+.include ../build/rtl/giro_cal_cosim.inc
 
 * OUTPUT BRIDGE
 adrive [wake_d mute_d trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d cal_err_d ready_d]

@@ -1,5 +1,3 @@
-"""Channel figures from the waveforms that the typical and channel benches write."""
-
 import argparse
 import math
 import os
@@ -135,6 +133,18 @@ def event_parts(wave, start, zc):
             "reference_ns": (against[0] - start) * 1e9, "delay_ns": (zc - against[0]) * 1e9}
 
 
+def event_names(charges):
+    """Figure names for each event's ZC time by its charge, with a count for a repeated charge. A charge within
+    2 % of a whole fC is named by that, since the integral loses a little of the first nanosecond."""
+    names, seen = [], {}
+    for charge in charges:
+        size = abs(charge)
+        label = f"{round(size)}" if abs(size - round(size)) <= 0.02 * size else f"{size:.1f}".replace(".", "p")
+        seen[label] = seen.get(label, 0) + 1
+        names.append(f"zc_{label}fc_ns" if seen[label] == 1 else f"zc_{label}fc_{seen[label]}_ns")
+    return names
+
+
 def walk_parts(parts):
     """The spreads that make up walk: FAST's own crossing, its quiet level and the comparator's delay."""
     def spread(values):
@@ -179,7 +189,7 @@ def measure(wave, vdd, bench):
             if number == 1:
                 figures["zc_ns"], figures["tac_v"] = event["zc_ns"], event["tac_v"]
             if bench == "channel":
-                parts.append(event_parts(wave, start, zc) | {"slope": fast_slope(wave, start, zc)})
+                parts.append(event_parts(wave, start, zc) | {"slope": fast_slope(wave, start, zc), "zc_ns": event["zc_ns"]})
     if bench == "channel" and len(times) == len(starts) and len(times) > 1:
         figures["walk_ns"] = max(times) - min(times)
         figures["fast_slope_5fc"] = min(parts, key=lambda part: part["charge_fc"])["slope"]
@@ -191,11 +201,14 @@ def measure(wave, vdd, bench):
     else:
         names = ("walk_ns", "ready_us", "works", "fast_slope_5fc", "fast_walk_ns", "baseline_walk_ns",
                  "delay_walk_ns", "delay_small_ns", "delay_large_ns", "quiet_mv")
-    return {name: figures[name] for name in names if name in figures}, reasons
+    chosen = {name: figures[name] for name in names if name in figures}
+    if bench == "channel":
+        chosen |= dict(zip(event_names([part["charge_fc"] for part in parts]), (part["zc_ns"] for part in parts)))
+    return chosen, reasons
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Channel figures from the waveforms of the typical and channel benches.")
     parser.add_argument("bench", choices=("typical", "channel"))
     parser.add_argument("waves", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))

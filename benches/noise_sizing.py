@@ -1,10 +1,3 @@
-"""Threshold and typical benches with their noise sources sized from .noise at the same corner and sample.
-
-ngspice devices are silent in transient, so each bench draws its noise from a seeded source. This script
-runs the bench's .noise deck first, sizes that source from it, and then runs the bench's transient. The
-noise in the transient is therefore an estimate from .noise.
-"""
-
 import argparse
 import math
 import os
@@ -82,6 +75,8 @@ def inline(path, seen=()):
                 target = os.path.normpath(os.path.join(os.path.dirname(path), words[1]))
                 if os.path.splitext(os.path.basename(target))[0] in LEAF_CELLS:
                     continue
+                if not os.path.isfile(target):
+                    raise SizingError(f"{path} includes {target}, which does not exist")
                 if target in seen:
                     raise SizingError(f"{target} includes itself")
                 lines.append(inline(target, seen + (target,)))
@@ -136,7 +131,7 @@ def typical(folder, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Threshold and typical benches with their noise sources sized from .noise.")
     parser.add_argument("bench", choices=("threshold", "typical"))
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR") or "."

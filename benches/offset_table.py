@@ -1,14 +1,3 @@
-"""Writes doc/offset_table.md from the offset bench's mismatch runs of make mismatch.
-
-Usage: python3 benches/offset_table.py OUT.md RUNS/spec/offset ...
-
-Each folder holds one corner's runs, CORNER_sample_N/run.log, as `signoff sim`
-leaves them. For each corner the table gives the untrimmed offset's mean and
-sigma over the samples, the LSB, and the trim range that the worst sample
-reaches against the mean plus and minus 4.5 sigma (review case T4). A run
-whose log lacks a figure stops the script: no sample is left out silently.
-"""
-
 import pathlib
 import re
 import statistics
@@ -69,5 +58,5 @@ def main(out, folders):
 
 if __name__ == "__main__":
     if len(sys.argv) < 3:
-        sys.exit(__doc__)
+        sys.exit("usage: python3 benches/offset_table.py OUT.md RUNS/spec/offset ...")
     main(sys.argv[1], sys.argv[2:])

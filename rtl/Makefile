@@ -23,7 +23,7 @@ IVERILOG := iverilog -g2012 -gspecify -Wall -Wno-timescale
 
 all: cosim gates
 
-cosim: $(BUILD)/giro_cal.vvp
+cosim: $(BUILD)/giro_cal.vvp $(BUILD)/giro_cal_cosim.inc
 
 gates: $(BUILD)/giro_cal_gates.sp
 
@@ -43,6 +43,12 @@ $(BUILD)/kit_cells.v: $(KIT)/verilog/sg13g2_udp.v $(KIT)/verilog/sg13g2_stdcell.
 
 $(BUILD)/giro_cal.vvp: $(RTL)/giro_cal_cosim.sv $(RTL)/giro_cal.sv $(BUILD)/kit_cells.v
 	$(IVERILOG) -s giro_cal_cosim -o $@ $^ 2> $(BUILD)/giro_cal.vvp.log || { cat $(BUILD)/giro_cal.vvp.log; exit 1; }
+
+# The benches include this model line, so a deck run without the build stops
+# at the missing include.
+$(BUILD)/giro_cal_cosim.inc: $(BUILD)/giro_cal.vvp
+	printf '%s\n' '* d_cosim model of the calibration logic, written by rtl/Makefile with $(notdir $<)' \
+	    '.model cal_model d_cosim simulation="ivlng" sim_args=["$$ROOT/build/rtl/giro_cal.vvp"] delay=200p' > $@
 
 $(BUILD)/giro_cal_gates.json: $(RTL)/giro_cal.sv $(RTL)/synth.tcl $(LIBERTY) | $(BUILD)
 	cd $(BUILD) && TMPDIR=/tmp LIBERTY=$(LIBERTY) SOURCE=$(RTL)/giro_cal.sv OUTPUT=$(BUILD)/giro_cal_gates \

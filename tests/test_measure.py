@@ -100,6 +100,27 @@ class KnownAnswers(unittest.TestCase):
             for value, expected in zip(figures["quiet_mv"], quiet):
                 self.assertAlmostEqual(value, expected, delta=0.005)
 
+    def test_zc_by_charge_in_both_orders(self):
+        small = (262e-9, 0.024, 6e-9, 0.0, 5e-15)
+        large = (264e-9, 0.24, 3e-9, 0.0, 50e-15)
+        late = (265e-9, 0.024, 6e-9, 0.0, 5e-15)
+        for events, expected in (([small, large, late], (268, 267, 271)), ([large, small, late], (268, 267, 271))):
+            wave = channel_wave([(1.2e-6 + number * 1e-6, *event) for number, event in enumerate(events)])
+            figures, reasons = measure.measure(wave, VDD, "channel")
+            self.assertEqual(reasons, [])
+            self.assertAlmostEqual(figures["zc_5fc_ns"], expected[0], delta=0.3)
+            self.assertAlmostEqual(figures["zc_50fc_ns"], expected[1], delta=0.3)
+            self.assertAlmostEqual(figures["zc_5fc_2_ns"], expected[2], delta=0.3)
+            self.assertAlmostEqual(figures["walk_ns"], 4.0, delta=0.3)
+
+    def test_zc_names(self):
+        self.assertEqual(measure.event_names([5.02, 10.0, 2.5, 4.98, -5.0, 49.9]),
+                         ["zc_5fc_ns", "zc_10fc_ns", "zc_2p5fc_ns", "zc_5fc_2_ns", "zc_5fc_3_ns", "zc_50fc_ns"])
+
+    def test_typical_has_no_event_figures(self):
+        figures, _ = measure.measure(channel_wave([(1.2e-6, 266e-9, 0.072)]), VDD, "typical")
+        self.assertFalse([name for name in figures if name.endswith("fc_ns")])
+
     def test_quiet_level_moves_crossing(self):
         # FAST sits 0.1 mV below VREF_F around the 5 fC event, so it reaches VREF_F 0.1 mV after its own
         # level, on the 0.0754 mV/ns slope that follows the crossing in this wave
