@@ -44,8 +44,11 @@ test: rtl layout
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
 
+# RUN names the whole signoff run under build/signoff, for example
+# make datasheet RUN="CI's run on a fresh clone of commit 1a2b3c4 (2026-12-22)"
 datasheet:
-	python3 doc/datasheet.py
+	python3 doc/datasheet.py --run "$(RUN)"
+	python3 doc/plots.py
 
 clean:
 	rm -rf build

@@ -60,6 +60,10 @@ alter rshot = $&r_shot
 
 * NOISE AT SLOW AND AT FAST
 noise v(slow) inoise_ref dec 20 100 1g
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata slow_spectrum.txt onoise_spectrum
 setplot noise2
 let slow_noise = onoise_total
 set slow_noise = "$&slow_noise"

@@ -1,0 +1,224 @@
+import argparse
+import csv
+import math
+import pathlib
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as pyplot  # noqa: E402
+import numpy  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
+COLOURS = {"tt": "tab:blue", "slow_cold": "tab:cyan", "slow_hot": "tab:red", "fast_hot": "tab:orange"}
+FIGURE_SIZE = (5.0, 3.2)
+DPI = 100
+ZC_FIGURE = re.compile(r"^zc_(\d+(?:p\d+)?)fc(?:_\d+)?_ns\s*=\s*(\S+)\s*$")
+
+
+class PlotError(Exception):
+    pass
+
+
+# INPUTS
+
+def read_columns(path, columns):
+    """Named columns of a whitespace table with a header line, as wrdata writes it."""
+    if not path.is_file():
+        raise PlotError(f"no table at {path}")
+    with open(path) as stream:
+        names = stream.readline().split()
+        rows = []
+        for number, line in enumerate(stream, 2):
+            if not line.strip():
+                continue
+            try:
+                rows.append([float(word) for word in line.split()])
+            except ValueError:
+                raise PlotError(f"{path}:{number}: not a row of numbers") from None
+    if missing := [name for name in columns if name not in names]:
+        raise PlotError(f"{path} lacks the columns {', '.join(missing)}")
+    if len(rows) < 3 or any(len(row) != len(names) for row in rows):
+        raise PlotError(f"{path} has too few or ragged rows")
+    table = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(table)):
+        raise PlotError(f"{path} holds a value that is not finite")
+    return {name: table[:, names.index(name)] for name in columns}
+
+
+def read_csv(path, columns):
+    """Named columns of a CSV file with a header; the first column of each may be text, the rest numbers."""
+    if not path.is_file():
+        raise PlotError(f"no records at {path}")
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(line for line in stream if not line.startswith("#"))
+        if missing := [name for name in columns if name not in (reader.fieldnames or [])]:
+            raise PlotError(f"{path} lacks the columns {', '.join(missing)}")
+        records = list(reader)
+    if not records:
+        raise PlotError(f"{path} holds no records")
+    return records
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise PlotError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise PlotError(f"{where}: {text} is not finite")
+    return value
+
+
+def zc_points(log):
+    """Charge and ZC time of each event that the channel bench printed."""
+    if not log.is_file():
+        raise PlotError(f"no channel bench output at {log}")
+    points = []
+    for line in log.read_text().splitlines():
+        if match := ZC_FIGURE.match(line):
+            points.append((float(match.group(1).replace("p", ".")), number(match.group(2), log)))
+    if len(points) < 2:
+        raise PlotError(f"{log} has fewer than two ZC figures")
+    return points
+
+
+def sampled(values, row):
+    """The samples of one row by corner, from signoff's values.csv."""
+    found = {}
+    for record in read_csv(values, ("row", "where", "value")):
+        if record["row"] == row:
+            corner = record["where"].split()[0]
+            if corner not in CORNERS:
+                raise PlotError(f"{values}: unknown corner {record['where']!r}")
+            found.setdefault(corner, []).append(number(record["value"], values))
+    if not found:
+        raise PlotError(f"{values} has no figures of {row}")
+    return found
+
+
+# PLOTS
+
+def figure():
+    plot, axes = pyplot.subplots(figsize=FIGURE_SIZE, dpi=DPI)
+    axes.grid(True, linewidth=0.3)
+    return plot, axes
+
+
+def save(plot, path):
+    plot.tight_layout()
+    plot.savefig(path, dpi=DPI)
+    pyplot.close(plot)
+
+
+def fast_waves(table, path):
+    columns = {5: "fast_5fc_mv", 15: "fast_15fc_mv", 50: "fast_50fc_mv"}
+    wave = read_columns(table, ["time_ns", *columns.values()])
+    plot, axes = figure()
+    for charge, column in columns.items():
+        axes.plot(wave["time_ns"], wave[column], linewidth=1, label=f"{charge} fC")
+    axes.axhline(0, color="black", linewidth=0.5)
+    axes.set_xlabel("time from the charge (ns)")
+    axes.set_ylabel("FAST - VREF_F (mV)")
+    axes.legend(fontsize=8)
+    save(plot, path)
+
+
+def walk(records, logs, path):
+    """The model's ZC time against charge at each corner, with the channel bench's events, each against its own
+    time at 50 fC."""
+    plot, axes = figure()
+    curves = {}
+    for record in read_csv(records, ("corner", "charge_fc", "zc_ns")):
+        if record["corner"] not in CORNERS:
+            raise PlotError(f"{records}: unknown corner {record['corner']!r}")
+        curves.setdefault(record["corner"], []).append((number(record["charge_fc"], records), number(record["zc_ns"], records)))
+    for corner in CORNERS:
+        if corner not in curves or corner not in logs:
+            raise PlotError(f"walk needs the model's record and the channel bench at {corner}")
+        charge, zc = numpy.array(sorted(curves[corner])).T
+        reference = numpy.interp(50.0, charge, zc)
+        axes.plot(charge, zc - reference, color=COLOURS[corner], linewidth=1, label=f"{corner} model")
+        points = zc_points(logs[corner])
+        large = [time for size, time in points if size == 50.0]
+        if not large:
+            raise PlotError(f"{logs[corner]} has no 50 fC event")
+        axes.plot([size for size, _ in points], [time - large[0] for _, time in points], "o", color=COLOURS[corner],
+                  markersize=4, markerfacecolor="none")
+    axes.set_xscale("log")
+    axes.set_xlabel("charge (fC)")
+    axes.set_ylabel("ZC time from that at 50 fC (ns)")
+    axes.legend(fontsize=7, title="lines model, circles channel bench", title_fontsize=7)
+    save(plot, path)
+
+
+def tac(records, path):
+    table = read_csv(records, ("interval_ns", "tac_v", "inl_pct"))
+    interval = numpy.array([number(record["interval_ns"], records) for record in table])
+    volts = numpy.array([number(record["tac_v"], records) for record in table])
+    inl = numpy.array([number(record["inl_pct"], records) for record in table])
+    plot, axes = figure()
+    axes.plot(interval, volts, color="tab:blue", linewidth=1)
+    axes.set_xlabel("ZC to STOP (ns)")
+    axes.set_ylabel("TAC_OUT (V)", color="tab:blue")
+    other = axes.twinx()
+    other.plot(interval, inl, color="tab:red", linewidth=1)
+    other.set_ylabel("INL (% FS)", color="tab:red")
+    save(plot, path)
+
+
+def threshold(values, path):
+    before, after = sampled(values, "threshold_precal"), sampled(values, "threshold")
+    plot, axes = figure()
+    for place, corner in enumerate(CORNERS):
+        for shift, found, marker, label in ((-0.12, before, "x", "before"), (0.12, after, "o", "after")):
+            samples = found.get(corner, [])
+            if not samples:
+                raise PlotError(f"{values} has no {label}-calibration threshold at {corner}")
+            axes.plot([place + shift] * len(samples), samples, marker, color=COLOURS[corner], markersize=4,
+                      markerfacecolor="none", label=f"{label} calibration" if place == 0 else None)
+    for level in (-0.5, 0.5):
+        axes.axhline(level, color="black", linewidth=0.6, linestyle="--")
+    axes.set_xticks(range(len(CORNERS)), CORNERS, fontsize=8)
+    axes.set_ylabel("threshold referred to FAST (mV)")
+    axes.legend(fontsize=7)
+    save(plot, path)
+
+
+def noise(spectra, path):
+    plot, axes = figure()
+    for corner in CORNERS:
+        if corner not in spectra:
+            raise PlotError(f"no noise spectrum at {corner}")
+        table = read_columns(spectra[corner], ["frequency", "onoise_spectrum"])
+        axes.loglog(table["frequency"], table["onoise_spectrum"] * 1e9, color=COLOURS[corner], linewidth=1, label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("SLOW noise (nV/rtHz)")
+    axes.legend(fontsize=7)
+    save(plot, path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draws the datasheet's plots from a whole signoff run and the model's records.")
+    parser.add_argument("--run", type=pathlib.Path, default=ROOT / "build" / "signoff" / "giro-cross")
+    parser.add_argument("--records", type=pathlib.Path, default=ROOT / "doc")
+    parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc")
+    args = parser.parse_args(argv)
+    spec = args.run / "spec"
+    fast_waves(spec / "model" / "tt" / "fast_waves.txt", args.out / "fast_waves.png")
+    walk(args.records / "model_walk.csv", {corner: spec / "channel" / corner / "post.log" for corner in CORNERS},
+         args.out / "walk.png")
+    tac(args.records / "model_tac.csv", args.out / "tac.png")
+    threshold(spec / "values.csv", args.out / "threshold.png")
+    noise({corner: spec / "noise" / corner / "slow_spectrum.txt" for corner in CORNERS}, args.out / "noise.png")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (PlotError, OSError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        sys.exit(1)
