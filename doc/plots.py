@@ -127,28 +127,35 @@ def fast_waves(table, path):
     save(plot, path)
 
 
-def walk(records, logs, path):
-    """The model's ZC time against charge at each corner, with the channel bench's events, each against its own
-    time at 50 fC."""
-    plot, axes = figure()
-    curves = {}
+def walk_curves(records, logs):
+    """By corner: the model's charges and ZC times, and the channel bench's events, each against its own ZC time
+    at 50 fC."""
+    curves, found = {}, {}
     for record in read_csv(records, ("corner", "charge_fc", "zc_ns")):
         if record["corner"] not in CORNERS:
             raise PlotError(f"{records}: unknown corner {record['corner']!r}")
-        curves.setdefault(record["corner"], []).append((number(record["charge_fc"], records), number(record["zc_ns"], records)))
+        found.setdefault(record["corner"], []).append((number(record["charge_fc"], records), number(record["zc_ns"], records)))
     for corner in CORNERS:
-        if corner not in curves or corner not in logs:
+        if corner not in found or corner not in logs:
             raise PlotError(f"walk needs the model's record and the channel bench at {corner}")
-        charge, zc = numpy.array(sorted(curves[corner])).T
-        reference = numpy.interp(50.0, charge, zc)
-        axes.plot(charge, zc - reference, color=COLOURS[corner], linewidth=1, label=f"{corner} model")
+        charge, zc = numpy.array(sorted(found[corner])).T
         points = zc_points(logs[corner])
         large = [time for size, time in points if size == 50.0]
         if not large:
             raise PlotError(f"{logs[corner]} has no 50 fC event")
-        axes.plot([size for size, _ in points], [time - large[0] for _, time in points], "o", color=COLOURS[corner],
+        curves[corner] = (charge, zc - numpy.interp(50.0, charge, zc), [(size, time - large[0]) for size, time in points])
+    return curves
+
+
+def walk(records, logs, path):
+    plot, axes = figure()
+    for corner, (charge, model, points) in walk_curves(records, logs).items():
+        axes.plot(charge, model, color=COLOURS[corner], linewidth=1, label=corner)
+        axes.plot([size for size, _ in points], [time for _, time in points], "o", color=COLOURS[corner],
                   markersize=4, markerfacecolor="none")
     axes.set_xscale("log")
+    axes.set_xticks([5, 10, 20, 50], ["5", "10", "20", "50"])
+    axes.minorticks_off()
     axes.set_xlabel("charge (fC)")
     axes.set_ylabel("ZC time from that at 50 fC (ns)")
     axes.legend(fontsize=7, title="lines model, circles channel bench", title_fontsize=7)

@@ -1,0 +1,4 @@
+* The cells of bench core
+* comparator, extracted by Magic
+.subckt comparator A
+.ends
