@@ -23,13 +23,24 @@ Negative charge from the APD (20 pF, 5 nA leakage) makes the charge amplifier's 
 | comparator | Three NMOS pairs with rppd loads, a fourth pair with a PMOS mirror load whose swing a 50 kOhm rppd limits, a PMOS decision stage matched to that mirror at 30 uA, an inverter and kit AND gates for COMP and ZC. A 6-bit DAC of 63 repeated units steers current between the first stage's loads, and a half-LSB unit is on while MUTE is high. | about 240 uA |
 | tac | Cascoded PMOS source of about 15 uA from the V/R current, steered by two PMOS switches into a 1 pF MIM, with kit flops for the start and stop latches | about 25 uA |
 
-The comparator's currents and the TAC's current come from the V/R source, so each comparator stage's drop is a ratio of rppd resistors and holds the third stage's output at the inverter's trip point at every corner.
+The comparator's currents and the TAC's current come from the V/R source, so the drop across each rppd load of the first three stages is a ratio of rppd resistors, and every pair keeps its common mode at every corner. The inverter no longer decides on its own trip point. The matched PMOS decision stage trips where the fourth stage balances, and it drives the inverter rail to rail.
 
 ## Calibration
 
 `rtl/giro_cal.sv` runs on the 10 MHz calibration clock and is reset by EN through a two-flop synchroniser. It keeps WAKE high for 30 clocks, then searches the trim with MUTE high: each of the six bits is tried for eight clocks, and the majority of COMP at clocks 4 to 8 decides it. A bit is kept when COMP is high, since the threshold is then still below FAST. While MUTE is high the comparator's half-LSB unit lowers the threshold by half an LSB, so when MUTE falls the residual is centred within half an LSB. READY rises 10 clocks later, 10.85 us after EN in the channel bench. CAL_ERR is raised with READY when every decision went the same way.
 
 The clock reaches the flops through an AND with EN and the kit's latch clock gate, so a running CLK costs nothing in power-down.
+
+### Residual threshold with the comparator's noise
+
+The largest residual of CI's threshold bench, +0.20 mV at fast_hot, sample 4, is one code set by the comparator's noise. We ran that sample's threshold deck by hand (seed 4, the fast_hot header that `signoff sim` writes, schematic with the comparator extracted), once with the noise source sized from .noise as the bench does (97 uV rms) and once with the source removed.
+
+| run | code | before calibration (mV) | after calibration (mV) |
+|---|---|---|---|
+| with the seeded comparator noise | 35 | -0.391 | +0.200 |
+| without noise | 34 | -0.444 | -0.067 |
+
+The noisy run repeats CI's +0.1996 mV. Without noise the search ends at code 34, 0.067 mV below zero. At code 35 the threshold would sit only 0.032 mV above zero while MUTE is high, a third of the noise's sigma, so each of the five samples of that last decision sees COMP high about one time in three, and a majority of them keeps the bit about one time in four. Here it kept it, which adds one LSB (0.198 mV at fast_hot). The remaining 0.07 mV comes from the noisy sweep itself, which reads the threshold from the first and last COMP edges. The same sample read 0.053 mV higher before calibration, where both runs sit at code 32.
 
 ## Noise in the transient benches
 
@@ -57,8 +68,9 @@ At slow_cold FAST's own crossing (2.31 ns) and the quiet level (0.82 ns) overrun
 
 ## Choices that differ from the plan
 
+- The comparator has four differential stages and a decision stage, where the specification names three resistively loaded stages and an inverter. The first three pairs keep their rppd loads. The fourth pair has a PMOS mirror load, whose swing a 50 kOhm rppd limits to about 0.3 V, and a PMOS decision stage matched to that mirror at 30 uA drives the inverter. With three stages into an inverter, the comparator's delay spread 2.45 ns between 5 and 50 fC at slow_hot (review case T3), and the threshold followed VDDD at about 9 mV/V referred to FAST, because the inverter's trip moved against the third stage's output (review case T5). A mirror load alone did not help, and a decision stage behind an unlimited mirror was slower still (attempts 3 and 4 in the walk section of the attempts on unmet rows). Limiting the swing, adding the resistive stage ahead of the mirror and running the decision stage at 30 uA brought the core bench's spread to 0.61, 0.72, 0.83 and 0.54 ns at tt, slow_cold, slow_hot and fast_hot (attempt 7, schematic). CI's run on the extracted core gave 0.55 to 0.73 ns, and 0.008 mV for a 20 mV step of VDDD at slow_hot.
 - The differentiator's Cd is 4 pF, not 1 pF. The comparator's input capacitance is nonlinear, and with 1 pF it took a third of the 5 fC slope and moved FAST's crossing with amplitude. VREF_F therefore needs 20 pF and its own divider. See `doc/failures.md`.
 - The comparator's first pair is 50 um^2. `make mismatch` runs the offset bench with 300 mismatch samples at each corner on the merged comparator's extraction (capacitance, 2026-12-22; table in doc/offset_table.md): sigma 0.85 to 0.91 mV and a mean within 0.13 mV of zero. The trim range covers the mean plus and minus 4.5 sigma at every corner, even on the worst sample; the tightest margin is at slow_cold, +4.50 mV against +3.82 mV.
-- The trim's LSB is the DAC unit's current over the first pair's gm in weak inversion, so it grows with temperature: 0.149 mV at slow_cold to 0.198 mV at fast_hot (offset bench in CI, extracted comparator), above the plan's 0.08 to 0.15 mV. Covering 4.5 sigma with six bits at slow_cold forces that. Without noise the half-LSB correction leaves at most half an LSB, about 0.1 mV. CI's threshold bench, with seeded comparator noise, gave -0.13 to +0.20 mV over its 40 samples, so up to one LSB at fast_hot (sample 4); the noise deciding the last bits is the likely cause, not yet run apart. The limit is +-0.5 mV.
+- The trim's LSB is the DAC unit's current over the first pair's gm in weak inversion, so it grows with temperature: 0.149 mV at slow_cold to 0.198 mV at fast_hot (offset bench in CI, extracted comparator), above the plan's 0.08 to 0.15 mV. Covering 4.5 sigma with six bits at slow_cold forces that. Without noise the half-LSB correction leaves at most half an LSB, about 0.1 mV. CI's threshold bench, with seeded comparator noise, gave -0.13 to +0.20 mV over its 40 samples, so up to one LSB at fast_hot (sample 4). The comparator's noise causes it (see below). The limit is +-0.5 mV.
 - The TAC's gain spans about 10.9 to 18.7 mV/ns over the corners (tac bench, schematic), about -27 % to +25 % of 15 mV/ns rather than +-22 %. A V/R current into a MIM follows both the resistor and the capacitor corners, and these add up to about that spread.
 - The charge amplifier's wake path is a diode from OUT to IN rather than a 20 uA resistive path, which would have cut the loop's phase margin with 20 pF.
