@@ -1,0 +1,81 @@
+giro-cross model front end: FAST and the comparator's delay at 5, 10, 20, 50 and 15 fC, trim at mid-code
+.include ../circuits/bias.sp
+.include ../circuits/csa.sp
+.include ../circuits/shaper.sp
+.include ../circuits/differentiator.sp
+.include ../circuits/comparator.sp
+
+.param tq=12.5u
+.param gap=4u
+.param tau_lyso=40n
+.param tau_rise=1n
+* The logic's wake sequence from EN at 0.5 us, as its RTL runs it: WAKE falls
+* at 5.151 us, MUTE rises at 0.751 us and falls at 11.151 us. The model bench
+* checks these times against the logic.
+.param t_wake=5.151u
+.param t_mute_on=0.751u
+.param t_mute_off=11.151u
+
+* SUPPLIES
+Vdda VDDA_S 0 pwl(0 0 0.3u {vdd})
+Rdda VDDA_S VDDA 0.5
+Cdda VDDA 0 1n
+Vddd VDDD_S 0 pwl(0 0 0.3u {vdd})
+Rddd VDDD_S VDDD 0.5
+Cddd VDDD 0 1n
+
+* CONTROLS
+Ven EN_S 0 pwl(0 0 0.5u 0 0.502u {vdd})
+Ren EN_S EN 50
+Vwake WAKE 0 pwl(0 0 0.3u {vdd} {t_wake} {vdd} {t_wake+0.1n} 0)
+Vmute MUTE 0 pwl(0 0 {t_mute_on} 0 {t_mute_on+0.1n} {vdd} {t_mute_off} {vdd} {t_mute_off+0.1n} 0)
+Vtrim5 TRIM5 0 pwl(0 0 0.3u {vdd})
+Vtrim0 TRIM0 0 0
+Vtrim1 TRIM1 0 0
+Vtrim2 TRIM2 0 0
+Vtrim3 TRIM3 0 0
+Vtrim4 TRIM4 0 0
+* ARM opens 60 ns after each charge and closes at 600 ns, as in the channel
+Varm ARM_S 0 pwl(0 0 {tq+60n} 0 {tq+62n} {vdd} {tq+600n} {vdd} {tq+602n} 0
++ {tq+gap+60n} 0 {tq+gap+62n} {vdd} {tq+gap+600n} {vdd} {tq+gap+602n} 0
++ {tq+2*gap+60n} 0 {tq+2*gap+62n} {vdd} {tq+2*gap+600n} {vdd} {tq+2*gap+602n} 0
++ {tq+3*gap+60n} 0 {tq+3*gap+62n} {vdd} {tq+3*gap+600n} {vdd} {tq+3*gap+602n} 0
++ {tq+4*gap+60n} 0 {tq+4*gap+62n} {vdd} {tq+4*gap+600n} {vdd} {tq+4*gap+602n} 0)
+Rarm ARM_S ARM 50
+
+* APD
+* The 15 fC event comes last and is left out of every fit.
+Cdet IN 0 20p
+Ileak IN 0 5n
+Vq QN 0 0
+Iq1 IN QN exp(0 {5f/(tau_lyso-tau_rise)} {tq} {tau_rise} {tq} {tau_lyso})
+Iq2 IN QN exp(0 {10f/(tau_lyso-tau_rise)} {tq+gap} {tau_rise} {tq+gap} {tau_lyso})
+Iq3 IN QN exp(0 {20f/(tau_lyso-tau_rise)} {tq+2*gap} {tau_rise} {tq+2*gap} {tau_lyso})
+Iq4 IN QN exp(0 {50f/(tau_lyso-tau_rise)} {tq+3*gap} {tau_rise} {tq+3*gap} {tau_lyso})
+Iq5 IN QN exp(0 {15f/(tau_lyso-tau_rise)} {tq+4*gap} {tau_rise} {tq+4*gap} {tau_lyso})
+
+* FRONT END WITH ITS BIAS, THE COMPARATOR AS ITS LOAD
+Xbias VDDA 0 EN IB_CSA IB_SH IB_CMP IB_TAC VREF_CSA VREF_SH VREF_F bias
+Xcsa VDDA 0 EN WAKE IN OUT VREF_CSA IB_CSA csa
+Xsh VDDA 0 EN OUT SLOW VREF_SH VREF_CSA IB_SH shaper
+Xdiff VDDA 0 SLOW FAST VREF_F MUTE differentiator
+Xcmp VDDD 0 EN FAST VREF_F TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 MUTE ARM COMP ZC IB_CMP comparator
+Xtac_load IB_TAC IB_TAC VDDD VDDD sg13_lv_pmos w=4u l=1u ng=1
+Cw_out OUT 0 10f
+Cw_slow SLOW 0 10f
+Cw_vref VREF_F 0 20f
+Cw_zc ZC 0 5f
+
+.control
+set num_threads=1
+save v(fast) v(vref_f) v(comp) v(zc)
+tran 5n 29.1u 0 2n
+let fast_mv = 1000 * (v(fast) - v(vref_f))
+let comp = v(comp)
+let zc = v(zc)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata frontend.txt fast_mv comp zc
+.endc
+.end
