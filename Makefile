@@ -2,7 +2,7 @@ CONFIG  := signoff/giro-cross.toml
 SIGNOFF := signoff
 BENCHES := typical channel threshold noise tac stability startup powerdown
 
-.PHONY: all rtl typical corners mismatch crossings test datasheet clean
+.PHONY: all rtl typical corners mismatch crossings cal test datasheet clean
 
 all: rtl
 
@@ -30,6 +30,10 @@ mismatch: rtl layout
 	        | tee build/offset_mismatch_$$corner.log || exit 1; \
 	done
 	python3 benches/offset_table.py doc/offset_table.md $(foreach corner,$(OFFSET_CORNERS),build/signoff/mismatch_offset_$(corner)/spec/offset)
+
+# The logic bench around the model, once with each corner's parameters
+cal:
+	$(MAKE) -s -C rtl test
 
 # Outside CI: each block's shortest bench at the corners that CI does not run.
 # The results are kept in doc/crossings.md, misses included.

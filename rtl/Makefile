@@ -16,6 +16,8 @@ KIT_SPICE := $(KIT)/spice/sg13g2_stdcell.spice
 KIT_CELLS := sg13g2_and2_1 sg13g2_lgcp_1
 KIT_UDPS  := ihp_latch
 
+CORNERS := tt slow_cold slow_hot fast_hot
+
 PORTS := VDDD VSSD CLK EN COMP WAKE MUTE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL_ERR READY
 IVERILOG := iverilog -g2012 -gspecify -Wall -Wno-timescale
 
@@ -48,16 +50,30 @@ $(BUILD)/giro_cal_gates.json: $(RTL)/giro_cal.sv $(RTL)/synth.tcl $(LIBERTY) | $
 	cd $(BUILD) && TMPDIR=/tmp LIBERTY=$(LIBERTY) SOURCE=$(RTL)/giro_cal.sv OUTPUT=$(BUILD)/giro_cal_gates \
 	    yosys -q -l $(BUILD)/synth.log -c $(RTL)/synth.tcl
 
-$(BUILD)/giro_cal_tb.vvp: $(TESTS)/giro_cal_tb.sv $(RTL)/giro_cal.sv $(BUILD)/kit_cells.v
+$(BUILD)/giro_cal_tb.vvp: $(TESTS)/giro_cal_tb.sv $(ROOT)/model/giro_cross_model.sv $(RTL)/giro_cal.sv $(BUILD)/kit_cells.v
 	$(IVERILOG) -s giro_cal_tb -o $@ $^ 2> $(BUILD)/giro_cal_tb.vvp.log || { cat $(BUILD)/giro_cal_tb.vvp.log; exit 1; }
 
-# Prints the figures failures and reset_unknowns. It stops with an error only
-# when the bench did not run to its end, and leaves judging the figures to the
-# signoff rows.
+# The bench runs once with each corner's model parameters and prints the sums
+# of failures and reset_unknowns. It stops with an error only when a run did
+# not reach its end, and leaves judging the figures to the signoff rows.
 test: $(BUILD)/giro_cal_tb.vvp
-	vvp -n $< | tee $(BUILD)/giro_cal_tb.log
-	grep -q '^failures = [0-9]*$$' $(BUILD)/giro_cal_tb.log
-	grep -q '^reset_unknowns = [0-9]*$$' $(BUILD)/giro_cal_tb.log
+	@failures=0; unknowns=0; \
+	for corner in $(CORNERS); do \
+	    log=$(BUILD)/giro_cal_tb_$$corner.log; \
+	    vvp -n $< +model_parameters=$(TESTS)/model_$$corner.param > $$log 2>&1; status=$$?; \
+	    grep -v -e '^failures = ' -e '^reset_unknowns = ' $$log; \
+	    if [ $$status -ne 0 ] || [ $$(grep -c '^failures = [0-9][0-9]*$$' $$log) -ne 1 ] \
+	            || [ $$(grep -c '^reset_unknowns = [0-9][0-9]*$$' $$log) -ne 1 ]; then \
+	        echo "error: the logic bench did not run to its end with model_$$corner.param" >&2; exit 1; \
+	    fi; \
+	    corner_failures=$$(sed -n 's/^failures = //p' $$log); \
+	    corner_unknowns=$$(sed -n 's/^reset_unknowns = //p' $$log); \
+	    echo "corner $$corner: $$corner_failures failures, $$corner_unknowns reset unknowns"; \
+	    failures=$$((failures + corner_failures)); \
+	    unknowns=$$((unknowns + corner_unknowns)); \
+	done; \
+	echo "failures = $$failures"; \
+	echo "reset_unknowns = $$unknowns"
 
 $(BUILD)/giro_cal_gates.sp: $(BUILD)/giro_cal_gates.json $(RTL)/gates_to_spice.py $(KIT_SPICE)
 	python3 $(RTL)/gates_to_spice.py $< $(KIT_SPICE) --top giro_cal --name giro_cal_gates \
