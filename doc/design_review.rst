@@ -142,7 +142,7 @@ were built. No limit was eased.
        matched decision stage at 30 uA, so the late stages recover at once.
        The channel bench prints the parts of walk.
      - core bench ``walk_ns``; channel bench ``fast_walk_ns``,
-       ``baseline_walk_ns``, ``delay_walk_ns``; budget in doc/design.md
+       ``baseline_walk_ns``, ``delay_walk_ns``; budget in the design notes
    * - T4
      - Ten samples give an untrimmed sigma near 1.5 mV and a +1.7 mV mean at
        fast_hot, against a range top of 4.4 to 4.8 mV.
@@ -260,7 +260,7 @@ in every bench that holds it and the other blocks as schematic: T1, sink
 margin 76 to 226 mV and cascode margin 186 to 250 mV (at least 50 mV); T2,
 FAST's quiet level -0.010 to +0.069 mV over the five events at every corner
 (+-0.1 mV); T3, comparator share 0.55 to 0.73 ns (at most 2 ns), with the
-parts of walk at every corner in doc/design.md; T4, trim range -4.64 to
+parts of walk at every corner in the design notes; T4, trim range -4.64 to
 +4.77 mV at its narrowest (slow_cold) against a 300-sample sigma of 0.85 to
 0.91 mV, doc/offset_table.md; T5, 0.008 mV at slow_hot (at most 0.1 mV); S1,
 core walk 0.56 to 0.73 ns on the extracted core, DRC clean and LVS matched,
