@@ -2,7 +2,7 @@ CONFIG  := signoff/giro-cross.toml
 SIGNOFF := signoff
 BENCHES := typical channel threshold noise tac stability startup powerdown
 
-.PHONY: all rtl typical corners mismatch crossings cal test datasheet clean
+.PHONY: all rtl typical corners mismatch crossings cal flow test datasheet clean
 
 all: rtl
 
@@ -34,6 +34,11 @@ mismatch: rtl layout
 # The logic bench around the model, once with each corner's parameters
 cal:
 	$(MAKE) -s -C rtl test
+
+# Placed and routed logic, its timing at the slow and fast Liberty, and its picture
+flow:
+	python3 flow/run.py
+	$${PYTHON_EXE:-python3} flow/picture.py
 
 # Outside CI: each block's shortest bench at the corners that CI does not run.
 # The results are kept in doc/crossings.md, misses included.

@@ -1,0 +1,30 @@
+# Generates doc/giro_cal_layout.png from the routed calibration logic (python3 flow/run.py first).
+import os
+import sys
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RESULTS = os.path.join(ROOT, "build", "flow", "results", "ihp-sg13g2", "giro_cal", "base")
+gds = sys.argv[1] if len(sys.argv) > 1 else os.path.join(RESULTS, "6_final.gds")
+png = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "doc", "giro_cal_layout.png")
+
+if not os.path.isfile(gds):
+    sys.exit(f"error: no routed layout at {gds}")
+
+view = pya.LayoutView()
+view.load_layout(gds)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("text-visible", "false")
+view.set_config("grid-visible", "false")
+
+# Marker and text layers only clutter the picture
+for layer in view.each_layer():
+    if layer.source_layer in (63, 51, 52, 189) or layer.source_datatype in (2, 25):
+        layer.visible = False
+
+view.zoom_fit()
+view.save_image(png, 480, 480)
+print(png)

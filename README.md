@@ -39,6 +39,35 @@ The comparator core has zero DRC errors and an LVS match against `circuits/compa
 
 The real-number model and the OpenROAD flow of the logic are not built yet, so their rows are open. Every row that is not met and every part not built yet is listed in `signoff/pending`, which CI prints. The TAC's gain spans about 10.9 to 18.7 mV/ns over the corners (tac bench), inside the 30 % window that the channel benches check.
 
+## Calibration logic
+
+`rtl/giro_cal.sv` wakes the channel and trims the comparator by successive approximation each time EN rises. It runs from the 10 MHz calibration clock through an AND and a latch clock gate, so the clock tree stands still in power-down, and it holds every output at its reset state while EN is low. Each trim bit is decided by a majority of five COMP samples with MUTE high, which holds FAST at VREF_F and lowers the threshold by half an LSB.
+
+| port | direction | function |
+|---|---|---|
+| CLK | input | 10 MHz calibration clock |
+| EN | input | channel enable, asynchronous reset while low |
+| COMP | input | comparator output |
+| WAKE | output | high in power-down and until the bias has settled, 4.4 us after MUTE rises |
+| MUTE | output | high from the end of the reset synchronizer through the search, 10.4 us in all |
+| TRIM[5:0] | output | trim code, 32 at reset, MSB decided first |
+| CAL_ERR | output | high with READY when the search ends at code 0 or 63 |
+| READY | output | calibrated, 11.6 us after EN's rise |
+
+We place and route the logic with the kit's stock OpenROAD flow (`make flow`, or `python3 flow/run.py`) and time the routed netlist with its extracted parasitics in OpenSTA, once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), each with a 5 % derate. The figures below are from `signoff sim signoff/giro-cross.toml flow` on commit f524b21 (2026-12-22), which took 3 minutes on one core.
+
+| figure | value |
+|---|---|
+| routing violations | 0 |
+| setup slack, slow / fast | 78.13 / 79.23 ns |
+| hold slack, slow / fast | 0.292 / 0.123 ns |
+| cell area | 2203 um^2 (143 cells) |
+| block | 118.2 um x 118.2 um, with the power ring |
+
+The setup slacks are set by the 20 ns input and output delays that the constraints give COMP and the outputs. The platform lists `sg13g2_lgcp_1` as a cell not to use, which only keeps the tools from choosing it, so the one gate that the RTL instantiates passes through the flow as it is. The logic bench (`make cal`) runs the RTL around the real-number model with each corner's parameter file.
+
+![The routed calibration logic, drawn by flow/picture.py](doc/giro_cal_layout.png)
+
 ## Using it
 
 ```
