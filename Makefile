@@ -2,7 +2,7 @@ CONFIG  := signoff/giro-cross.toml
 SIGNOFF := signoff
 BENCHES := typical channel threshold noise tac stability startup powerdown
 
-.PHONY: all rtl typical corners mismatch crossings test datasheet clean
+.PHONY: all rtl typical corners mismatch crossings model test datasheet clean
 
 all: rtl
 
@@ -35,6 +35,20 @@ mismatch: rtl layout
 # The results are kept in doc/crossings.md, misses included.
 crossings: rtl
 	$(SIGNOFF) sim benches/crossings.toml startup stability noise tac frontend core --out build/signoff/crossings
+
+# The model bench at each corner, three at a time, then each corner's
+# parameter file into tests/cases/ and the model's long records into doc/.
+MODEL_CORNERS := tt slow_cold slow_hot fast_hot
+MODEL_JOBS    := 3
+
+model: rtl layout
+	mkdir -p build/model
+	iverilog -g2012 -gspecify -Wno-timescale -s model_tb -o build/model/model_tb.vvp \
+	    model/model_tb.sv model/giro_cross_model.sv rtl/giro_cal.sv build/rtl/kit_cells.v
+	printf '%s\n' $(MODEL_CORNERS) | xargs -P $(MODEL_JOBS) -I CORNER sh -c \
+	    '$(SIGNOFF) sim $(CONFIG) model --corner CORNER --out build/signoff/model_CORNER > build/model/CORNER.log 2>&1; \
+	     status=$$?; cat build/model/CORNER.log; exit $$status'
+	python3 model/records.py
 
 test: rtl layout
 	python3 -m unittest discover -s tests -v
