@@ -288,7 +288,9 @@ module giro_cal_tb;
         calibrate("high end", BY_EQUATION, 31.2, 60.0);
         calibrate("high end", BY_EQUATION, 31.8, 80.0);
 
-        // Comparator noise with fixed seeds
+        // Comparator noise with fixed seeds. A decision near the threshold
+        // can go either way, so the final code may lie as many codes from the
+        // noiseless one as 3 sigma_c spans, plus one.
         tolerance = $rtoi($ceil(3.0 * model.sigma_c_mv / model.lsb_mv)) + 1;
         noisy = 1'b1;
         foreach (noisy_offsets[index])
