@@ -70,8 +70,8 @@ test: rtl layout
 # RUN names the whole signoff run under build/signoff, for example
 # make datasheet RUN="CI's run on a fresh clone of commit 1a2b3c4 (2026-12-22)"
 datasheet:
-	python3 doc/datasheet.py --run "$(RUN)"
 	python3 doc/plots.py
+	python3 doc/datasheet.py --run "$(RUN)"
 
 clean:
 	rm -rf build

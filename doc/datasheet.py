@@ -156,20 +156,146 @@ def table(config, folder):
     return report["verdict"], lines, checks
 
 
+def read_records(path, columns):
+    """Rows of one of make model's CSV records by corner, with the run that each names."""
+    if not path.is_file():
+        raise DatasheetError(f"no model record at {path}; run make model")
+    found, runs = {}, set()
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if missing := [name for name in ("corner", "source", "run", *columns) if name not in (reader.fieldnames or [])]:
+            raise DatasheetError(f"{path} lacks the columns {', '.join(missing)}")
+        for number, record in enumerate(reader, 2):
+            if record["corner"] not in CORNERS or record["source"] != "model" or not record["run"]:
+                raise DatasheetError(f"{path}:{number}: not a model record of a known corner and run")
+            try:
+                values = [float(record[name]) for name in columns]
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}:{number}: not a row of numbers") from None
+            if not all(math.isfinite(value) for value in values):
+                raise DatasheetError(f"{path}:{number}: a value is not finite")
+            found.setdefault(record["corner"], []).append(values)
+            runs.add(record["run"])
+    if missing := [corner for corner in CORNERS if corner not in found]:
+        raise DatasheetError(f"{path} has no records at {', '.join(missing)}")
+    return found, runs
+
+
+def model_records(folder):
+    """One line a corner from make model's records, and the run that made them."""
+    walk, runs = read_records(folder / "model_walk.csv", ("charge_fc", "zc_ns"))
+    tac, more = read_records(folder / "model_tac.csv", ("interval_ns", "tac_v", "inl_pct"))
+    phase, most = read_records(folder / "model_stop_phase.csv", ("stop_phase_ns", "interval_ns", "tac_v"))
+    residual, last = read_records(folder / "model_residual.csv", ("low_mv", "high_mv", "calibrations"))
+    runs |= more | most | last
+    if len(runs) != 1:
+        raise DatasheetError(f"the model records come from {len(runs)} runs: {', '.join(sorted(runs))}")
+    lines = [
+        "| corner | walk, 5 to 50 fC (ns) | TAC INL (% FS) | ZC to STOP over the STOP phase (ns) | calibrations | residual threshold (mV) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        times = [zc for _, zc in walk[corner]]
+        errors = [abs(inl) for _, _, inl in tac[corner]]
+        intervals = [interval for _, interval, _ in phase[corner]]
+        bins = [(low, high, count) for low, high, count in residual[corner] if count > 0]
+        if not bins:
+            raise DatasheetError(f"the residual record at {corner} holds no calibrations")
+        lines.append(f"| {corner} | {max(times) - min(times):.2f} | {max(errors):.3f} | {min(intervals):.1f} to {max(intervals):.1f} "
+                     f"| {sum(count for _, _, count in bins):.0f} | {min(low for low, _, _ in bins):+.2f} to {max(high for _, high, _ in bins):+.2f} |")
+    return runs.pop(), lines
+
+
+BLOCKS = """| block | what it is |
+|---|---|
+| bias | constant-gm and V/R currents, references and start-up, all gated by EN |
+| csa | boosted-cascode charge amplifier with Cf of 0.5 pF and a wake path switched by WAKE |
+| shaper | CR-RC shaper of about 100 ns, which makes SLOW |
+| differentiator | RC differentiator of 100 ns, which makes FAST, shorted to VREF_F while MUTE is high |
+| comparator | three resistively loaded pairs, a fourth pair with a swing-limited mirror load, a PMOS decision stage matched to that mirror, an inverter, and a 6-bit trim DAC with a half-LSB cell |
+| tac | current source into a 1 pF MIM from the first ZC edge after ARM to the next STOP edge |
+| giro_cal | wake-up and successive-approximation trim logic on the 10 MHz calibration clock |
+
+The specification names three resistively loaded stages and an inverter for the comparator. The fourth stage and
+the decision stage were added because the comparator's delay then spread too much with the input slope at
+slow_hot, and the threshold followed VDDD through the inverter's trip point. The design notes give the attempts
+and their figures.
+"""
+
+PLOTS = (
+    ("walk.png", "ZC time against charge at each corner, against the time at 50 fC. Lines are the model's walk "
+                 "record (model), circles the channel bench's events (schematic, comparator extracted)."),
+    ("fast_waves.png", "FAST at 5, 15 and 50 fC at tt, from the model bench's front-end run "
+                       "(schematic, comparator extracted)."),
+    ("tac.png", "The TAC's transfer and INL at each corner (model record)."),
+    ("threshold.png", "Threshold referred to FAST before and after calibration, 10 mismatch samples a corner "
+                      "(threshold bench, schematic, comparator extracted)."),
+    ("noise.png", "SLOW's output noise density with 20 pF at each corner (noise bench, .noise, "
+                  "schematic, comparator extracted)."),
+    ("comparator_layout.png", "The comparator and its trim DAC as drawn (layout)."),
+    ("giro_cal_layout.png", "The calibration logic as routed by the OpenROAD flow (routed layout)."),
+)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Writes doc/datasheet.md from the last whole signoff run.")
-    parser.add_argument("--run", required=True, help="the run that made the figures, as the datasheet names it")
+    parser = argparse.ArgumentParser(description="Writes doc/datasheet.md from the last whole signoff run and make model's records.")
+    parser.add_argument("--run", required=True, help="the whole signoff run, as the datasheet names it")
     parser.add_argument("--build", type=pathlib.Path, default=ROOT / "build" / "signoff")
+    parser.add_argument("--records", type=pathlib.Path, default=ROOT / "doc")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc" / "datasheet.md")
     args = parser.parse_args(argv)
     if not args.run.strip():
         raise DatasheetError("name the run that made the figures (make datasheet RUN=...)")
-    text = ["# giro-cross datasheet", ""]
-    for name, config in CONFIGURATIONS:
-        verdict, lines, checks = table(config, args.build / name)
-        text += [f"## {name} ({config})", "",
-                 f"Figures of {args.run}, verdict SIGNOFF {verdict}."
-                 + (f" Layout checks: {', '.join(checks)}." if checks else ""), ""] + lines + [""]
+    channel_verdict, channel, _ = table(CONFIGURATIONS[0][1], args.build / CONFIGURATIONS[0][0])
+    core_verdict, core, checks = table(CONFIGURATIONS[1][1], args.build / CONFIGURATIONS[1][0])
+    model_run, records = model_records(args.records)
+    text = [
+        "# giro-cross datasheet",
+        "",
+        "giro-cross is the timing channel of an APD readout chip for a time-of-flight PET module, in IHP SG13G2 "
+        "at 1.2 V. A charge amplifier and a CR-RC shaper make SLOW, a differentiator makes FAST, which crosses "
+        "zero at SLOW's peak, and a trimmed comparator starts the TAC there. The next STOP edge ends the "
+        "conversion. The channel trims its comparator each time it wakes.",
+        "",
+        "## Blocks",
+        "",
+        BLOCKS,
+        "## Specification",
+        "",
+        f"Every figure below comes from {args.run}, whose verdict was SIGNOFF {channel_verdict}, at each corner "
+        "(a mismatch row gives the range of its samples). The source is set by the bench that made the figure. "
+        "The model and model_walk benches are model, the logic bench is RTL in Icarus and the flow is its routed "
+        "netlist. A bench whose blocks all ran on their extraction is extracted, and one that held the drawn "
+        "comparator among schematic blocks is schematic with the comparator extracted.",
+        "",
+        *channel,
+        "",
+        "## Comparator core",
+        "",
+        f"The drawn comparator alone, from the comparator configuration in the same run (SIGNOFF {core_verdict})."
+        + (f" Layout checks: {', '.join(checks)}." if checks else ""),
+        "",
+        *core,
+        "",
+        "## Model records",
+        "",
+        f"These figures are all from the real-number model, in {model_run}, with the parameters fitted at each "
+        "corner. Walk is over 5 to 50 fC in 1 fC steps, the TAC's INL is over its fitted range, the STOP phase "
+        "is swept over one 40 ns period, and the residual threshold is taken over seeded calibrations drawn "
+        "from the 300-sample offset spread with the comparator's noise. The model has no term for the latches' "
+        "minimum interval, so its records are kept inside the TAC's fitted range.",
+        "",
+        *records,
+        "",
+        "## Plots",
+        "",
+        f"Drawn by `doc/plots.py` from {args.run} and the model records above.",
+        "",
+    ]
+    for image, caption in PLOTS:
+        if not (args.out.parent / image).is_file():
+            raise DatasheetError(f"no plot {image} beside {args.out}; run doc/plots.py first")
+        text += [f"![{caption}]({image})", "", caption, ""]
     args.out.write_text("\n".join(text))
 
 

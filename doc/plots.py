@@ -163,17 +163,25 @@ def walk(records, logs, path):
 
 
 def tac(records, path):
-    table = read_csv(records, ("interval_ns", "tac_v", "inl_pct"))
-    interval = numpy.array([number(record["interval_ns"], records) for record in table])
-    volts = numpy.array([number(record["tac_v"], records) for record in table])
-    inl = numpy.array([number(record["inl_pct"], records) for record in table])
-    plot, axes = figure()
-    axes.plot(interval, volts, color="tab:blue", linewidth=1)
-    axes.set_xlabel("ZC to STOP (ns)")
-    axes.set_ylabel("TAC_OUT (V)", color="tab:blue")
-    other = axes.twinx()
-    other.plot(interval, inl, color="tab:red", linewidth=1)
-    other.set_ylabel("INL (% FS)", color="tab:red")
+    curves = {}
+    for record in read_csv(records, ("corner", "interval_ns", "tac_v", "inl_pct")):
+        if record["corner"] not in CORNERS:
+            raise PlotError(f"{records}: unknown corner {record['corner']!r}")
+        curves.setdefault(record["corner"], []).append(
+            [number(record[name], records) for name in ("interval_ns", "tac_v", "inl_pct")])
+    plot, (transfer, inl) = pyplot.subplots(2, 1, sharex=True, figsize=(5.0, 4.0), dpi=DPI)
+    for corner in CORNERS:
+        if corner not in curves:
+            raise PlotError(f"{records} has no TAC record at {corner}")
+        interval, volts, error = numpy.array(sorted(curves[corner])).T
+        transfer.plot(interval, volts, color=COLOURS[corner], linewidth=1, label=corner)
+        inl.plot(interval, error, color=COLOURS[corner], linewidth=1)
+    for axes in (transfer, inl):
+        axes.grid(True, linewidth=0.3)
+    transfer.set_ylabel("TAC_OUT (V)")
+    transfer.legend(fontsize=7)
+    inl.set_ylabel("INL (% FS)")
+    inl.set_xlabel("ZC to STOP (ns)")
     save(plot, path)
 
 

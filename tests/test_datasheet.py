@@ -23,18 +23,29 @@ def table_rows(text):
     return found
 
 
+def prepare(test):
+    test.folder = pathlib.Path(tempfile.mkdtemp())
+    test.build = test.folder / "build"
+    shutil.copytree(CASE, test.build)
+    test.records = test.build / "records"
+    for image, _ in datasheet.PLOTS:
+        (test.folder / image).write_bytes(b"")
+
+
+def arguments(test, run="a test run"):
+    return ["--run", run, "--build", str(test.build), "--records", str(test.records), "--out", str(test.folder / "datasheet.md")]
+
+
 class KnownAnswers(unittest.TestCase):
     def setUp(self):
-        self.folder = pathlib.Path(tempfile.mkdtemp())
-        self.build = self.folder / "build"
-        shutil.copytree(CASE, self.build)
+        prepare(self)
         self.out = self.folder / "datasheet.md"
 
     def tearDown(self):
         shutil.rmtree(self.folder)
 
     def write(self):
-        datasheet.main(["--run", "a test run", "--build", str(self.build), "--out", str(self.out)])
+        datasheet.main(arguments(self))
         return self.out.read_text()
 
     def test_rows_by_corner_and_source(self):
@@ -57,6 +68,17 @@ class KnownAnswers(unittest.TestCase):
         self.assertIn("SIGNOFF OPEN", text)
         self.assertIn("SIGNOFF PASS", text)
 
+    def test_model_records(self):
+        text = self.write()
+        rows = table_rows(text)
+        # walk spreads with the smallest charge late at slow_cold and early at fast_hot
+        self.assertEqual(rows["tt"][1:], ["1.20", "0.210", "1.5 to 40.5", "1000", "-0.15 to +0.15"])
+        self.assertEqual(rows["slow_cold"][1], "3.26")
+        self.assertEqual(rows["fast_hot"][1], "0.80")
+        self.assertIn("make model 2026-12-22 1a2b3c4", text)
+        for image, _ in datasheet.PLOTS:
+            self.assertIn(f"]({image})", text)
+
     def test_samples_in_both_orders(self):
         rising = [(-0.13, "schematic"), (0.05, "schematic"), (0.2, "schematic")]
         for order in (rising, rising[::-1]):
@@ -70,9 +92,7 @@ class KnownAnswers(unittest.TestCase):
 
 class BadInput(unittest.TestCase):
     def setUp(self):
-        self.folder = pathlib.Path(tempfile.mkdtemp())
-        self.build = self.folder / "build"
-        shutil.copytree(CASE, self.build)
+        prepare(self)
         self.values = self.build / "giro-cross" / "spec" / "values.csv"
         self.report = self.build / "giro-cross" / "report.json"
 
@@ -81,7 +101,7 @@ class BadInput(unittest.TestCase):
 
     def fails(self, run="a test run"):
         with self.assertRaises(datasheet.DatasheetError):
-            datasheet.main(["--run", run, "--build", str(self.build), "--out", str(self.folder / "datasheet.md")])
+            datasheet.main(arguments(self, run))
         self.assertFalse((self.folder / "datasheet.md").exists())
 
     def test_missing_report(self):
@@ -120,6 +140,29 @@ class BadInput(unittest.TestCase):
 
     def test_bench_without_netlists(self):
         shutil.rmtree(self.build / "giro-cross" / "spec" / "tac")
+        self.fails()
+
+    def test_missing_record(self):
+        (self.records / "model_tac.csv").unlink()
+        self.fails()
+
+    def test_garbled_record(self):
+        path = self.records / "model_walk.csv"
+        path.write_text(path.read_text().replace(",5,310.2", ",5,310..2"))
+        self.fails()
+
+    def test_records_of_two_runs(self):
+        path = self.records / "model_residual.csv"
+        path.write_text(path.read_text().replace("1a2b3c4,-0.15", "9f8e7d6,-0.15", 1))
+        self.fails()
+
+    def test_record_missing_a_corner(self):
+        path = self.records / "model_stop_phase.csv"
+        path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith("slow_hot")))
+        self.fails()
+
+    def test_missing_plot(self):
+        (self.folder / "walk.png").unlink()
         self.fails()
 
     def test_unnamed_run(self):
