@@ -10,6 +10,18 @@ giro-cross is the timing channel of an APD readout chip for a time-of-flight PET
  BIAS: constant-gm and V/R currents, references, start-up, all gated by EN
 ```
 
+| block | what it is |
+|---|---|
+| bias | constant-gm and V/R currents, references and start-up, gated by EN |
+| csa | boosted folded-cascode charge amplifier, Cf 0.5 pF, wake path switched by WAKE |
+| shaper | CR-RC of about 100 ns with pole-zero cancellation, output SLOW |
+| differentiator | Cd 4 pF and Rd 28.7 kOhm to VREF_F, output FAST, shorted while MUTE is high |
+| comparator | four differential stages, a matched PMOS decision stage, an inverter, a 6-bit trim DAC and a half-LSB cell |
+| tac | V/R current into a 1 pF MIM from the first ZC edge after ARM to the next STOP edge |
+| giro_cal | wake-up and trim logic in SystemVerilog, on the 10 MHz calibration clock |
+
+The specification names three resistively loaded stages and an inverter for the comparator. With that circuit the comparator's delay spread 2.45 ns between 5 and 50 fC at slow_hot, and the threshold followed VDDD at about 9 mV/V through the inverter's trip point. The fourth pair has a mirror load whose swing a resistor limits, and the decision stage trips where that pair balances, so the late stages recover at once and the trip follows VDDD. The design notes give the attempts and their figures.
+
 ## Results
 
 Every figure below is from CI's `signoff run` on a fresh clone of commit c2564b9 (2026-12-22), worst value over the corners named, with the bench that made it. The comparator and its trim DAC are drawn (`layout/comparator.py`), and every bench that holds the comparator runs on its extraction (capacitance only); the other blocks run as schematic. signoff labels such a figure "schematic", since not every cell of the bench is drawn; the source column here says which. `doc/datasheet.md` lists every row at every corner.
@@ -35,9 +47,13 @@ Every figure below is from CI's `signoff run` on a fresh clone of commit c2564b9
 
 ![The comparator and its trim DAC as drawn by layout/comparator.py](doc/comparator_layout.png)
 
+![ZC time against charge at each corner: the model's walk record as lines, the channel bench's events as circles](doc/walk.png)
+
+The walk plot is drawn by `make datasheet` from the whole run and the model's records that `doc/datasheet.md` names. Its lines are the model's, and its circles come from the channel bench (schematic, comparator extracted), each against its own ZC time at 50 fC.
+
 The comparator core has zero DRC errors and an LVS match against `circuits/comparator.sp`, and its area is 33 820 um^2 (comparator configuration, SIGNOFF PASS in the same CI run). The review cases T1 to T5 each have an own row, all met in the same run: the charge amplifier's sink margin 76 mV and cascode margin 186 mV at the worst corners (at least 50 mV, frontend bench), FAST's quiet level before each event -0.010 to +0.069 mV (+-0.1 mV, channel bench), the comparator's share of walk 0.55 to 0.73 ns (at most 2 ns, core bench), the trim range -4.64 to +4.77 mV at its narrowest against the 300-sample offset spread (offset bench and `doc/offset_table.md`), and the threshold's shift for a 20 mV step of VDDD 0.008 mV at slow_hot (at most 0.1 mV, supply bench). The walk budget by part at every corner is in `doc/design.md`.
 
-The real-number model and the OpenROAD flow of the logic are not built yet, so their rows are open. Every row that is not met and every part not built yet is listed in `signoff/pending`, which CI prints. The TAC's gain spans about 10.9 to 18.7 mV/ns over the corners (tac bench), inside the 30 % window that the channel benches check.
+The real-number model (`model/`) and the logic's flow (`flow/`) were built after that run, so their rows have no figure from it. `doc/datasheet.md` lists them from the next whole run, with the model's long records. Every row that is not met and every part not built yet is listed in `signoff/pending`, which CI prints. The TAC's gain spans about 10.9 to 18.7 mV/ns over the corners (tac bench), inside the 30 % window that the channel benches check.
 
 ## Calibration logic
 
@@ -75,9 +91,9 @@ make typical     # the whole channel at tt: wake-up, trim, one -15 fC event
 make test        # everything from source, the measurement tests, then signoff on each configuration
 ```
 
-`make corners` runs every bench at every corner. `make mismatch` runs the threshold bench with 30 samples a corner (table in `doc/mismatch_table.md`, not yet run on this design) and the offset bench with 300 samples at each corner (table in `doc/offset_table.md`). `make core` draws the comparator and signs it off, `make crossings` runs each block's shortest bench at the corners that CI does not run (`doc/crossings.md`), and `make datasheet` writes `doc/datasheet.md` from the last whole signoff run. CI took 24 minutes on 8 cores in a fresh clone of commit c2564b9, 23 of them in the channel configuration's spec check (1371 s).
+`make corners` runs every bench at every corner. `make mismatch` runs the threshold bench with 30 samples a corner (table in `doc/mismatch_table.md`, not yet run on this design) and the offset bench with 300 samples at each corner (table in `doc/offset_table.md`). `make core` draws the comparator and signs it off, `make crossings` runs each block's shortest bench at the corners that CI does not run (`doc/crossings.md`), and `make datasheet RUN="..."` writes `doc/datasheet.md` and its plots from the last whole signoff run and the records of `make model`, naming the run as RUN gives it. CI took 24 minutes on 8 cores in a fresh clone of commit c2564b9, 23 of them in the channel configuration's spec check (1371 s).
 
-The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys, KLayout's Python module, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff run` judges every bench against the rows of `signoff/giro-cross.limits.toml` at every corner, and the drawn core against `signoff/comparator.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys, KLayout's Python module, Python 3 with NumPy and Matplotlib, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff run` judges every bench against the rows of `signoff/giro-cross.limits.toml` at every corner, and the drawn core against `signoff/comparator.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the project
 
@@ -85,8 +101,10 @@ The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys, KLayou
 |---|---|
 | `circuits/` | one subcircuit a block: `bias`, `csa`, `shaper`, `differentiator`, `comparator`, `tac`, and `channel` above them |
 | `layout/` | `comparator.py`, the KLayout script that draws the comparator and its trim DAC from the kit's PCells and standard cells, and `picture.py`, which renders `doc/comparator_layout.png` |
+| `model/` | the real-number model of the channel in SystemVerilog, its bench and the script that writes its long records |
+| `flow/` | the OpenROAD configuration, constraints and script for the calibration logic |
 | `rtl/` | `giro_cal.sv`, the wake-up and trim logic, with its build for d_cosim and its gate-level netlist |
 | `benches/` | ngspice decks, one a bench, and `measure.py`, which reads the channel waveforms |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review, design notes, the datasheet, the attempts on unmet rows and the failures met on the way |
+| `doc/` | the design review, design notes, the datasheet with `datasheet.py` and `plots.py` that write it and its plots, the model's records, the attempts on unmet rows and the failures met on the way |
