@@ -216,10 +216,10 @@ BLOCKS = """| block | what it is |
 | tac | current source into a 1 pF MIM from the first ZC edge after ARM to the next STOP edge |
 | giro_cal | wake-up and successive-approximation trim logic on the 10 MHz calibration clock |
 
-The specification names three resistively loaded stages and an inverter for the comparator. The fourth stage and
-the decision stage were added because the comparator's delay then spread too much with the input slope at
-slow_hot, and the threshold followed VDDD through the inverter's trip point. The design notes give the attempts
-and their figures.
+The specification names three resistively loaded stages and an inverter for the comparator. With those, the
+comparator's delay spread too much with the input slope at slow_hot, and the threshold followed VDDD through the
+inverter's trip point, so a fourth pair with a mirror load and a decision stage were added. The design notes give
+the attempts and their figures.
 """
 
 PLOTS = (
@@ -295,7 +295,7 @@ def main(argv=None):
     for image, caption in PLOTS:
         if not (args.out.parent / image).is_file():
             raise DatasheetError(f"no plot {image} beside {args.out}; run doc/plots.py first")
-        text += [f"![{caption}]({image})", "", caption, ""]
+        text += [f"![{pathlib.Path(image).stem}]({image})", "", caption, ""]
     args.out.write_text("\n".join(text))
 
 
