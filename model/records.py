@@ -15,7 +15,7 @@ import model  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 WALK_FC = tuple(float(charge) for charge in range(5, 51))
-PHASE_INTERVALS_NS = tuple(1.5 + step for step in range(40))
+PHASE_INTERVALS_NS = tuple(1.25 + step for step in range(40))
 TAC_INTERVALS_NS = tuple(float(step) for step in range(2, 45))
 CALIBRATIONS = 1000
 RESIDUAL_LIMIT_MV = 0.5
@@ -75,7 +75,7 @@ def tac_transfer(values):
 
 
 def stop_phases(zc_ns):
-    """STOP phases that put the first STOP edge after ZC 1.5 to 40.5 ns after it."""
+    """STOP phases that put the first STOP edge after ZC 1.25 to 40.25 ns after it, one period in 1 ns steps."""
     return [(zc_ns + interval - FIRST_STOP_NS) % STOP_PERIOD_NS for interval in PHASE_INTERVALS_NS]
 
 
@@ -178,7 +178,7 @@ def write_summary(path, run_label, summary):
         "The walk record runs each charge from 5 to 50 fC in 1 fC steps alone, 1.35 us after MUTE falls, as the "
         "typical bench's event. The TAC record is the fitted equation from 2 to 44 ns, and its INL is taken against "
         "the best line over that range. The STOP phase is swept over one 40 ns period so that the first STOP edge "
-        "after ZC comes 1.5 to 40.5 ns after it, inside the TAC's fitted range of 1 to 45 ns, so the latches' "
+        "after ZC comes 1.25 to 40.25 ns after it, inside the TAC's fitted range of 1.1 to 45.1 ns, so the latches' "
         "minimum interval, which the model does not have, never arises. Each corner's 1000 calibrations draw the "
         "comparator's offset from the 300-sample spread of the offset table, with the comparator's noise of "
         "sigma_c at every decision and fixed seeds.",
