@@ -15,7 +15,7 @@ import model  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 WALK_FC = tuple(float(charge) for charge in range(5, 51))
-PHASE_INTERVALS_NS = tuple(1.25 + step for step in range(40))
+PHASE_INTERVALS_NS = tuple(1.25 + step for step in range(39))
 TAC_INTERVALS_NS = tuple(float(step) for step in range(2, 45))
 CALIBRATIONS = 1000
 RESIDUAL_LIMIT_MV = 0.5
@@ -75,7 +75,7 @@ def tac_transfer(values):
 
 
 def stop_phases(zc_ns):
-    """STOP phases that put the first STOP edge after ZC 1.25 to 40.25 ns after it, one period in 1 ns steps."""
+    """STOP phases that put the first STOP edge after ZC 1.25 to 39.25 ns after it, in 1 ns steps."""
     return [(zc_ns + interval - FIRST_STOP_NS) % STOP_PERIOD_NS for interval in PHASE_INTERVALS_NS]
 
 
