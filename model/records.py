@@ -177,9 +177,10 @@ def write_summary(path, run_label, summary):
         "",
         "The walk record runs each charge from 5 to 50 fC in 1 fC steps alone, 1.35 us after MUTE falls, as the "
         "typical bench's event. The TAC record is the fitted equation from 2 to 44 ns, and its INL is taken against "
-        "the best line over that range. The STOP phase is swept over one 40 ns period so that the first STOP edge "
-        "after ZC comes 1.25 to 40.25 ns after it, inside the TAC's fitted range of 1.1 to 45.1 ns, so the latches' "
-        "minimum interval, which the model does not have, never arises. Each corner's 1000 calibrations draw the "
+        "the best line over that range. The STOP phase is swept in 1 ns steps over the 40 ns period so that the "
+        "first STOP edge after ZC comes 1.25 to 39.25 ns after it (later events drift by up to 0.3 ns with the quiet "
+        "level). Phases that would put it closer than 1.25 ns to ZC are left out, because the model has no term for "
+        "the latches' minimum interval and the TAC is fitted from 1.1 ns. Each corner's 1000 calibrations draw the "
         "comparator's offset from the 300-sample spread of the offset table, with the comparator's noise of "
         "sigma_c at every decision and fixed seeds.",
         "",
