@@ -62,3 +62,39 @@ At slow_cold FAST's own crossing (2.31 ns) and the quiet level (0.82 ns) overrun
 - The trim's LSB is the DAC unit's current over the first pair's gm in weak inversion, so it grows with temperature: 0.149 mV at slow_cold to 0.198 mV at fast_hot (offset bench in CI, extracted comparator), above the plan's 0.08 to 0.15 mV. Covering 4.5 sigma with six bits at slow_cold forces that. Without noise the half-LSB correction leaves at most half an LSB, about 0.1 mV. CI's threshold bench, with seeded comparator noise, gave -0.13 to +0.20 mV over its 40 samples, so up to one LSB at fast_hot (sample 4); the noise deciding the last bits is the likely cause, not yet run apart. The limit is +-0.5 mV.
 - The TAC's gain spans about 10.9 to 18.7 mV/ns over the corners (tac bench, schematic), about -27 % to +25 % of 15 mV/ns rather than +-22 %. A V/R current into a MIM follows both the resistor and the capacitor corners, and these add up to about that spread.
 - The charge amplifier's wake path is a diode from OUT to IN rather than a 20 uA resistive path, which would have cut the loop's phase margin with 20 pF.
+
+## Real-number model
+
+`model/giro_cross_model.sv` models the channel for the logic's bench and for the walk and TAC records. Its parameters come from block runs at each corner (`benches/model.py`): the comparator's offset v_os and trim LSB from the offset bench's deck, sigma_c from the comparator's .noise, the TAC from twelve conversions of 1.1 to 45.1 ns, and FAST with the comparator as its load from events of 5, 10, 20, 50 and 15 fC with trim at mid-code and the logic's wake sequence. The fits leave out 15 fC, so the model predicts the main figure. FAST's quiet level is kept as five points against the time since MUTE fell, one before each event of that run. The bench then runs the model with `rtl/giro_cal.sv` in Icarus (wake-up, noiseless search, one -15 fC event) and the whole channel on transistors with the typical bench's stimulus and no noise, ended 10 ns after the STOP edge at 440 ns.
+
+The ZC time of the model is
+
+t_c = t_x0 + w_x ln(Q / 15 fC) + (v_th - q) / (k_s Q) + d_0 + d_1 / (k_s Q)
+
+with the delay timed from FAST crossing the comparator's threshold to ZC. A ZC closer than the latches' setup time to a STOP edge is not modelled, so the model's records keep the first STOP edge at least 1.25 ns after ZC, inside the TAC's fitted range.
+
+### Error budget of model_agreement
+
+Figures from `make model` on commit fd7c133 (2026-12-22), model bench at each corner, schematic with the comparator extracted (capacitance). The error is split into FAST's crossing and the comparator's delay, and each into the fit's miss at 15 fC (model against the front-end run's own 15 fC event) and the difference between the front-end run and the whole channel. Both searches ended on the same code at every corner, so the residual code costs nothing here, and the quiet levels agree within 0.0002 mV (under 0.001 ns).
+
+| corner | zc_error (ns) | model ZC (ns) | channel ZC (ns) | codes | crossing, fit (ns) | crossing, bench (ns) | delay, fit (ns) | delay, bench (ns) | TAC, model and channel (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| limit | 1 | | | | | | | | |
+| tt | 0.36 | 309.05 | 309.41 | 32, 32 | 0.12 | 0.13 | 0.10 | 0.02 | 0.159, 0.154 |
+| slow_cold | 0.67 | 379.74 | 380.41 | 33, 33 | 0.24 | 0.18 | 0.22 | 0.04 | 0.222, 0.215 |
+| slow_hot | 0.42 | 368.31 | 368.73 | 32, 32 | 0.10 | 0.19 | 0.10 | 0.03 | 0.348, 0.343 |
+| fast_hot | 0.22 | 248.76 | 248.97 | 32, 32 | -0.01 | 0.14 | 0.07 | 0.02 | 0.590, 0.587 |
+
+The model is early at every corner. The larger part comes from the fits (the ln fit of the crossing leaves up to 0.25 ns at the fitted charges, and the delay fit up to 0.20 ns), and the rest from the whole channel's crossing coming 0.13 to 0.19 ns later than the front-end run's. If the two searches end one code apart, a code costs LSB / s15, about 0.7 ns at slow_hot, which the row's margin at that corner (0.58 ns) would not cover.
+
+Zeroing w_x leaves zc_error_ns unchanged at -15 fC (309.05 ns at tt, run by hand on the tt parameter file), because 15 fC is the reference charge of the ln term and lies near the geometric mean of the fitted charges, so t_x0 from a fit without w_x moves by only 0.002 ns. The same change cuts the model's walk at tt from 1.49 to 0.13 ns, so w_x does reach the walk row. The check that 15 fC is predicted is the crossing's fit column above.
+
+### Model walk and records
+
+`model_walk` runs ten charges from 5 to 50 fC, 4 us apart as in the channel bench, after the model's own noiseless calibration. It gave 1.49 ns at tt (channel bench 1.24 ns). It was run at tt only while building it. The long records are in `doc/model_records.md` with their CSV files: the walk with each charge alone 1.35 us after MUTE falls is 1.48, 3.17, 0.54 and 1.18 ns at tt, slow_cold, slow_hot and fast_hot, against 1.24, 3.26, 0.78 and 1.16 ns from the channel bench. The 1000 seeded calibrations a corner, with offsets drawn from the 300-sample spread and the comparator's noise, leave a residual threshold within -0.24 to +0.23 mV, none beyond +-0.5 mV and none at a rail.
+
+The planted circuit fault for this row is the shaper's output sink drawn tenfold narrow. SLOW then slews on large charges, and `model_walk` at tt gave 66.2 ns against the 4 ns limit.
+
+### Run times
+
+In `make model` with two corners at once, the model bench took 19, 21, 14 and 16 minutes at tt, slow_cold, slow_hot and fast_hot, of which the block decks took 10, 12, 7.5 and 9 minutes and the whole channel the rest. The front-end deck, 29 us of the whole front end with the comparator, is most of the block time. `model_walk` took 7.5 minutes at tt with another run beside it.
