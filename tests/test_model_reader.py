@@ -6,7 +6,8 @@ import unittest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "model", "giro_cross_model.sv")
 BENCH = os.path.join(ROOT, "tests", "cases", "model_reader_tb.sv")
-GOOD = os.path.join(ROOT, "tests", "cases", "model_tt.param")
+GOOD = os.path.join(ROOT, "tests", "cases", "model_reader.param")
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 
 
 class ParameterFile(unittest.TestCase):
@@ -46,6 +47,16 @@ class ParameterFile(unittest.TestCase):
         self.assertAlmostEqual(figures["lsb_mv"], 0.174)
         self.assertAlmostEqual(figures["v_os_mv"], -0.043)
         self.assertAlmostEqual(figures["zc_ns"], figures["expected_ns"], delta=0.002)
+
+    def test_corner_files(self):
+        for corner in CORNERS:
+            with self.subTest(corner=corner):
+                path = os.path.join(ROOT, "tests", "cases", f"model_{corner}.param")
+                result = self.run_model(f"+model_parameters={path}")
+                self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+                figures = self.figures(result)
+                self.assertTrue(0.1 < figures["lsb_mv"] < 0.25)
+                self.assertAlmostEqual(figures["zc_ns"], figures["expected_ns"], delta=0.002)
 
     def test_comments_and_blank_lines(self):
         result = self.run_lines(["# a comment", "", *self.lines, "   ", "#"])
