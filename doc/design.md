@@ -91,10 +91,10 @@ Zeroing w_x leaves zc_error_ns unchanged at -15 fC (309.05 ns at tt, run by hand
 
 ### Model walk and records
 
-`model_walk` runs ten charges from 5 to 50 fC, 4 us apart as in the channel bench, after the model's own noiseless calibration. It gave 1.49 ns at tt (channel bench 1.24 ns). It was run at tt only while building it. The long records are in `doc/model_records.md` with their CSV files: the walk with each charge alone 1.35 us after MUTE falls is 1.48, 3.17, 0.54 and 1.18 ns at tt, slow_cold, slow_hot and fast_hot, against 1.24, 3.26, 0.78 and 1.16 ns from the channel bench. The 1000 seeded calibrations a corner, with offsets drawn from the 300-sample spread and the comparator's noise, leave a residual threshold within -0.24 to +0.23 mV, none beyond +-0.5 mV and none at a rail.
+`model_walk` runs ten charges from 5 to 50 fC, 4 us apart as in the channel bench, after the model's own noiseless calibration. It gave 1.49 ns at tt and 3.25 ns at slow_cold (channel bench 1.24 and 3.26 ns). It was run at these two corners only while building it. The long records are in `doc/model_records.md` with their CSV files: the walk with each charge alone 1.35 us after MUTE falls is 1.48, 3.17, 0.54 and 1.18 ns at tt, slow_cold, slow_hot and fast_hot, against 1.24, 3.26, 0.78 and 1.16 ns from the channel bench. The 1000 seeded calibrations a corner, with offsets drawn from the 300-sample spread and the comparator's noise, leave a residual threshold within -0.24 to +0.23 mV, none beyond +-0.5 mV and none at a rail.
 
-The planted circuit fault for this row is the shaper's output sink drawn tenfold narrow. SLOW then slews on large charges, and `model_walk` at tt gave 66.2 ns against the 4 ns limit.
+The planted circuit fault for this row is the shaper's output sink drawn tenfold narrow. SLOW then slews on large charges, and `model_walk` on a patched copy gave 66.2 ns at tt and 27.5 ns at fast_hot against the 4 ns limit.
 
 ### Run times
 
-In `make model` with two corners at once, the model bench took 19, 21, 14 and 16 minutes at tt, slow_cold, slow_hot and fast_hot, of which the block decks took 10, 12, 7.5 and 9 minutes and the whole channel the rest. The front-end deck, 29 us of the whole front end with the comparator, is most of the block time. `model_walk` took 7.5 minutes at tt with another run beside it.
+In `make model` with two corners at once, the model bench took 19, 21, 14 and 16 minutes at tt, slow_cold, slow_hot and fast_hot, of which the block decks took 10, 12, 7.5 and 9 minutes and the whole channel the rest. The front-end deck, 29 us of the whole front end with the comparator, is most of the block time. `model_walk` took 7.5 minutes at tt and 9.5 minutes at slow_cold with another run beside it.
