@@ -97,4 +97,4 @@ The planted circuit fault for this row is the shaper's output sink drawn tenfold
 
 ### Run times
 
-In `make model` with two corners at once, the model bench took 19, 21, 14 and 16 minutes at tt, slow_cold, slow_hot and fast_hot, of which the block decks took 10, 12, 7.5 and 9 minutes and the whole channel the rest. The front-end deck, 29 us of the whole front end with the comparator, is most of the block time. `model_walk` took 7.5 minutes at tt and 9.5 minutes at slow_cold with another run beside it.
+In `make model` with two corners at once, the model bench took 19, 21, 14 and 16 minutes at tt, slow_cold, slow_hot and fast_hot, of which the block decks took 10, 12, 7.5 and 9 minutes and the whole channel the rest. The front-end deck, 29 us of the whole front end with the comparator, is most of the block time. `model_walk` took 7.5 minutes at tt and 7 minutes at slow_cold with another run beside it, and 10 and 8.5 minutes at tt and fast_hot under the fault.
