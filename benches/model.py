@@ -369,8 +369,12 @@ def write_waveforms(path, wave, starts):
             stream.write(f"{moment * 1e9:.1f} " + " ".join(f"{column[index]:.5f}" for column in columns) + "\n")
 
 
-def check_sequence(calibrated):
-    """The front-end deck's wake sequence must be the logic's own."""
+def check_calibration(calibrated, values):
+    """The front-end deck's wake sequence must be the logic's own, and the noiseless search must end on the
+    code of the model's threshold equation."""
+    expected = threshold_code(values["v_os_mv"], values["lsb_mv"])
+    if calibrated["code"] != expected:
+        raise ModelError(f"the model's search ended on code {calibrated['code']:g}, its equation gives {expected}")
     for field, parameter in (("wake_fall_ns", "t_wake"), ("mute_fall_ns", "t_mute_off")):
         deck_ns = deck_parameter("model_frontend.sp", parameter) * 1e9
         if abs(calibrated[field] - deck_ns) > SEQUENCE_TOLERANCE_NS:
@@ -399,12 +403,12 @@ def main(argv=None):
 
     if args.mode == "model_walk":
         calibrated, events = model_events(program, path, folder, WALK_FC)
-        check_sequence(calibrated)
+        check_calibration(calibrated, values)
         figures |= {"model_code": calibrated["code"], "walk_ns": walk(events)}
         figures |= {f"model_zc_{charge:g}fc_ns": event["zc_ns"] for charge, event in zip(WALK_FC, events)}
     else:
         calibrated, (event,) = model_events(program, path, folder, [PREDICTED_FC])
-        check_sequence(calibrated)
+        check_calibration(calibrated, values)
         channel = channel_run(folder, vdd, values["v_os_mv"], values["lsb_mv"])
         figures |= {"zc_error_ns": abs(event["zc_ns"] - channel["zc_ns"]),
                     "model_zc_ns": event["zc_ns"], "channel_zc_ns": channel["zc_ns"],
