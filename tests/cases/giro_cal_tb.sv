@@ -266,8 +266,11 @@ module giro_cal_tb;
     real noisy_offsets [] = '{-17.3, 0.2, 12.6};
     int  tolerance;
 
+    // Every flop starts unknown. EN starts high and falls at 1 ns, since an
+    // asynchronous reset needs an edge in simulation and the logic reports
+    // an unknown EN as an error.
     initial begin
-        EN = 1'bx;
+        EN = 1'b1;
         #1 EN = 1'b0;
         wait (model.loaded === 1'b1);
         if (!$value$plusargs("model_parameters=%s", parameter_file))
