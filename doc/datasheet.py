@@ -191,7 +191,7 @@ def model_records(folder):
     if len(runs) != 1:
         raise DatasheetError(f"the model records come from {len(runs)} runs: {', '.join(sorted(runs))}")
     lines = [
-        "| corner | walk, 5 to 50 fC (ns) | TAC INL (% FS) | ZC to STOP over the STOP phase (ns) | calibrations | residual threshold (mV) |",
+        "| corner | walk, 5 to 50 fC (ns) | TAC INL (% FS) | ZC to STOP over the STOP phase (ns) | calibrations | residual threshold, filled bins (mV) |",
         "|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
