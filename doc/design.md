@@ -23,7 +23,7 @@ Negative charge from the APD (20 pF, 5 nA leakage) makes the charge amplifier's 
 | comparator | Three NMOS pairs with rppd loads, a fourth pair with a PMOS mirror load whose swing a 50 kOhm rppd limits, a PMOS decision stage matched to that mirror at 30 uA, an inverter and kit AND gates for COMP and ZC. A 6-bit DAC of 63 repeated units steers current between the first stage's loads, and a half-LSB unit is on while MUTE is high. | about 240 uA |
 | tac | Cascoded PMOS source of about 15 uA from the V/R current, steered by two PMOS switches into a 1 pF MIM, with kit flops for the start and stop latches | about 25 uA |
 
-The comparator's currents and the TAC's current come from the V/R source, so the drop across each rppd load of the first three stages is a ratio of rppd resistors, and every pair keeps its common mode at every corner. The inverter no longer decides on its own trip point. The matched PMOS decision stage trips where the fourth stage balances, and it drives the inverter rail to rail.
+The comparator's currents and the TAC's current come from the V/R source, so the drop across each rppd load of the first three stages is a ratio of rppd resistors, and every pair keeps its common mode at every corner. The inverter does not set the threshold. The matched PMOS decision stage trips where the fourth stage balances, and it drives the inverter rail to rail.
 
 ## Calibration
 
