@@ -63,6 +63,14 @@ class Plots(unittest.TestCase):
         self.assertEqual(plots.sampled(values, "threshold")["slow_hot"], [0.01, 0.02, 0.03])
         plots.threshold(values, self.folder / "threshold.png")
 
+    def test_fast_waves(self):
+        table = self.write("fast.txt", "time_ns fast_5fc_mv fast_15fc_mv fast_50fc_mv\n"
+                           + "".join(f"{time} {-0.2 * time} {-0.6 * time} {-2.0 * time}\n" for time in range(10)))
+        wave = plots.read_columns(table, ["time_ns", "fast_50fc_mv"])
+        self.assertEqual(wave["fast_50fc_mv"][3], -6.0)
+        plots.fast_waves(table, self.folder / "fast.png")
+        self.assertGreater((self.folder / "fast.png").stat().st_size, 1000)
+
     def test_garbled_table(self):
         table = self.write("fast.txt", "time_ns fast_5fc_mv fast_15fc_mv fast_50fc_mv\n0 0 0 0\n1 -1 -3 x\n2 0 0 0\n")
         with self.assertRaises(plots.PlotError):
