@@ -1,4 +1,3 @@
-# Generates doc/giro_cal_layout.png from the routed calibration logic (python3 flow/run.py first).
 import os
 import sys
 

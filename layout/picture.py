@@ -1,4 +1,3 @@
-# Generates doc/comparator_layout.png from the drawn comparator (make layout first).
 import os
 import sys
 

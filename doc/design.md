@@ -27,7 +27,7 @@ The comparator's currents and the TAC's current come from the V/R source, so the
 
 ## Calibration
 
-`rtl/giro_cal.sv` runs on the 10 MHz calibration clock and is reset by EN through a two-flop synchroniser. It keeps WAKE high for 30 clocks, then searches the trim with MUTE high: each of the six bits is tried for eight clocks, and the majority of COMP at clocks 4 to 8 decides it. A bit is kept when COMP is high, since the threshold is then still below FAST. While MUTE is high the comparator's half-LSB unit lowers the threshold by half an LSB, so when MUTE falls the residual is centred within half an LSB. READY rises 10 clocks later, 10.85 us after EN in the channel bench. CAL_ERR is raised with READY when every decision went the same way.
+`rtl/giro_cal.sv` runs on the 10 MHz calibration clock and is reset by EN through a two-flop synchroniser. It keeps WAKE high through 44 clocks of bias settling, leaves the amplifier's feedback 12 more clocks to settle with MUTE high, then searches the trim: each of the six bits is tried for eight clocks, and the majority of COMP at clocks 4 to 8 decides it. A bit is kept when COMP is high, since the threshold is then still below FAST. While MUTE is high the comparator's half-LSB unit lowers the threshold by half an LSB, so when MUTE falls the residual is centred within half an LSB. READY rises 10 clocks later, 10.85 us after EN in the channel bench. CAL_ERR is raised with READY when every decision went the same way.
 
 The clock reaches the flops through an AND with EN and the kit's latch clock gate, so a running CLK costs nothing in power-down.
 
