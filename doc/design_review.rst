@@ -166,9 +166,11 @@ were built. No limit was eased.
      - Fit at 5, 10, 20 and 50 fC by least squares and predict 15 fC. The
        bench prints the fit residuals and the model's crossing, quiet level
        and delay beside the transistor run's.
-     - model bench ``zc_error_ns`` (row ``model_agreement``) at every corner;
-       a run with w_x forced to zero, recorded in the design notes;
-       tests/test_model.py ``Fits``
+     - model bench ``zc_error_ns`` (row ``model_agreement``) at every corner,
+       with the fit's miss at 15 fC; tests/test_model.py ``Fits``. A run
+       with w_x forced to zero, recorded in the design notes, left
+       ``zc_error_ns`` unchanged, because 15 fC is the ln term's reference
+       charge. The fit's miss at 15 fC, not that run, shows the prediction.
    * - M2
      - The 1 ns budget is gone at slow_hot. One code between a noisy model
        search and a noiseless transistor search is 0.7 to 0.8 ns at 0.24 to
