@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 CONFIGURATIONS = (("giro-cross", "signoff/giro-cross.toml"), ("comparator", "signoff/comparator.toml"))
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
-NETLISTS = ("schematic", "extracted", "configured")
+NETLISTS = ("schematic", "extracted", "layout", "configured")
 STATUS = {"pass": "met", "fail": "not met", "error": "no result", "n/a": "not applicable"}
 
 # Benches whose figures come from something other than the transistor netlists

@@ -24,7 +24,7 @@ The specification names three resistively loaded stages and an inverter for the 
 
 ## Results
 
-Every figure below is from CI's `signoff run` on a fresh clone of commit c2564b9 (2026-12-22), worst value over the corners named, with the bench that made it. The comparator and its trim DAC are drawn (`layout/comparator.py`), and every bench that holds the comparator runs on its extraction (capacitance only); the other blocks run as schematic. signoff labels such a figure "schematic", since not every cell of the bench is drawn; the source column here says which. `doc/datasheet.md` lists every row at every corner.
+Every figure below is from CI's `signoff run` on a fresh clone of commit 0654bd4 (2026-12-22), which ended SIGNOFF PASS for both configurations, worst value over the corners named, with the bench that made it. The comparator and its trim DAC are drawn (`layout/comparator.py`), and every bench that holds the comparator runs on its extraction (capacitance only); the other blocks run as schematic. signoff labels such a figure "schematic", since not every cell of the bench is drawn; the source column here says which. The model's figures come from the real-number model with its parameters fitted to block runs at the same corner. `doc/datasheet.md` lists every row at every corner.
 
 | row | limit | figure | source | corners | bench | status |
 |---|---|---|---|---|---|---|
@@ -40,20 +40,25 @@ Every figure below is from CI's `signoff run` on a fresh clone of commit c2564b9
 | jitter at -15 fC, stretch | at most 1.5 ns | 2.35 to 3.17 ns | schematic, comparator extracted, from .noise | all four | noise | missed (stretch) |
 | TAC INL, 2 to 40 ns | at most 1 % FS | 0.28 % | schematic | all four | tac | met |
 | active power | at most 1.2 mW | 1.07 mW | schematic, comparator extracted | tt | typical | met |
-| power-down current | at most 2 uA | 1.55 uA (0.49 to 1.55 uA over the corners) | schematic, comparator extracted | fast_hot (own row: all four) | powerdown | met |
+| power-down current | at most 2 uA | 1.59 uA (0.55 to 1.59 uA over the corners) | schematic, comparator extracted | fast_hot (own row: all four) | powerdown | met |
+| model's ZC time against the transistors at -15 fC | at most 1 ns | 0.22 (fast_hot) to 0.67 ns (slow_cold) | model against schematic, comparator extracted | all four | model | met |
+| model's walk, ten charges from 5 to 50 fC (own row) | at most 4 ns | 0.59 (slow_hot) to 3.25 ns (slow_cold) | model | all four | model_walk | met |
 | CSA, boost and shaper phase margins | 60, 45, 60 deg | 79.4, 83.0, 105.2 deg | schematic, comparator extracted | all four | stability | met |
 | bias start-up to 1 % | at most 2 us | 0.44 us | schematic | all four | startup | met |
-| logic bench and reset test | 0 | 0, 0 | RTL in Icarus | none | logic | met |
+| logic bench around the model and reset test | 0 | 0, 0 | RTL in Icarus, each corner's model parameters | none | logic | met |
+| logic routed, violations | 0 | 0 | routed netlist | the flow's own | flow | met |
+| logic setup slack, slow / fast Liberty, 5 % derate | at least 0 | 78.13 / 79.23 ns | routed netlist | the flow's own | flow | met |
+| logic hold slack, slow / fast Liberty, 5 % derate | at least 0 | 0.292 / 0.123 ns | routed netlist | the flow's own | flow | met |
 
 ![The comparator and its trim DAC as drawn by layout/comparator.py](doc/comparator_layout.png)
 
 ![ZC time against charge at each corner: the model's walk record as lines, the channel bench's events as circles](doc/walk.png)
 
-The walk plot is drawn by `make datasheet` from the whole run and the model's records that `doc/datasheet.md` names. Its lines are the model's, and its circles come from the channel bench (schematic, comparator extracted), each against its own ZC time at 50 fC.
+The walk plot is drawn by `make datasheet` from the same CI run and the model's records that `doc/datasheet.md` names. Its lines are the model's, and its circles come from the channel bench (schematic, comparator extracted), each against its own ZC time at 50 fC.
 
-The comparator core has zero DRC errors and an LVS match against `circuits/comparator.sp`, and its area is 33 820 um^2 (comparator configuration, SIGNOFF PASS in the same CI run). The review cases T1 to T5 each have an own row, all met in the same run: the charge amplifier's sink margin 76 mV and cascode margin 186 mV at the worst corners (at least 50 mV, frontend bench), FAST's quiet level before each event -0.010 to +0.069 mV (+-0.1 mV, channel bench), the comparator's share of walk 0.55 to 0.73 ns (at most 2 ns, core bench), the trim range -4.64 to +4.77 mV at its narrowest against the 300-sample offset spread (offset bench and `doc/offset_table.md`), and the threshold's shift for a 20 mV step of VDDD 0.008 mV at slow_hot (at most 0.1 mV, supply bench). The walk budget by part at every corner is in `doc/design.md`.
+The comparator core has zero DRC errors and an LVS match against `circuits/comparator.sp`, and its area is 33 820 um^2 (comparator configuration, SIGNOFF PASS in the same CI run). The review cases T1 to T5 each have an own row, all met in the same run: the charge amplifier's sink margin 76 mV and cascode margin 186 mV at the worst corners (at least 50 mV, frontend bench), FAST's quiet level before each event -0.010 to +0.069 mV (+-0.1 mV, channel bench), the comparator's share of walk 0.55 to 0.73 ns (at most 2 ns, core bench), the trim range -4.64 to +4.77 mV at its narrowest against the 300-sample offset spread (offset bench and `doc/offset_table.md`), and the threshold's shift for a 20 mV step of VDDD 0.008 mV at slow_hot (at most 0.1 mV, supply bench). The walk budget by part at every corner and the model's error budget are in `doc/design.md`.
 
-The real-number model (`model/`) and the logic's flow (`flow/`) were built after that run, so their rows have no figure from it. `doc/datasheet.md` lists them from the next whole run, with the model's long records. Every row that is not met and every part not built yet is listed in `signoff/pending`, which CI prints. The TAC's gain spans about 10.9 to 18.7 mV/ns over the corners (tac bench), inside the 30 % window that the channel benches check.
+The four planted faults (a TAC hold capacitor typo, a shaper sink width typo, a slip in the logic's CAL_ERR compare and a missing via in the comparator's layout) were each caught in the same run. Every row that is not met and every part not built yet is listed in `signoff/pending`, which CI prints. The TAC's gain spans about 10.9 to 18.7 mV/ns over the corners (tac bench), inside the 30 % window that the channel benches check.
 
 ## Calibration logic
 
@@ -70,7 +75,7 @@ The real-number model (`model/`) and the logic's flow (`flow/`) were built after
 | CAL_ERR | output | high with READY when the search ends at code 0 or 63 |
 | READY | output | calibrated, 11.6 us after EN's rise |
 
-We place and route the logic with the kit's stock OpenROAD flow (`make flow`, or `python3 flow/run.py`) and time the routed netlist with its extracted parasitics in OpenSTA, once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), each with a 5 % derate. The figures below are from `signoff sim signoff/giro-cross.toml flow` on commit f524b21 (2026-12-22), which took 3 minutes on one core.
+We place and route the logic with the kit's stock OpenROAD flow (`make flow`, or `python3 flow/run.py`) and time the routed netlist with its extracted parasitics in OpenSTA, once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), each with a 5 % derate. The figures below are from the flow bench in CI's run on a fresh clone of commit 0654bd4 (2026-12-22), where it took 2.5 minutes on one core; `signoff sim` of the same bench on commit f524b21 gave the same figures.
 
 | figure | value |
 |---|---|
@@ -91,9 +96,9 @@ make typical     # the whole channel at tt: wake-up, trim, one -15 fC event
 make test        # everything from source, the measurement tests, then signoff on each configuration
 ```
 
-`make corners` runs every bench at every corner. `make mismatch` runs the threshold bench with 30 samples a corner (table in `doc/mismatch_table.md`, not yet run on this design) and the offset bench with 300 samples at each corner (table in `doc/offset_table.md`). `make core` draws the comparator and signs it off, `make crossings` runs each block's shortest bench at the corners that CI does not run (`doc/crossings.md`), and `make datasheet RUN="..."` writes `doc/datasheet.md` and its plots from the last whole signoff run and the records of `make model`, naming the run as RUN gives it. CI took 24 minutes on 8 cores in a fresh clone of commit c2564b9, 23 of them in the channel configuration's spec check (1371 s).
+`make corners` runs every bench at every corner. `make mismatch` runs the threshold bench with 30 samples a corner (table in `doc/mismatch_table.md`) and the offset bench with 300 samples at each corner (table in `doc/offset_table.md`). `make core` draws the comparator and signs it off, `make crossings` runs each block's shortest bench at the corners that CI does not run (`doc/crossings.md`), and `make datasheet RUN="..."` writes `doc/datasheet.md` and its plots from the last whole signoff run and the records of `make model`, naming the run as RUN gives it. CI took 70 minutes on 8 cores in a fresh clone of commit 0654bd4, 57 of them in the channel configuration's spec check and 10.5 in its planted faults. That is more than the 30 minutes that CI aims at; `doc/design.md` gives the time of each bench.
 
-The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys, KLayout's Python module, Python 3 with NumPy and Matplotlib, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff run` judges every bench against the rows of `signoff/giro-cross.limits.toml` at every corner, and the drawn core against `signoff/comparator.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys, OpenROAD with OpenSTA and the OpenROAD flow scripts under `$FLOW_HOME`, KLayout's Python module, Python 3 with NumPy and Matplotlib, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff run` judges every bench against the rows of `signoff/giro-cross.limits.toml` at every corner, and the drawn core against `signoff/comparator.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the project
 

@@ -103,10 +103,33 @@ Zeroing w_x leaves zc_error_ns unchanged at -15 fC (309.05 ns at tt, run by hand
 
 ### Model walk and records
 
-`model_walk` runs ten charges from 5 to 50 fC, 4 us apart as in the channel bench, after the model's own noiseless calibration. It gave 1.49 ns at tt and 3.25 ns at slow_cold (channel bench 1.24 and 3.26 ns). It was run at these two corners only while building it. The long records are in `doc/model_records.md` with their CSV files: the walk with each charge alone 1.35 us after MUTE falls is 1.48, 3.17, 0.54 and 1.18 ns at tt, slow_cold, slow_hot and fast_hot, against 1.24, 3.26, 0.78 and 1.16 ns from the channel bench. The 1000 seeded calibrations a corner, with offsets drawn from the 300-sample spread and the comparator's noise, leave a residual threshold within -0.24 to +0.23 mV, none beyond +-0.5 mV and none at a rail.
+`model_walk` runs ten charges from 5 to 50 fC, 4 us apart as in the channel bench, after the model's own noiseless calibration. In CI's run on a fresh clone of commit 0654bd4 it gave 1.49, 3.25, 0.59 and 1.18 ns at tt, slow_cold, slow_hot and fast_hot, against 1.24, 3.26, 0.78 and 1.16 ns from the channel bench in the same run. The long records are in `doc/model_records.md` with their CSV files: the walk with each charge alone 1.35 us after MUTE falls is 1.48, 3.17, 0.54 and 1.18 ns at tt, slow_cold, slow_hot and fast_hot, against 1.24, 3.26, 0.78 and 1.16 ns from the channel bench. The 1000 seeded calibrations a corner, with offsets drawn from the 300-sample spread and the comparator's noise, leave a residual threshold within -0.24 to +0.23 mV, none beyond +-0.5 mV and none at a rail.
 
 The planted circuit fault for this row is the shaper's output sink drawn tenfold narrow. SLOW then slews on large charges, and `model_walk` on a patched copy gave 66.2 ns at tt and 27.5 ns at fast_hot against the 4 ns limit.
 
 ### Run times
 
 In `make model` with two corners at once, the model bench took 19, 21, 14 and 16 minutes at tt, slow_cold, slow_hot and fast_hot, of which the block decks took 10, 12, 7.5 and 9 minutes and the whole channel the rest. The front-end deck, 29 us of the whole front end with the comparator, is most of the block time. `model_walk` took 7.5 minutes at tt and 7 minutes at slow_cold with another run beside it, and 10 and 8.5 minutes at tt and fast_hot under the fault.
+
+## CI time
+
+CI's run on a fresh clone of commit 0654bd4 (2026-12-22, empty HOME, 8 cores) took 70 minutes: 57 in the channel configuration's spec check, 10.5 in its three planted faults, and under 4 in the comparator's configuration, the unit tests and the builds. A threshold run of `make mismatch`, started before it at the lowest priority, shared the machine; it took little of the CPU but was still running. The table gives each bench's runs, read off the run folders' file times, so each time is the wall time of one run while seven others ran beside it.
+
+| bench | runs | minutes, all runs | minutes, longest run |
+|---|---|---|---|
+| threshold | 40 | 216 | 9.8 |
+| channel | 4 | 52 | 15.0 |
+| model | 4 | 43 | 12.1 |
+| typical | 4 | 32 | 8.9 |
+| powerdown | 4 | 31 | 8.9 |
+| model_walk | 4 | 21 | 6.1 |
+| noise | 4 | 21 | 5.4 |
+| core | 4 | 7 | 2.1 |
+| tac | 4 | 6 | 1.6 |
+| flow | 1 | 2 | 2.5 |
+| frontend, stability, startup, offset, supply, logic | 18 | 6 | 0.8 |
+
+The runs took about twice as long as on the machine of the earlier fresh-clone run of commit c2564b9, where a threshold run took about 140 s against 5.4 minutes here. The benches that run was made of add up to about 46 of the 57 minutes here, and the model, model_walk and flow benches add the rest. The faults rerun tac and model_walk at each corner and the logic bench once.
+
+CI therefore misses the 30 minutes that it aims at, and the item stays on the pending list. The powerdown bench now averages over 2 us in place of 4 us, which takes about 40 % off its runs and reads about 3 % high at fast_hot (1.59 uA against 1.55 uA), since the current still falls slowly through the window. The next cuts are in the two longest benches. The threshold bench takes small steps throughout because its comparator noise source steps every 20 ns, and about a quarter of its 21.2 us is the logic's bias and feedback settling, which this bench does not need. The model bench's front-end deck spans the whole 29 us wake-up and five events, like the channel bench.
+
