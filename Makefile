@@ -38,7 +38,7 @@ cal:
 # Placed and routed logic, its timing at the slow and fast Liberty, and its picture
 flow:
 	python3 flow/run.py
-	$${PYTHON_EXE:-python3} flow/picture.py
+	$${PYTHON_EXE:-python3} layout/picture.py build/flow/results/ihp-sg13g2/giro_cal/base/6_final.gds doc/giro_cal_layout.png 480 480
 
 # Outside CI: each block's shortest bench at the corners that CI does not run.
 # The results are kept in doc/crossings.md, misses included.

@@ -6,6 +6,10 @@ import pya
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 gds = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "layout", "comparator.gds")
 png = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "doc", "comparator_layout.png")
+width, height = (int(word) for word in sys.argv[3:5]) if len(sys.argv) > 4 else (1400, 520)
+
+if not os.path.isfile(gds):
+    sys.exit(f"error: no layout at {gds}")
 
 view = pya.LayoutView()
 view.load_layout(gds)
@@ -21,5 +25,5 @@ for layer in view.each_layer():
         layer.visible = False
 
 view.zoom_fit()
-view.save_image(png, 1400, 520)
+view.save_image(png, width, height)
 print(png)

@@ -87,7 +87,7 @@ We place and route the logic with the kit's stock OpenROAD flow (`make flow`, or
 
 The setup slacks are set by the 20 ns input and output delays that the constraints give COMP and the outputs. The platform lists `sg13g2_lgcp_1` as a cell not to use, which only keeps the tools from choosing it, so the one gate that the RTL instantiates passes through the flow as it is. The logic bench (`make cal`) runs the RTL around the real-number model with each corner's parameter file.
 
-![The routed calibration logic, drawn by flow/picture.py](doc/giro_cal_layout.png)
+![The routed calibration logic, drawn by layout/picture.py from the flow's GDS](doc/giro_cal_layout.png)
 
 ## Using it
 
