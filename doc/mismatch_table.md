@@ -1,6 +1,6 @@
 # Threshold, 30 mismatch samples a corner
 
-These tables are signoff's own tables (spec/table.md) of the threshold bench that `make mismatch` runs with 30 mismatch samples a corner, copied unchanged. The bench runs on the schematic with the comparator's extraction (capacitance), with the seeded comparator noise sized from .noise at each sample. They come from `signoff sim signoff/giro-cross.toml threshold --samples 30` on commit d6a473f (2026-12-22), made as two runs: fast_hot alone (`--corner fast_hot`), and tt, slow_cold and slow_hot together. A first run of all four corners, at the lowest priority beside CI's run, lost 12 of its fast_hot samples to signoff's 30-minute time-out, so its table has no figures. The second run, of tt, slow_cold and slow_hot, has not finished, so only fast_hot is here. The circuits and the threshold deck have not changed since that commit; only the way the deck includes the logic's build has.
+The table below is signoff's own table (spec/table.md) of the threshold bench that `make mismatch` runs with 30 mismatch samples a corner, copied unchanged. The bench runs on the schematic with the comparator's extraction (capacitance), with the seeded comparator noise sized from .noise at each sample. It comes from `signoff sim signoff/giro-cross.toml threshold --corner fast_hot --samples 30` on commit d6a473f (2026-12-22). A first run of all four corners, at the lowest priority beside CI's run, lost 12 of its fast_hot samples to signoff's 30-minute time-out, so its table has no figures. A run of tt, slow_cold and slow_hot together was started after the fast_hot run and has not finished, so only fast_hot is here. The circuits and the threshold deck have not changed since that commit; only the way the deck includes the logic's build has.
 
 ## fast_hot
 
