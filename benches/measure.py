@@ -18,26 +18,33 @@ class MeasureError(Exception):
     pass
 
 
-def load(path):
-    """The columns that wrdata wrote, by name. Anything missing, short or not a number is an error."""
+def read_table(path, columns):
+    """Named columns of a wrdata table. Anything missing, short or not a number is an error."""
     if not os.path.isfile(path):
         raise MeasureError(f"no waveform file {path}")
     with open(path) as stream:
         names = stream.readline().split()
         rows = []
         for number, line in enumerate(stream, 2):
+            if not line.strip():
+                continue
             try:
                 rows.append([float(word) for word in line.split()])
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a row of numbers") from None
-    if missing := [name for name in COLUMNS if name not in names]:
+    if missing := [name for name in columns if name not in names]:
         raise MeasureError(f"{path} lacks the columns {', '.join(missing)}")
     if len(rows) < 10 or any(len(row) != len(names) for row in rows):
         raise MeasureError(f"{path} has too few or ragged rows")
     table = numpy.array(rows)
     if not numpy.all(numpy.isfinite(table)) or numpy.any(numpy.diff(table[:, names.index("time")]) < 0):
         raise MeasureError(f"{path} holds a value that is not finite, or time runs backwards")
-    return {name: table[:, names.index(name)] for name in COLUMNS}
+    return {name: table[:, names.index(name)] for name in columns}
+
+
+def load(path):
+    """The channel benches' columns."""
+    return read_table(path, COLUMNS)
 
 
 def crossings(time, value, level, rising=True):

@@ -38,23 +38,11 @@ class ModelError(Exception):
 # TABLES
 
 def load_table(path, columns):
-    """Columns of a wrdata file by name. A missing file, column or number is an error."""
-    if not os.path.isfile(path):
-        raise ModelError(f"no table {path}")
-    with open(path) as stream:
-        names = stream.readline().split()
-        try:
-            rows = [[float(word) for word in line.split()] for line in stream if line.strip()]
-        except ValueError:
-            raise ModelError(f"{path} holds a row that is not numbers") from None
-    if missing := [name for name in columns if name not in names]:
-        raise ModelError(f"{path} lacks the columns {', '.join(missing)}")
-    if len(rows) < 10 or any(len(row) != len(names) for row in rows):
-        raise ModelError(f"{path} has too few or ragged rows")
-    table = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(table)) or numpy.any(numpy.diff(table[:, 0]) < 0):
-        raise ModelError(f"{path} holds a value that is not finite, or time runs backwards")
-    return {name: table[:, names.index(name)] for name in ("time",) + tuple(columns)}
+    """Time and the named columns of a wrdata file."""
+    try:
+        return measure.read_table(path, ("time",) + tuple(columns))
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 # FITS
