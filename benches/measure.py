@@ -18,8 +18,9 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path, columns):
-    """Named columns of a wrdata table. Anything missing, short or not a number is an error."""
+def read_table(path, columns, abscissa="time"):
+    """Named columns of a wrdata table, whose abscissa must not run backwards. Anything missing, short or not
+    a number is an error."""
     if not os.path.isfile(path):
         raise MeasureError(f"no waveform file {path}")
     with open(path) as stream:
@@ -32,13 +33,13 @@ def read_table(path, columns):
                 rows.append([float(word) for word in line.split()])
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a row of numbers") from None
-    if missing := [name for name in columns if name not in names]:
-        raise MeasureError(f"{path} lacks the columns {', '.join(missing)}")
+    if missing := [name for name in (abscissa, *columns) if name not in names]:
+        raise MeasureError(f"{path} lacks the columns {', '.join(dict.fromkeys(missing))}")
     if len(rows) < 10 or any(len(row) != len(names) for row in rows):
         raise MeasureError(f"{path} has too few or ragged rows")
     table = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(table)) or numpy.any(numpy.diff(table[:, names.index("time")]) < 0):
-        raise MeasureError(f"{path} holds a value that is not finite, or time runs backwards")
+    if not numpy.all(numpy.isfinite(table)) or numpy.any(numpy.diff(table[:, names.index(abscissa)]) < 0):
+        raise MeasureError(f"{path} holds a value that is not finite, or its {abscissa} runs backwards")
     return {name: table[:, names.index(name)] for name in columns}
 
 

@@ -12,6 +12,9 @@ import matplotlib.pyplot as pyplot  # noqa: E402
 import numpy  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:cyan", "slow_hot": "tab:red", "fast_hot": "tab:orange"}
 FIGURE_SIZE = (5.0, 3.2)
@@ -25,28 +28,11 @@ class PlotError(Exception):
 
 # INPUTS
 
-def read_columns(path, columns):
-    """Named columns of a whitespace table with a header line, as wrdata writes it."""
-    if not path.is_file():
-        raise PlotError(f"no table at {path}")
-    with open(path) as stream:
-        names = stream.readline().split()
-        rows = []
-        for number, line in enumerate(stream, 2):
-            if not line.strip():
-                continue
-            try:
-                rows.append([float(word) for word in line.split()])
-            except ValueError:
-                raise PlotError(f"{path}:{number}: not a row of numbers") from None
-    if missing := [name for name in columns if name not in names]:
-        raise PlotError(f"{path} lacks the columns {', '.join(missing)}")
-    if len(rows) < 3 or any(len(row) != len(names) for row in rows):
-        raise PlotError(f"{path} has too few or ragged rows")
-    table = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(table)):
-        raise PlotError(f"{path} holds a value that is not finite")
-    return {name: table[:, names.index(name)] for name in columns}
+def read_columns(path, columns, abscissa):
+    try:
+        return measure.read_table(str(path), columns, abscissa)
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from None
 
 
 def read_csv(path, columns):
@@ -116,7 +102,7 @@ def save(plot, path):
 
 def fast_waves(table, path):
     columns = {5: "fast_5fc_mv", 15: "fast_15fc_mv", 50: "fast_50fc_mv"}
-    wave = read_columns(table, ["time_ns", *columns.values()])
+    wave = read_columns(table, ["time_ns", *columns.values()], "time_ns")
     plot, axes = figure()
     for charge, column in columns.items():
         axes.plot(wave["time_ns"], wave[column], linewidth=1, label=f"{charge} fC")
@@ -208,7 +194,7 @@ def noise(spectra, path):
     for corner in CORNERS:
         if corner not in spectra:
             raise PlotError(f"no noise spectrum at {corner}")
-        table = read_columns(spectra[corner], ["frequency", "onoise_spectrum"])
+        table = read_columns(spectra[corner], ["frequency", "onoise_spectrum"], "frequency")
         axes.loglog(table["frequency"], table["onoise_spectrum"] * 1e9, color=COLOURS[corner], linewidth=1, label=corner)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("SLOW noise (nV/rtHz)")

@@ -66,7 +66,7 @@ class Plots(unittest.TestCase):
     def test_fast_waves(self):
         table = self.write("fast.txt", "time_ns fast_5fc_mv fast_15fc_mv fast_50fc_mv\n"
                            + "".join(f"{time} {-0.2 * time} {-0.6 * time} {-2.0 * time}\n" for time in range(10)))
-        wave = plots.read_columns(table, ["time_ns", "fast_50fc_mv"])
+        wave = plots.read_columns(table, ["time_ns", "fast_50fc_mv"], "time_ns")
         self.assertEqual(wave["fast_50fc_mv"][3], -6.0)
         plots.fast_waves(table, self.folder / "fast.png")
         self.assertGreater((self.folder / "fast.png").stat().st_size, 1000)
