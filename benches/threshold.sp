@@ -26,7 +26,11 @@ Ven EN_S 0 pwl(0 0 0.3u 0 0.302u {vdd})
 Ren EN_S EN 50
 Venl ENL_S 0 pwl(0 0 5.5u 0 5.502u {vdd})
 Renl ENL_S ENL 50
-Vclk CLK_S 0 pulse(0 {vdd} 0.05u 2n 2n 48n 100n)
+* 10 MHz calibration clock, rising through mid-supply at 51 ns and every
+* 100 ns after. A pulse would put four breakpoints in every period, each
+* followed by short steps. A sine puts none, and the logic's input bridge
+* squares it.
+Vclk CLK_S 0 sin({vdd/2} {vdd/2} 10meg 0 0 -183.6)
 Rclk CLK_S CLK 50
 Varm ARM 0 0
 Vhalf HALF 0 {vdd/2}
