@@ -6,8 +6,10 @@ giro-cross noise: ENC and timing jitter of the front end, from .noise
 .include ../circuits/comparator.sp
 
 .param q_event=15f
-.param t_short=5u
-.param t_lyso=15u
+* The transient starts from the operating point, so the first charge needs no
+* settling time ahead of it. The second comes 4 us later, the channel's spacing.
+.param t_short=1u
+.param t_lyso=5u
 
 * SUPPLIES AND CONTROLS
 Vdda VDDA 0 {vdd}
@@ -82,14 +84,14 @@ echo rppd noise over the thermal noise of its nominal value: $&ratio
 * SIGNAL: 1 NS CHARGE, THEN 40 NS LYSO CHARGE
 * The times and charge repeat t_short, t_lyso and q_event above.
 save v(slow) v(fast) v(vref_f) v(in)
-tran 1n 20u
-meas tran slow_base avg v(slow) from=4u to=5u
-meas tran slow_min min v(slow) from=5u to=6u
+tran 1n 6u
+meas tran slow_base avg v(slow) from=0.5u to=1u
+meas tran slow_min min v(slow) from=1u to=2u
 let electrons = 15e-15/1.602177e-19
 let peak_per_electron = (slow_base - slow_min)/electrons
 let fast_rel = v(fast) - v(vref_f)
-meas tran fast_min min fast_rel from=15u to=16u
-meas tran t_fast_min min_at fast_rel from=15u to=16u
+meas tran fast_min min fast_rel from=5u to=6u
+meas tran t_fast_min min_at fast_rel from=5u to=6u
 meas tran t_cross when fast_rel=0 rise=1 from=t_fast_min
 let fast_derivative = deriv(fast_rel)
 meas tran fast_slope find fast_derivative at=t_cross
