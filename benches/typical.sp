@@ -30,7 +30,9 @@ Vclk CLK_S 0 pulse(0 {vdd} 0.05u 2n 2n 48n 100n)
 Rclk CLK_S CLK 50
 * ARM is the amplitude window. It opens 60 ns after the charge, inside FAST's
 * first lobe, and closes at 600 ns, before FAST's tail returns to VREF_F.
-Varm ARM_S 0 pwl(0 0 {tq+60n} 0 {tq+62n} {vdd} {tq+600n} {vdd} {tq+602n} 0)
+* Its corner at each charge's arrival puts a time point there, where the event's
+* start is measured, because the charge's exp source sets no breakpoint.
+Varm ARM_S 0 pwl(0 0 {tq} 0 {tq+60n} 0 {tq+62n} {vdd} {tq+600n} {vdd} {tq+602n} 0)
 Rarm ARM_S ARM 50
 * 25 MHz system clock, run only around the event, phase-locked to t = 0
 Vstop STOP_S 0 pulse(0 {vdd} {tq+80n} 0.5n 0.5n 19.5n 40n 20)
