@@ -93,3 +93,11 @@ At ff MOS with wcs passives, the front-end bench's 60 fC event left OUT short of
 ## The tac bench stopped at the last conversion at slow_hot
 
 CI's fresh-clone run of the corners gave no TAC INL at slow_hot: ngspice stopped with "timestep too small" at 4.75 us, where ARM falls after the tenth conversion and the hold capacitor is cleared, naming VDDA as the node in trouble. The same deck finished when the step was capped at 0.25 ns or the output step cut to 0.2 ns, which points to the step control at that edge rather than to the circuit; the cause inside ngspice was not traced. The tac bench now caps the step at 0.25 ns, against 0.5 ns before; `signoff sim` of the tac bench at the four corners then gives 0.016 to 0.284 % FS (schematic).
+
+## A sine clock moved the channel's zero-cross times
+
+To take the calibration clock's breakpoints out of the transient, the channel bench was run at tt with a 10 MHz sine in place of the pulse (`signoff sim` of the channel bench, schematic with the comparator extracted). The walk rose from 1.24 ns, the figure of CI's run of commit 0654bd4, to 1.39 ns, and the 5 fC zero-cross time moved by 0.22 ns.
+
+There were two causes. The charge's exp source sets no breakpoint, and the event's start, where the injected current passes 10 nA, had been found on a time point that a clock edge happened to place at each charge's arrival. Without it each start was interpolated across a 2 ns step and came out 0.8 ns early. ARM's PWL now has a corner at each arrival. The second cause is the step. FAST's millivolt signal sits on VREF_F's 0.6 V, so the truncation-error test lets the step grow to the 2 ns cap, where the pulse's edges had held it near 1 ns. With the sine and a 1 ns cap the walk is 1.24 ns again, but the run takes 41752 time points against 30796.
+
+The channel and typical benches therefore keep the pulse clock. The threshold bench times no event and now runs on the sine, which puts no breakpoints in its transient: at tt its three figures agree with the pulse's to within 0.001 mV and one trim code, in 28 % less time.
