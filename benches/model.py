@@ -363,8 +363,11 @@ def check_calibration(calibrated, values):
     expected = threshold_code(values["v_os_mv"], values["lsb_mv"])
     if calibrated["code"] != expected:
         raise ModelError(f"the model's search ended on code {calibrated['code']:g}, its equation gives {expected}")
-    for field, parameter in (("wake_fall_ns", "t_wake"), ("mute_fall_ns", "t_mute_off")):
+    sequence = (("wake_fall_ns", "t_wake"), ("mute_rise_ns", "t_mute_on"), ("mute_fall_ns", "t_mute_off"))
+    for field, parameter in sequence:
         deck_ns = deck_parameter("model_frontend.sp", parameter) * 1e9
+        if field not in calibrated:
+            raise ModelError(f"the model printed no {field}")
         if abs(calibrated[field] - deck_ns) > SEQUENCE_TOLERANCE_NS:
             raise ModelError(f"the logic's {field} is {calibrated[field]:.1f} ns, the front-end deck's {deck_ns:.1f} ns")
 

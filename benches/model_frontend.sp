@@ -10,8 +10,9 @@ giro-cross model front end: FAST and the comparator's delay at 5, 10, 20, 50 and
 .param tau_lyso=40n
 .param tau_rise=1n
 * The logic's wake sequence from EN at 0.5 us, as its RTL runs it: WAKE falls
-* at 5.151 us, MUTE rises at 0.751 us and falls at 11.151 us. The model bench
-* checks these times against the logic.
+* at 5.151 us, MUTE rises at 0.751 us and falls at 11.151 us. These are the
+* times at the output buffers' inputs, and the model bench checks them against
+* the logic.
 .param t_wake=5.151u
 .param t_mute_on=0.751u
 .param t_mute_off=11.151u
@@ -27,14 +28,24 @@ Cddd VDDD 0 1n
 * CONTROLS
 Ven EN_S 0 pwl(0 0 0.5u 0 0.502u {vdd})
 Ren EN_S EN 50
-Vwake WAKE 0 pwl(0 0 0.3u {vdd} {t_wake} {vdd} {t_wake+0.1n} 0)
-Vmute MUTE 0 pwl(0 0 {t_mute_on} 0 {t_mute_on+0.1n} {vdd} {t_mute_off} {vdd} {t_mute_off+0.1n} 0)
-Vtrim5 TRIM5 0 pwl(0 0 0.3u {vdd})
-Vtrim0 TRIM0 0 0
-Vtrim1 TRIM1 0 0
-Vtrim2 TRIM2 0 0
-Vtrim3 TRIM3 0 0
-Vtrim4 TRIM4 0 0
+Vwake WAKE_L 0 pwl(0 0 0.3u {vdd} {t_wake} {vdd} {t_wake+0.1n} 0)
+Vmute MUTE_L 0 pwl(0 0 {t_mute_on} 0 {t_mute_on+0.1n} {vdd} {t_mute_off} {vdd} {t_mute_off+0.1n} 0)
+Vtrim5 TRIM5_L 0 pwl(0 0 0.3u {vdd})
+Vtrim0 TRIM0_L 0 0
+Vtrim1 TRIM1_L 0 0
+Vtrim2 TRIM2_L 0 0
+Vtrim3 TRIM3_L 0 0
+Vtrim4 TRIM4_L 0 0
+
+* LOGIC OUTPUT BUFFERS
+xwake WAKE WAKE_L VDDD 0 sg13g2_buf_1
+xmute MUTE MUTE_L VDDD 0 sg13g2_buf_1
+xtrim0 TRIM0 TRIM0_L VDDD 0 sg13g2_buf_1
+xtrim1 TRIM1 TRIM1_L VDDD 0 sg13g2_buf_1
+xtrim2 TRIM2 TRIM2_L VDDD 0 sg13g2_buf_1
+xtrim3 TRIM3 TRIM3_L VDDD 0 sg13g2_buf_1
+xtrim4 TRIM4 TRIM4_L VDDD 0 sg13g2_buf_1
+xtrim5 TRIM5 TRIM5_L VDDD 0 sg13g2_buf_1
 * ARM opens 60 ns after each charge and closes at 600 ns, as in the channel
 Varm ARM_S 0 pwl(0 0 {tq+60n} 0 {tq+62n} {vdd} {tq+600n} {vdd} {tq+602n} 0
 + {tq+gap+60n} 0 {tq+gap+62n} {vdd} {tq+gap+600n} {vdd} {tq+gap+602n} 0

@@ -54,9 +54,10 @@ module model_tb;
 
     realtime hit_time, zc_time;
     bit      zc_seen;
-    realtime wake_fell, mute_fell;
+    realtime wake_fell, mute_rose, mute_fell;
 
     always @(negedge WAKE) wake_fell = $realtime;
+    always @(posedge MUTE) mute_rose = $realtime;
     always @(negedge MUTE) mute_fell = $realtime;
 
     always @(posedge ZC)
@@ -131,8 +132,8 @@ module model_tb;
             if (file == 0)
                 $fatal(1, "model_tb: cannot open %s", events_path);
             wake_up(ENABLE_NS);
-            $display("calibrated ready_ns = %.4f wake_fall_ns = %.4f mute_fall_ns = %.4f code = %0d cal_err = %0b threshold_mv = %.5f",
-                     $realtime - ENABLE_NS, wake_fell, mute_fell, TRIM, CAL_ERR, dut.threshold_mv);
+            $display("calibrated ready_ns = %.4f wake_fall_ns = %.4f mute_rise_ns = %.4f mute_fall_ns = %.4f code = %0d cal_err = %0b threshold_mv = %.5f",
+                     $realtime - ENABLE_NS, wake_fell, mute_rose, mute_fell, TRIM, CAL_ERR, dut.threshold_mv);
             count = 0;
             while (!$feof(file)) begin
                 words = $fscanf(file, "%f %f\n", charge_fc, stop_phase_ns);
