@@ -103,6 +103,21 @@ class Timing(unittest.TestCase):
         with self.assertRaises(model.ModelError):
             model.frontend_events(wave, [12.5e-6], -0.05, 1.2)
 
+    def test_wake_sequence(self):
+        values = {"v_os_mv": -0.043, "lsb_mv": 0.174}
+        calibrated = {"code": 32.0, "wake_fall_ns": 5151.0, "mute_rise_ns": 751.0, "mute_fall_ns": 11151.0}
+        model.check_calibration(calibrated, values)
+        for field, late in (("mute_rise_ns", 753.0), ("wake_fall_ns", 5149.0), ("mute_fall_ns", 11153.0)):
+            with self.subTest(field=field), self.assertRaises(model.ModelError):
+                model.check_calibration(calibrated | {field: late}, values)
+        swapped = calibrated | {"mute_rise_ns": 11151.0, "mute_fall_ns": 751.0}
+        with self.assertRaises(model.ModelError):
+            model.check_calibration(swapped, values)
+        with self.assertRaises(model.ModelError):
+            model.check_calibration({key: value for key, value in calibrated.items() if key != "mute_rise_ns"}, values)
+        with self.assertRaises(model.ModelError):
+            model.check_calibration(calibrated | {"code": 33.0}, values)
+
     def test_tac_conversions(self):
         time = numpy.arange(0, 400e-9, 0.1e-9)
         arm = numpy.where((time > 10e-9) & (time < 150e-9) | (time > 210e-9) & (time < 350e-9), 1.2, 0.0)
