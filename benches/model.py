@@ -24,10 +24,13 @@ GAP_S = 4e-6
 ARM_OPEN_S = 60e-9
 SLOPE_WINDOW_S = 5e-9
 TAC_READ_S = 20e-9
+FINE_WINDOW_S = 350e-9          # the front-end deck's fine-step window after each charge
+FINE_STEP_S = 2e-9
 CHANNEL_END = "12.95u"          # the STOP edge 440 ns after the charge, and 10 ns to read the TAC
 SEQUENCE_TOLERANCE_NS = 1.0
 WAVEFORM_FC = (5.0, 15.0, 50.0)
 MODEL_SOURCES = ("model/model_tb.sv", "model/giro_cross_model.sv", "rtl/giro_cal.sv", "build/rtl/kit_cells.v")
+TAC_TERMS = ("tac_v0_v", "tac_gain_v_ns", "tac_c2_v_ns2")
 FIGURE = re.compile(r"([a-z_][a-z0-9_]*) = (\S+)")
 
 
@@ -137,6 +140,18 @@ def frontend_events(wave, starts_s, v_os_mv, vdd):
     return events
 
 
+def check_steps(time, starts_s):
+    """The solver's steps from each charge to the end of the deck's fine-step window must stay within 2 ns."""
+    steps = numpy.diff(time)
+    for start in starts_s:
+        inside = (time[1:] > start) & (time[:-1] < start + FINE_WINDOW_S)
+        if not inside.any():
+            raise ModelError(f"the front-end run does not cover the event at {start * 1e6:.2f} us")
+        if steps[inside].max() > FINE_STEP_S * (1 + 1e-6):
+            raise ModelError(f"the front-end run took a {steps[inside].max() * 1e9:.2f} ns step in the event at "
+                             f"{start * 1e6:.2f} us, over the {FINE_STEP_S * 1e9:g} ns that the fits need")
+
+
 def tac_conversions(wave, vdd):
     """Interval from each ZC edge to the next STOP edge, and TAC_OUT 20 ns after that STOP edge."""
     time, half = wave["time"], vdd / 2
@@ -206,14 +221,14 @@ def write_parameters(path, values, comment):
             stream.write(f"{name} {value:.6e}\n")
 
 
-def run_name(corner):
+def run_name(corner, bench):
     try:
         commit = subprocess.run(["git", "-C", ROOT, "describe", "--always", "--dirty"], capture_output=True,
                                 text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit = "outside git"
     today = datetime.date.today().isoformat()
-    return [f"Written by benches/model.py from the block runs of signoff sim ... model at corner {corner},",
+    return [f"Written by benches/model.py from the block runs of signoff sim ... {bench} at corner {corner},",
             f"{today}, commit {commit}."]
 
 
@@ -276,6 +291,10 @@ def model_events(program, parameter_path, folder, charges_fc, phases_ns=None, na
 def channel_deck():
     """The typical bench without its noise, ended after the STOP edge that follows ZC, with the trim saved."""
     text = noise_sizing.deck("typical.sp", {"en_input": 0})
+    # A noise source of zero amplitude still sets a breakpoint every 2 ns, so it becomes a short.
+    text, count = re.subn(r"^(Vnoise NOISE 0) dc 0 trrandom\(.*\)$", r"\1 0", text, flags=re.M)
+    if count != 1:
+        raise ModelError("the typical deck has no single trrandom source Vnoise")
     for old, new in (("tran 5n 13.6u 0 2n", f"tran 5n {CHANNEL_END} 0 2n"),
                      ("save v(en) ", "save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(en) "),
                      ("wrdata waves.txt", "wrdata trims.txt v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)\n"
@@ -313,34 +332,44 @@ def channel_run(folder, vdd, v_os_mv, lsb_mv):
 
 # BENCH
 
-def block_runs(folder, corner, vdd):
-    noise = noise_sizing.printed(noise_sizing.simulate(folder, "threshold_noise.sp",
-                                                       noise_sizing.deck("threshold_noise.sp")), ["noise_uv"])
+def block_runs(folder, corner, vdd, walk_only=False):
+    """The block decks and the model's parameter file. The walk's run leaves out the comparator's noise and the
+    TAC, whose terms its noiseless events never read, and writes them as zero."""
     offset = noise_sizing.printed(noise_sizing.simulate(folder, "offset.sp", noise_sizing.deck("offset.sp")),
                                   ["offset_mv", "lsb_mv"])
-
-    noise_sizing.simulate(folder, "model_tac.sp", noise_sizing.deck("model_tac.sp"))
-    intervals, volts = tac_conversions(load_table(os.path.join(folder, "tac.txt"), ("arm", "zc", "stop", "tac_out")), vdd)
-    tac, tac_residuals, tac_inl = fit_tac(intervals, volts)
+    figures = {}
+    if walk_only:
+        sigma_c_mv, tac = 0.0, dict.fromkeys(TAC_TERMS, 0.0)
+        comment = ["model_walk fits neither the comparator's noise nor the TAC, so their terms are zero."]
+    else:
+        noise = noise_sizing.printed(noise_sizing.simulate(folder, "threshold_noise.sp",
+                                                           noise_sizing.deck("threshold_noise.sp")), ["noise_uv"])
+        sigma_c_mv = noise["noise_uv"] * 1e-3
+        noise_sizing.simulate(folder, "model_tac.sp", noise_sizing.deck("model_tac.sp"))
+        table = load_table(os.path.join(folder, "tac.txt"), ("arm", "zc", "stop", "tac_out"))
+        intervals, volts = tac_conversions(table, vdd)
+        tac, tac_residuals, tac_inl = fit_tac(intervals, volts)
+        figures |= {"sigma_c_mv": sigma_c_mv, "fit_tac_residual_mv": float(numpy.max(numpy.abs(tac_residuals))) * 1e3,
+                    "tac_inl_pct": tac_inl, "tac_range_low_ns": float(intervals.min()),
+                    "tac_range_high_ns": float(intervals.max())}
+        comment = []
 
     noise_sizing.simulate(folder, "model_frontend.sp", noise_sizing.deck("model_frontend.sp"))
     wave = load_table(os.path.join(folder, "frontend.txt"), ("fast_mv", "comp", "zc"))
     starts = [FIRST_EVENT_S + number * GAP_S for number in range(len(FRONTEND_FC))]
+    check_steps(wave["time"], starts)
     events = frontend_events(wave, starts, offset["offset_mv"], vdd)
     write_waveforms(os.path.join(folder, "fast_waves.txt"), wave, starts)
     mute_fall = deck_parameter("model_frontend.sp", "t_mute_off")
     points = quiet_points(events, starts, mute_fall)
 
-    values, residuals = parameters(offset["offset_mv"], offset["lsb_mv"], noise["noise_uv"] * 1e-3, events, points, tac)
+    values, residuals = parameters(offset["offset_mv"], offset["lsb_mv"], sigma_c_mv, events, points, tac)
     path = os.path.join(folder, "model.param")
-    write_parameters(path, values, run_name(corner))
-    figures = residuals | {"fit_tac_residual_mv": float(numpy.max(numpy.abs(tac_residuals))) * 1e3,
-                           "tac_inl_pct": tac_inl, "tac_range_low_ns": float(intervals.min()),
-                           "tac_range_high_ns": float(intervals.max())}
+    write_parameters(path, values, run_name(corner, "model_walk" if walk_only else "model") + comment)
     predicted = events[FRONTEND_FC.index(PREDICTED_FC)]
-    figures |= {"frontend_15fc_crossing_ns": predicted["crossing_ns"],
-                "frontend_15fc_slope_mv_ns": predicted["slope_mv_ns"],
-                "frontend_15fc_delay_ns": predicted["delay_ns"]}
+    figures |= residuals | {"frontend_15fc_crossing_ns": predicted["crossing_ns"],
+                            "frontend_15fc_slope_mv_ns": predicted["slope_mv_ns"],
+                            "frontend_15fc_delay_ns": predicted["delay_ns"]}
     return path, values, figures
 
 
@@ -388,8 +417,8 @@ def main(argv=None):
         raise ModelError("SIGNOFF_VDD is not set")
 
     program = compile_model(folder)
-    path, values, figures = block_runs(folder, corner, vdd)
-    for name in ("v_os_mv", "lsb_mv", "sigma_c_mv", "t_x0_ns", "w_x_ns", "k_s_mv_ns_fc", "d_0_ns", "d_1_mv"):
+    path, values, figures = block_runs(folder, corner, vdd, walk_only=args.mode == "model_walk")
+    for name in ("v_os_mv", "lsb_mv", "t_x0_ns", "w_x_ns", "k_s_mv_ns_fc", "d_0_ns", "d_1_mv"):
         figures[name] = values[name]
 
     if args.mode == "model_walk":

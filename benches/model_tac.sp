@@ -19,67 +19,67 @@ XLsh IB_SH IB_SH VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1
 XLcmp IB_CMP IB_CMP VDDD VDDD sg13_lv_pmos w=4u l=1u ng=1
 
 * CONVERSIONS
-* One conversion every 200 ns from 3 us: ARM rises, a STOP edge 10 ns later
+* One conversion every 200 ns from 1.5 us: ARM rises, a STOP edge 10 ns later
 * finds the TAC idle, ZC rises at 40 ns and STOP rises T after ZC, for
 * T = 1, 2, 4, 8, 12, 16, 20, 25, 30, 35, 40 and 45 ns.
 Varm ARM_S 0 pwl(
 + 0 0
-+ 3000n 0 3001n {vdd} 3150n {vdd} 3151n 0
-+ 3200n 0 3201n {vdd} 3350n {vdd} 3351n 0
-+ 3400n 0 3401n {vdd} 3550n {vdd} 3551n 0
-+ 3600n 0 3601n {vdd} 3750n {vdd} 3751n 0
-+ 3800n 0 3801n {vdd} 3950n {vdd} 3951n 0
-+ 4000n 0 4001n {vdd} 4150n {vdd} 4151n 0
-+ 4200n 0 4201n {vdd} 4350n {vdd} 4351n 0
-+ 4400n 0 4401n {vdd} 4550n {vdd} 4551n 0
-+ 4600n 0 4601n {vdd} 4750n {vdd} 4751n 0
-+ 4800n 0 4801n {vdd} 4950n {vdd} 4951n 0
-+ 5000n 0 5001n {vdd} 5150n {vdd} 5151n 0
-+ 5200n 0 5201n {vdd} 5350n {vdd} 5351n 0
++ 1500n 0 1501n {vdd} 1650n {vdd} 1651n 0
++ 1700n 0 1701n {vdd} 1850n {vdd} 1851n 0
++ 1900n 0 1901n {vdd} 2050n {vdd} 2051n 0
++ 2100n 0 2101n {vdd} 2250n {vdd} 2251n 0
++ 2300n 0 2301n {vdd} 2450n {vdd} 2451n 0
++ 2500n 0 2501n {vdd} 2650n {vdd} 2651n 0
++ 2700n 0 2701n {vdd} 2850n {vdd} 2851n 0
++ 2900n 0 2901n {vdd} 3050n {vdd} 3051n 0
++ 3100n 0 3101n {vdd} 3250n {vdd} 3251n 0
++ 3300n 0 3301n {vdd} 3450n {vdd} 3451n 0
++ 3500n 0 3501n {vdd} 3650n {vdd} 3651n 0
++ 3700n 0 3701n {vdd} 3850n {vdd} 3851n 0
 + )
 Rarm ARM_S ARM 50
 Vzc ZC_S 0 pwl(
 + 0 0
-+ 3040n 0 3040.3n {vdd} 3090n {vdd} 3090.3n 0
-+ 3240n 0 3240.3n {vdd} 3290n {vdd} 3290.3n 0
-+ 3440n 0 3440.3n {vdd} 3490n {vdd} 3490.3n 0
-+ 3640n 0 3640.3n {vdd} 3690n {vdd} 3690.3n 0
-+ 3840n 0 3840.3n {vdd} 3890n {vdd} 3890.3n 0
-+ 4040n 0 4040.3n {vdd} 4090n {vdd} 4090.3n 0
-+ 4240n 0 4240.3n {vdd} 4290n {vdd} 4290.3n 0
-+ 4440n 0 4440.3n {vdd} 4490n {vdd} 4490.3n 0
-+ 4640n 0 4640.3n {vdd} 4690n {vdd} 4690.3n 0
-+ 4840n 0 4840.3n {vdd} 4890n {vdd} 4890.3n 0
-+ 5040n 0 5040.3n {vdd} 5090n {vdd} 5090.3n 0
-+ 5240n 0 5240.3n {vdd} 5290n {vdd} 5290.3n 0
++ 1540n 0 1540.3n {vdd} 1590n {vdd} 1590.3n 0
++ 1740n 0 1740.3n {vdd} 1790n {vdd} 1790.3n 0
++ 1940n 0 1940.3n {vdd} 1990n {vdd} 1990.3n 0
++ 2140n 0 2140.3n {vdd} 2190n {vdd} 2190.3n 0
++ 2340n 0 2340.3n {vdd} 2390n {vdd} 2390.3n 0
++ 2540n 0 2540.3n {vdd} 2590n {vdd} 2590.3n 0
++ 2740n 0 2740.3n {vdd} 2790n {vdd} 2790.3n 0
++ 2940n 0 2940.3n {vdd} 2990n {vdd} 2990.3n 0
++ 3140n 0 3140.3n {vdd} 3190n {vdd} 3190.3n 0
++ 3340n 0 3340.3n {vdd} 3390n {vdd} 3390.3n 0
++ 3540n 0 3540.3n {vdd} 3590n {vdd} 3590.3n 0
++ 3740n 0 3740.3n {vdd} 3790n {vdd} 3790.3n 0
 + )
 Rzc ZC_S ZC 50
 Vstop STOP_S 0 pwl(
 + 0 0
-+ 3010n 0 3010.5n {vdd} 3030n {vdd} 3030.5n 0
-+ 3041n 0 3041.5n {vdd} 3061n {vdd} 3061.5n 0
-+ 3210n 0 3210.5n {vdd} 3230n {vdd} 3230.5n 0
-+ 3242n 0 3242.5n {vdd} 3262n {vdd} 3262.5n 0
-+ 3410n 0 3410.5n {vdd} 3430n {vdd} 3430.5n 0
-+ 3444n 0 3444.5n {vdd} 3464n {vdd} 3464.5n 0
-+ 3610n 0 3610.5n {vdd} 3630n {vdd} 3630.5n 0
-+ 3648n 0 3648.5n {vdd} 3668n {vdd} 3668.5n 0
-+ 3810n 0 3810.5n {vdd} 3830n {vdd} 3830.5n 0
-+ 3852n 0 3852.5n {vdd} 3872n {vdd} 3872.5n 0
-+ 4010n 0 4010.5n {vdd} 4030n {vdd} 4030.5n 0
-+ 4056n 0 4056.5n {vdd} 4076n {vdd} 4076.5n 0
-+ 4210n 0 4210.5n {vdd} 4230n {vdd} 4230.5n 0
-+ 4260n 0 4260.5n {vdd} 4280n {vdd} 4280.5n 0
-+ 4410n 0 4410.5n {vdd} 4430n {vdd} 4430.5n 0
-+ 4465n 0 4465.5n {vdd} 4485n {vdd} 4485.5n 0
-+ 4610n 0 4610.5n {vdd} 4630n {vdd} 4630.5n 0
-+ 4670n 0 4670.5n {vdd} 4690n {vdd} 4690.5n 0
-+ 4810n 0 4810.5n {vdd} 4830n {vdd} 4830.5n 0
-+ 4875n 0 4875.5n {vdd} 4895n {vdd} 4895.5n 0
-+ 5010n 0 5010.5n {vdd} 5030n {vdd} 5030.5n 0
-+ 5080n 0 5080.5n {vdd} 5100n {vdd} 5100.5n 0
-+ 5210n 0 5210.5n {vdd} 5230n {vdd} 5230.5n 0
-+ 5285n 0 5285.5n {vdd} 5305n {vdd} 5305.5n 0
++ 1510n 0 1510.5n {vdd} 1530n {vdd} 1530.5n 0
++ 1541n 0 1541.5n {vdd} 1561n {vdd} 1561.5n 0
++ 1710n 0 1710.5n {vdd} 1730n {vdd} 1730.5n 0
++ 1742n 0 1742.5n {vdd} 1762n {vdd} 1762.5n 0
++ 1910n 0 1910.5n {vdd} 1930n {vdd} 1930.5n 0
++ 1944n 0 1944.5n {vdd} 1964n {vdd} 1964.5n 0
++ 2110n 0 2110.5n {vdd} 2130n {vdd} 2130.5n 0
++ 2148n 0 2148.5n {vdd} 2168n {vdd} 2168.5n 0
++ 2310n 0 2310.5n {vdd} 2330n {vdd} 2330.5n 0
++ 2352n 0 2352.5n {vdd} 2372n {vdd} 2372.5n 0
++ 2510n 0 2510.5n {vdd} 2530n {vdd} 2530.5n 0
++ 2556n 0 2556.5n {vdd} 2576n {vdd} 2576.5n 0
++ 2710n 0 2710.5n {vdd} 2730n {vdd} 2730.5n 0
++ 2760n 0 2760.5n {vdd} 2780n {vdd} 2780.5n 0
++ 2910n 0 2910.5n {vdd} 2930n {vdd} 2930.5n 0
++ 2965n 0 2965.5n {vdd} 2985n {vdd} 2985.5n 0
++ 3110n 0 3110.5n {vdd} 3130n {vdd} 3130.5n 0
++ 3170n 0 3170.5n {vdd} 3190n {vdd} 3190.5n 0
++ 3310n 0 3310.5n {vdd} 3330n {vdd} 3330.5n 0
++ 3375n 0 3375.5n {vdd} 3395n {vdd} 3395.5n 0
++ 3510n 0 3510.5n {vdd} 3530n {vdd} 3530.5n 0
++ 3580n 0 3580.5n {vdd} 3600n {vdd} 3600.5n 0
++ 3710n 0 3710.5n {vdd} 3730n {vdd} 3730.5n 0
++ 3785n 0 3785.5n {vdd} 3805n {vdd} 3805.5n 0
 + )
 Rstop STOP_S STOP 50
 Xtac VDDD 0 EN ZC STOP ARM TAC_OUT IB_TAC tac
@@ -90,7 +90,7 @@ Ctac_load TAC_OUT 0 50f
 set num_threads=1
 save v(arm) v(zc) v(stop) v(tac_out)
 * The step is held to 0.25 ns, as in the tac bench.
-tran 0.5n 5400n 0 0.25n
+tran 0.5n 3900n 0 0.25n
 let arm = v(arm)
 let zc = v(zc)
 let stop = v(stop)

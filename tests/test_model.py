@@ -103,6 +103,16 @@ class Timing(unittest.TestCase):
         with self.assertRaises(model.ModelError):
             model.frontend_events(wave, [12.5e-6], -0.05, 1.2)
 
+    def test_event_steps(self):
+        fine = numpy.concatenate([numpy.arange(0, 12.5e-6, 20e-9), numpy.arange(12.5e-6, 12.9e-6, 1.9e-9),
+                                  numpy.arange(12.9e-6, 13e-6, 20e-9)])
+        model.check_steps(fine, [12.5e-6])
+        coarse = numpy.concatenate([fine[fine < 12.7e-6], [12.7025e-6], fine[fine > 12.7026e-6]])
+        with self.assertRaises(model.ModelError):
+            model.check_steps(coarse, [12.5e-6])
+        with self.assertRaises(model.ModelError):
+            model.check_steps(fine, [14e-6])
+
     def test_wake_sequence(self):
         values = {"v_os_mv": -0.043, "lsb_mv": 0.174}
         calibrated = {"code": 32.0, "wake_fall_ns": 5151.0, "mute_rise_ns": 751.0, "mute_fall_ns": 11151.0}
