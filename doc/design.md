@@ -77,7 +77,7 @@ At slow_cold FAST's own crossing (2.31 ns) and the quiet level (0.82 ns) overrun
 
 ## Real-number model
 
-`model/giro_cross_model.sv` models the channel for the logic's bench and for the walk and TAC records. Its parameters come from block runs at each corner (`benches/model.py`): the comparator's offset v_os and trim LSB from the offset bench's deck, sigma_c from the comparator's .noise, the TAC from twelve conversions of 1.1 to 45.1 ns, and FAST with the comparator as its load from events of 5, 10, 20, 50 and 15 fC with trim at mid-code and the logic's wake sequence. The fits leave out 15 fC, so the model predicts the main figure. FAST's quiet level is kept as five points against the time since MUTE fell, one before each event of that run. The bench then runs the model with `rtl/giro_cal.sv` in Icarus (wake-up, noiseless search, one -15 fC event) and the whole channel on transistors with the typical bench's stimulus and no noise, ended 10 ns after the STOP edge at 440 ns.
+`model/giro_cross_model.sv` models the channel for the logic's bench and for the walk and TAC records. Its parameters come from block runs at each corner (`benches/model.py`): the comparator's offset v_os and trim LSB from the offset bench's deck, sigma_c from the comparator's .noise, the TAC from twelve conversions of 1.1 to 45.1 ns, and FAST with the comparator as its load from events of 5, 10, 20, 50 and 15 fC with trim at mid-code and the logic's wake sequence, driven through the logic's sg13g2_buf_1 output buffers as in the channel. The fits leave out 15 fC, so the model predicts the main figure. FAST's quiet level is kept as five points against the time since MUTE fell, one before each event of that run. The bench then runs the model with `rtl/giro_cal.sv` in Icarus (wake-up, noiseless search, one -15 fC event) and the whole channel on transistors with the typical bench's stimulus and no noise, ended 10 ns after the STOP edge at 440 ns. The bench stops if the logic's WAKE fall or MUTE rise or fall lies more than 1 ns from the front-end deck's.
 
 The ZC time of the model is
 
@@ -87,29 +87,29 @@ with the delay timed from FAST crossing the comparator's threshold to ZC. A ZC c
 
 ### Error budget of model_agreement
 
-Figures from `make model` on commit fd7c133 (2026-12-22), model bench at each corner, schematic with the comparator extracted (capacitance). The error is split into FAST's crossing and the comparator's delay, and each into the fit's miss at 15 fC (model against the front-end run's own 15 fC event) and the difference between the front-end run and the whole channel. Both searches ended on the same code at every corner, so the residual code costs nothing here, and the quiet levels agree within 0.0002 mV (under 0.001 ns).
+Figures from `make model` on commit 3d1f9a7 (2026-12-23), model bench at each corner, with the front-end deck's drive through the logic's buffers, schematic with the comparator extracted (capacitance). The error is split into FAST's crossing and the comparator's delay, and each into the fit's miss at 15 fC (model against the front-end run's own 15 fC event) and the difference between the front-end run and the whole channel. Both searches ended on the same code at every corner, so the residual code costs nothing here, and the quiet levels agree within 0.0002 mV (under 0.001 ns).
 
 | corner | zc_error (ns) | model ZC (ns) | channel ZC (ns) | codes | crossing, fit (ns) | crossing, bench (ns) | delay, fit (ns) | delay, bench (ns) | TAC, model and channel (V) |
 |---|---|---|---|---|---|---|---|---|---|
 | limit | 1 | | | | | | | | |
-| tt | 0.36 | 309.05 | 309.41 | 32, 32 | 0.12 | 0.13 | 0.10 | 0.02 | 0.159, 0.154 |
-| slow_cold | 0.67 | 379.74 | 380.41 | 33, 33 | 0.24 | 0.18 | 0.22 | 0.04 | 0.222, 0.215 |
-| slow_hot | 0.42 | 368.31 | 368.73 | 32, 32 | 0.10 | 0.19 | 0.10 | 0.03 | 0.348, 0.343 |
-| fast_hot | 0.22 | 248.76 | 248.97 | 32, 32 | -0.01 | 0.14 | 0.07 | 0.02 | 0.590, 0.587 |
+| tt | 0.30 | 309.12 | 309.42 | 32, 32 | 0.17 | 0.01 | 0.10 | 0.02 | 0.158, 0.154 |
+| slow_cold | 0.50 | 379.91 | 380.41 | 33, 33 | 0.24 | 0.02 | 0.22 | 0.03 | 0.220, 0.215 |
+| slow_hot | 0.29 | 368.45 | 368.74 | 32, 32 | 0.15 | 0.03 | 0.08 | 0.03 | 0.346, 0.343 |
+| fast_hot | 0.19 | 248.79 | 248.98 | 32, 32 | 0.13 | -0.02 | 0.07 | 0.01 | 0.589, 0.587 |
 
-The model is early at every corner. The larger part comes from the fits (the ln fit of the crossing leaves up to 0.25 ns at the fitted charges, and the delay fit up to 0.20 ns), and the rest from the whole channel's crossing coming 0.13 to 0.19 ns later than the front-end run's. If the two searches end one code apart, a code costs LSB / s15, about 0.7 ns at slow_hot, which the row's margin at that corner (0.58 ns) would not cover.
+The model is early at every corner, and nearly all of it comes from the fits (the ln fit of the crossing leaves up to 0.21 ns at the fitted charges, and the delay fit up to 0.22 ns). The whole channel's crossing now lies within 0.03 ns of the front-end run's, against 0.13 to 0.19 ns later in `make model` on commit fd7c133, whose front-end deck drove WAKE, MUTE and TRIM from ideal sources and took a 2 ns step throughout. If the two searches end one code apart, a code costs LSB / s15, about 0.72 ns at slow_hot, which the row's margin at that corner (0.71 ns) would just not cover.
 
-Zeroing w_x leaves zc_error_ns unchanged at -15 fC (309.05 ns at tt, run by hand on the tt parameter file), because 15 fC is the reference charge of the ln term and lies near the geometric mean of the fitted charges, so t_x0 from a fit without w_x moves by only 0.002 ns. The same change cuts the model's walk at tt from 1.49 to 0.13 ns, so w_x does reach the walk row. The check that 15 fC is predicted is the crossing's fit column above.
+Zeroing w_x leaves zc_error_ns unchanged at -15 fC (309.12 ns at tt, run by hand on the tt parameter file of the same run), because 15 fC is the reference charge of the ln term and lies near the geometric mean of the fitted charges, so t_x0 from a fit without w_x moves by only 0.002 ns. The same change cuts the model's walk at tt from 1.27 to 0.12 ns, so w_x does reach the walk row. The check that 15 fC is predicted is the crossing's fit column above.
 
 ### Model walk and records
 
-`model_walk` runs ten charges from 5 to 50 fC, 4 us apart as in the channel bench, after the model's own noiseless calibration. In CI's run on a fresh clone of commit 0654bd4 it gave 1.49, 3.25, 0.59 and 1.18 ns at tt, slow_cold, slow_hot and fast_hot, against 1.24, 3.26, 0.78 and 1.16 ns from the channel bench in the same run. The long records are in `doc/model_records.md` with their CSV files: the walk with each charge alone 1.35 us after MUTE falls is 1.48, 3.17, 0.54 and 1.18 ns at tt, slow_cold, slow_hot and fast_hot, against 1.24, 3.26, 0.78 and 1.16 ns from the channel bench. The 1000 seeded calibrations a corner, with offsets drawn from the 300-sample spread and the comparator's noise, leave a residual threshold within -0.24 to +0.23 mV, none beyond +-0.5 mV and none at a rail.
+`model_walk` runs ten charges from 5 to 50 fC, 4 us apart as in the channel bench, after the model's own noiseless calibration. `signoff sim` of `model_walk` on commit 3d1f9a7 gave 1.27, 3.25, 0.61 and 1.18 ns at tt, slow_cold, slow_hot and fast_hot, against 1.49, 3.25, 0.59 and 1.18 ns in CI's run on a fresh clone of commit 0654bd4, with the earlier front-end deck, and 1.24, 3.26, 0.78 and 1.16 ns from the channel bench in that CI run. The long records are in `doc/model_records.md` with their CSV files: the walk with each charge alone 1.35 us after MUTE falls is 1.26, 3.16, 0.56 and 1.18 ns at tt, slow_cold, slow_hot and fast_hot, against 1.24, 3.26, 0.78 and 1.16 ns from the channel bench. The 1000 seeded calibrations a corner, with offsets drawn from the 300-sample spread and the comparator's noise, leave a residual threshold within -0.24 to +0.23 mV, none beyond +-0.5 mV and none at a rail.
 
-The planted circuit fault for this row is the shaper's output sink drawn tenfold narrow. SLOW then slews on large charges, and `model_walk` on a patched copy gave 66.2 ns at tt and 27.5 ns at fast_hot against the 4 ns limit.
+The planted circuit fault for this row is the shaper's output sink drawn tenfold narrow. SLOW then slews on large charges, and `model_walk` on a patched copy gave 66.2 ns at tt and 27.5 ns at fast_hot in CI's run of commit 0654bd4, and 67.1 ns at tt on commit 3d1f9a7, against the 4 ns limit.
 
 ### Run times
 
-In `make model` with two corners at once, the model bench took 19, 21, 14 and 16 minutes at tt, slow_cold, slow_hot and fast_hot, of which the block decks took 10, 12, 7.5 and 9 minutes and the whole channel the rest. The front-end deck, 29 us of the whole front end with the comparator, is most of the block time. `model_walk` took 7.5 minutes at tt and 7 minutes at slow_cold with another run beside it, and 10 and 8.5 minutes at tt and fast_hot under the fault.
+In `make model` on commit 3d1f9a7 with three corners at once and other jobs' runs beside them, the model bench took 6.8, 7.6, 6.8 and 7.4 minutes at tt, slow_cold, slow_hot and fast_hot, of which the block decks took 3.0, 3.6, 3.0 and 3.9 minutes and the whole channel the rest. The whole target took 14.6 minutes. `signoff sim` of `model_walk` on the same commit took 2.0, 2.1, 1.7 and 3.6 minutes at tt, slow_cold, slow_hot and fast_hot with two to six other simulations on the machine, and 2.3 minutes at tt under the fault. The changes that made these times are in the CI time section.
 
 ## CI time
 
@@ -131,5 +131,30 @@ CI's run on a fresh clone of commit 0654bd4 (2026-12-22, empty HOME, 8 cores) to
 
 The runs took about twice as long as on the machine of the earlier fresh-clone run of commit c2564b9, where a threshold run took about 140 s against 5.4 minutes here. The benches that run was made of add up to about 46 of the 57 minutes here, and the model, model_walk and flow benches add the rest. The faults rerun tac and model_walk at each corner and the logic bench once.
 
-CI therefore misses the 30 minutes that it aims at, and the item stays on the pending list. The powerdown bench now averages over 2 us in place of 4 us, which takes about 40 % off its runs and reads about 3 % high at fast_hot (1.59 uA against 1.55 uA), since the current still falls slowly through the window. The next cuts are in the two longest benches. The threshold bench takes small steps throughout because its comparator noise source steps every 20 ns, and about a quarter of its 21.2 us is the logic's bias and feedback settling, which this bench does not need. The model bench's front-end deck spans the whole 29 us wake-up and five events, like the channel bench.
+CI therefore misses the 30 minutes that it aims at, and the item stays on the pending list. The powerdown bench now averages over 2 us in place of 4 us, which takes about 40 % off its runs and reads about 3 % high at fast_hot (1.59 uA against 1.55 uA), since the current still falls slowly through the window. The next cuts are in the two longest benches. The threshold bench takes small steps throughout because its comparator noise source steps every 20 ns, and about a quarter of its 21.2 us is the logic's bias and feedback settling, which this bench does not need.
+
+### Model bench
+
+The model bench's decks took a 2 ns step from end to end. We now hold the step under 2 ns in the front-end deck only from 10 ns before each charge to 350 ns after it, and allow 20 ns in the quiet stretches between. ngspice keeps one maximum step for a whole run, so the window is made by two dummy RC loads that carry a 22 MHz quadrature pair inside it, whose truncation error bounds the step. The bench stops if a step inside the window is longer than 2 ns. The TAC deck starts its conversions at 1.5 us in place of 3 us, 1 us after EN rises, and keeps its 0.25 ns step, which the tac bench needs at slow_hot (Design failures, "The tac bench stopped at the last conversion at slow_hot"). The whole-channel run shorts the typical deck's noise source. Its amplitude is zero in this run, but it still set a breakpoint every 2 ns from 11.5 us, and after every breakpoint ngspice restarts at a tenth of the spacing. `model_walk` no longer runs the TAC deck and the comparator's noise deck, whose terms its noiseless events never read, and writes those terms as zero.
+
+Hand runs of the front-end deck at tt (with the buffered drive of commit 998de43, schematic with the comparator extracted, fitted and run in the model as the bench does) show that a 2 ns step throughout was not converged. Against a 1 ns run, it put the 5 fC crossing 0.23 ns late and made the model's walk 0.34 ns longer, while the windowed deck stays within 0.04 ns of the 1 ns run. Longer uniform steps are no option, since 4 and 6 ns moved the walk by +0.65 and -0.84 ns against the 1 ns run. The wall times are of single hand runs with one to five other simulations beside them.
+
+| front-end deck step | wall time (s) | crossing at 5, 15, 50 fC (ns) | model ZC at 15 fC (ns) | model walk (ns) |
+|---|---|---|---|---|
+| 1 ns throughout | 330 | 303.59, 303.28, 302.40 | 309.10 | 1.29 |
+| 2 ns throughout (before) | 192 | 303.82, 303.45, 302.31 | 309.13 | 1.63 |
+| 4 ns throughout | 113 | 303.17, 303.25, 301.53 | 308.60 | 1.94 |
+| 6 ns throughout | 93 | 303.37, 303.11, 303.04 | 309.00 | 0.45 |
+| under 2 ns around each charge, 20 ns between (now) | 90 | 303.58, 303.32, 302.44 | 309.12 | 1.27 |
+
+The whole-channel run with the shorted noise source gave 309.42 ns against 309.41 ns at tt, the same code and a TAC voltage 0.07 mV lower, in 11 400 steps against 15 600. The TAC deck from 1.5 us gave the same twelve voltages within 0.01 mV and a gain 0.004 % lower. A maximum step of 10 ns in the whole-channel run, with the same window around the charge, moved ZC by 0.05 ns and saved only about 15 %, and the channel and typical benches need the 2 ns step to finish at slow_cold (Design failures, "A transient stopped at the comparator's edge at slow_cold"), so that run keeps it.
+
+`signoff sim` of each mode at tt gave the following, with the two modes of a commit running side by side and, for the later commit, the faulted `model_walk` beside them. Other jobs' simulations (one to five ngspice runs) shared the 8 cores in both, so the times are good to about 20 %. The later commit also has the buffered drive, which moves the figures too.
+
+| run | model (s) | model_walk (s) | zc_error_ns | model ZC, channel ZC (ns) | walk_ns |
+|---|---|---|---|---|---|
+| commit 4add91c, before | 536 | 284 | 0.36 | 309.05, 309.41 | 1.49 |
+| commit 3d1f9a7, after | 459 | 120 | 0.30 | 309.12, 309.42 | 1.27 |
+
+In the model run the noise and offset decks took 23 and 19 s before and after, the TAC deck 96 and 65 s, the front-end deck 161 and 107 s, and the whole channel 252 and 264 s, so the whole-channel run is now more than half of it. `model_walk` on the copy with the planted shaper fault took 140 s at tt. Over CI's four corners and the fault's reruns this takes roughly 30 run-minutes off the model benches, about 4 minutes of CI's wall time on 8 cores.
 
