@@ -149,12 +149,12 @@ Hand runs of the front-end deck at tt (with the buffered drive of commit 998de43
 
 The whole-channel run with the shorted noise source gave 309.42 ns against 309.41 ns at tt, the same code and a TAC voltage 0.07 mV lower, in 11 400 steps against 15 600. The TAC deck from 1.5 us gave the same twelve voltages within 0.01 mV and a gain 0.004 % lower. A maximum step of 10 ns in the whole-channel run, with the same window around the charge, moved ZC by 0.05 ns and saved only about 15 %, and the channel and typical benches need the 2 ns step to finish at slow_cold (Design failures, "A transient stopped at the comparator's edge at slow_cold"), so that run keeps it.
 
-`signoff sim` of each mode at tt gave the following, with the two modes of a commit running side by side and, for the later commit, the faulted `model_walk` beside them. Other jobs' simulations (one to five ngspice runs) shared the 8 cores in both, so the times are good to about 20 %. The later commit also has the buffered drive, which moves the figures too.
+`signoff sim` of each mode at tt gave the following. The machine was never idle. In the first pair of runs the two modes of a commit ran side by side (with the faulted `model_walk` beside the later pair), and in the second the four runs went one after another. Other jobs' simulations (one to six ngspice runs) shared the 8 cores throughout, so the times are good to about 20 %. The later commit also has the buffered drive, which moves the figures too.
 
-| run | model (s) | model_walk (s) | zc_error_ns | model ZC, channel ZC (ns) | walk_ns |
-|---|---|---|---|---|---|
-| commit 4add91c, before | 536 | 284 | 0.36 | 309.05, 309.41 | 1.49 |
-| commit 3d1f9a7, after | 459 | 120 | 0.30 | 309.12, 309.42 | 1.27 |
+| run | model, side by side (s) | model, alone (s) | model_walk, side by side (s) | model_walk, alone (s) | zc_error_ns | model ZC, channel ZC (ns) | walk_ns |
+|---|---|---|---|---|---|---|---|
+| commit 4add91c, before | 536 | 559 | 284 | 285 | 0.36 | 309.05, 309.41 | 1.49 |
+| commit 3d1f9a7, after | 459 | 474 | 120 | 126 | 0.30 | 309.12, 309.42 | 1.27 |
 
-In the model run the noise and offset decks took 23 and 19 s before and after, the TAC deck 96 and 65 s, the front-end deck 161 and 107 s, and the whole channel 252 and 264 s, so the whole-channel run is now more than half of it. `model_walk` on the copy with the planted shaper fault took 140 s at tt. Over CI's four corners and the fault's reruns this takes roughly 30 run-minutes off the model benches, about 4 minutes of CI's wall time on 8 cores.
+In the model runs alone, the noise and offset decks took 18 and 20 s before and after, the TAC deck 69 and 54 s, the front-end deck 177 and 93 s, and the whole channel 291 and 304 s, so the whole-channel run is now more than half of a model run. The shorted noise source took a quarter of that run's steps away but no measurable time, so the steps it removed were cheap ones. `model_walk` on the copy with the planted shaper fault took 140 s at tt. Over CI's four corners and the fault's reruns this takes roughly 30 run-minutes off the model benches, about 4 minutes of CI's wall time on 8 cores.
 
