@@ -156,5 +156,5 @@ The whole-channel run with the shorted noise source gave 309.42 ns against 309.4
 | commit 4add91c, before | 536 | 559 | 284 | 285 | 0.36 | 309.05, 309.41 | 1.49 |
 | commit 3d1f9a7, after | 459 | 474 | 120 | 126 | 0.30 | 309.12, 309.42 | 1.27 |
 
-In the model runs alone, the noise and offset decks took 18 and 20 s before and after, the TAC deck 69 and 54 s, the front-end deck 177 and 93 s, and the whole channel 291 and 304 s, so the whole-channel run is now more than half of a model run. The shorted noise source took a quarter of that run's steps away but no measurable time, so the steps it removed were cheap ones. `model_walk` on the copy with the planted shaper fault took 140 s at tt. Over CI's four corners and the fault's reruns this takes roughly 30 run-minutes off the model benches, about 4 minutes of CI's wall time on 8 cores.
+In the model runs alone, the noise and offset decks took 18 and 20 s before and after, the TAC deck 69 and 54 s, the front-end deck 177 and 93 s, and the whole channel 291 and 304 s, so the whole-channel run is now more than half of a model run. The shorted noise source took a quarter of that run's steps away but no measurable time, which suggests that the steps it removed were cheap ones. `model_walk` on the copy with the planted shaper fault took 140 s at tt. Over CI's four corners and the fault's reruns this takes roughly 30 run-minutes off the model benches, about 4 minutes of CI's wall time on 8 cores.
 
