@@ -10,8 +10,9 @@ giro-cross model front end: FAST and the comparator's delay at 5, 10, 20, 50 and
 .param tau_lyso=40n
 .param tau_rise=1n
 * The logic's wake sequence from EN at 0.5 us, as its RTL runs it: WAKE falls
-* at 5.151 us, MUTE rises at 0.751 us and falls at 11.151 us. The model bench
-* checks these times against the logic.
+* at 5.151 us, MUTE rises at 0.751 us and falls at 11.151 us. These are the
+* times at the output buffers' inputs, and the model bench checks them against
+* the logic.
 .param t_wake=5.151u
 .param t_mute_on=0.751u
 .param t_mute_off=11.151u
@@ -27,14 +28,24 @@ Cddd VDDD 0 1n
 * CONTROLS
 Ven EN_S 0 pwl(0 0 0.5u 0 0.502u {vdd})
 Ren EN_S EN 50
-Vwake WAKE 0 pwl(0 0 0.3u {vdd} {t_wake} {vdd} {t_wake+0.1n} 0)
-Vmute MUTE 0 pwl(0 0 {t_mute_on} 0 {t_mute_on+0.1n} {vdd} {t_mute_off} {vdd} {t_mute_off+0.1n} 0)
-Vtrim5 TRIM5 0 pwl(0 0 0.3u {vdd})
-Vtrim0 TRIM0 0 0
-Vtrim1 TRIM1 0 0
-Vtrim2 TRIM2 0 0
-Vtrim3 TRIM3 0 0
-Vtrim4 TRIM4 0 0
+Vwake WAKE_L 0 pwl(0 0 0.3u {vdd} {t_wake} {vdd} {t_wake+0.1n} 0)
+Vmute MUTE_L 0 pwl(0 0 {t_mute_on} 0 {t_mute_on+0.1n} {vdd} {t_mute_off} {vdd} {t_mute_off+0.1n} 0)
+Vtrim5 TRIM5_L 0 pwl(0 0 0.3u {vdd})
+Vtrim0 TRIM0_L 0 0
+Vtrim1 TRIM1_L 0 0
+Vtrim2 TRIM2_L 0 0
+Vtrim3 TRIM3_L 0 0
+Vtrim4 TRIM4_L 0 0
+
+* LOGIC OUTPUT BUFFERS
+xwake WAKE WAKE_L VDDD 0 sg13g2_buf_1
+xmute MUTE MUTE_L VDDD 0 sg13g2_buf_1
+xtrim0 TRIM0 TRIM0_L VDDD 0 sg13g2_buf_1
+xtrim1 TRIM1 TRIM1_L VDDD 0 sg13g2_buf_1
+xtrim2 TRIM2 TRIM2_L VDDD 0 sg13g2_buf_1
+xtrim3 TRIM3 TRIM3_L VDDD 0 sg13g2_buf_1
+xtrim4 TRIM4 TRIM4_L VDDD 0 sg13g2_buf_1
+xtrim5 TRIM5 TRIM5_L VDDD 0 sg13g2_buf_1
 * ARM opens 60 ns after each charge and closes at 600 ns, as in the channel
 Varm ARM_S 0 pwl(0 0 {tq+60n} 0 {tq+62n} {vdd} {tq+600n} {vdd} {tq+602n} 0
 + {tq+gap+60n} 0 {tq+gap+62n} {vdd} {tq+gap+600n} {vdd} {tq+gap+602n} 0
@@ -66,10 +77,28 @@ Cw_slow SLOW 0 10f
 Cw_vref VREF_F 0 20f
 Cw_zc ZC 0 5f
 
+* STEP CONTROL
+* ngspice keeps one maximum step for the whole run, and 2 ns everywhere left
+* FAST's crossings 0.3 ns off a 1 ns run. Two dummy RC loads carry a 22 MHz
+* quadrature pair from 10 ns before each charge to 350 ns after it, and their
+* truncation error holds the step under 2 ns there. The 20 ns maximum applies
+* in the quiet stretches between.
+Vwin WIN 0 pwl(0 0 {tq-10n} 0 {tq-9n} 1 {tq+350n} 1 {tq+351n} 0
++ {tq+gap-10n} 0 {tq+gap-9n} 1 {tq+gap+350n} 1 {tq+gap+351n} 0
++ {tq+2*gap-10n} 0 {tq+2*gap-9n} 1 {tq+2*gap+350n} 1 {tq+2*gap+351n} 0
++ {tq+3*gap-10n} 0 {tq+3*gap-9n} 1 {tq+3*gap+350n} 1 {tq+3*gap+351n} 0
++ {tq+4*gap-10n} 0 {tq+4*gap-9n} 1 {tq+4*gap+350n} 1 {tq+4*gap+351n} 0)
+Bstep_s STEP_S 0 V = v(win) * sin(6.2831853 * 22e6 * time)
+Bstep_c STEP_C 0 V = v(win) * cos(6.2831853 * 22e6 * time)
+Rstep_s STEP_S STEP_SL 1k
+Cstep_s STEP_SL 0 1p
+Rstep_c STEP_C STEP_CL 1k
+Cstep_c STEP_CL 0 1p
+
 .control
 set num_threads=1
 save v(fast) v(vref_f) v(comp) v(zc)
-tran 5n 29.1u 0 2n
+tran 5n 29.1u 0 20n
 let fast_mv = 1000 * (v(fast) - v(vref_f))
 let comp = v(comp)
 let zc = v(zc)
