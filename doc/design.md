@@ -133,6 +133,23 @@ The runs took about twice as long as on the machine of the earlier fresh-clone r
 
 CI therefore misses the 30 minutes that it aims at, and the item stays on the pending list. The powerdown bench now averages over 2 us in place of 4 us, which takes about 40 % off its runs and reads about 3 % high at fast_hot (1.59 uA against 1.55 uA), since the current still falls slowly through the window. The next cuts are in the two longest benches. The threshold bench takes small steps throughout because its comparator noise source steps every 20 ns, and about a quarter of its 21.2 us is the logic's bias and feedback settling, which this bench does not need.
 
+### Threshold and noise benches
+
+The threshold bench's calibration clock is now a 10 MHz sine in place of the pulse. A pulse puts four breakpoints in every period, and after each ngspice restarts with short steps, which came to about 40 % of the bench's time points (20656 against 12682). Hand runs of the bench's deck at tt, side by side on the same machine, took 174 s with the sine against 242 s with the pulse, and gave the same precal and postcal figures to within 0.001 mV with the same final code (33). `signoff sim` of the bench at tt, schematic with the comparator extracted, printed 0.040106 and 0.17914 mV against 0.040234 and 0.17909 mV with the pulse. The comparator's noise source still sets a breakpoint every 20 ns, and the bench keeps it, since the noise's bandwidth is part of what the calibration meets.
+
+The noise bench's transient starts from the operating point, so its 1 ns charge now comes at 1 us in place of 5 us and the LYSO charge at 5 us in place of 15 us, 4 us apart as in the channel bench. The transient is 6 us in place of 20 us. Hand runs of the deck at tt, side by side, took 100 s against 223 s, with ENC at 849.857 against 849.859 e and the jitter estimate at 2.558 against 2.562 ns. The remaining difference is the first charge's tail under the second.
+
+### Tried and not taken
+
+Every run here is at tt on the schematic with the comparator extracted, hand-run from a run folder of `signoff sim` or of CI's run of commit 0654bd4, beside four to seven other simulations.
+
+- A sine clock in the channel bench moved its walk from 1.24 to 1.39 ns, because the pulse's edges had been setting the time points that the bench's accuracy relied on (Design failures, "A sine clock moved the channel's zero-cross times"). With a 1 ns maximum step the sine gave 1.24 ns again, but in 41752 time points against 30796. The channel and typical benches keep the pulse.
+- The model bench's step window in the channel bench (sine clock, 20 ns maximum step, about 1 ns from 10 ns before each charge to 350 ns after it) gave a walk of 1.22 ns against 1.24 ns in 18046 time points, but each point cost about 40 % more, and READY came 14 ns later because the logic's input bridge saw each clock edge up to a step late. At the same cost per point as the pulse's run, it would have saved under 20 %.
+- A 10 ns maximum step in the channel bench with the pulse clock moved each zero-cross time by about 0.09 ns and the walk by 0.013 ns, and saved 30 % of the time points.
+- ngspice's KLU solver made the threshold bench slower (212 s against 174 s, in separate runs).
+
+The channel, typical and powerdown benches are therefore unchanged. The powerdown bench runs the logic at transistor level, and each STOP or clock period costs it about 75 time points. Those edges draw the current that it measures.
+
 ### Model bench
 
 The model bench's decks took a 2 ns step from end to end. We now hold the step under 2 ns in the front-end deck only from 10 ns before each charge to 350 ns after it, and allow 20 ns in the quiet stretches between. ngspice keeps one maximum step for a whole run, so the window is made by two dummy RC loads that carry a 22 MHz quadrature pair inside it, whose truncation error bounds the step. The bench stops if a step inside the window is longer than 2 ns. The TAC deck starts its conversions at 1.5 us in place of 3 us, 1 us after EN rises, and keeps its 0.25 ns step, which the tac bench needs at slow_hot (Design failures, "The tac bench stopped at the last conversion at slow_hot"). The whole-channel run shorts the typical deck's noise source. Its amplitude is zero in this run, but it still set a breakpoint every 2 ns from 11.5 us, and after every breakpoint ngspice restarts at a tenth of the spacing. `model_walk` no longer runs the TAC deck and the comparator's noise deck, whose terms its noiseless events never read, and writes those terms as zero.
