@@ -143,7 +143,7 @@ The noise bench's transient starts from the operating point, so its 1 ns charge 
 
 Every run here is at tt on the schematic with the comparator extracted, hand-run from a run folder of `signoff sim` or of CI's run of commit 0654bd4, beside four to seven other simulations.
 
-- A sine clock in the channel bench moved its walk from 1.24 to 1.39 ns, because the pulse's edges had been setting the time points that the bench's accuracy relied on (Design failures, "A sine clock moved the channel's zero-cross times"). With a 1 ns maximum step the sine gave 1.24 ns again, but in 41752 time points against 30796. The channel and typical benches keep the pulse.
+- A sine clock in the channel bench moved its walk from 1.24 to 1.39 ns, because the pulse's edges had been setting the time points that the bench's accuracy relied on (Design failures, "A sine clock moved the channel's zero-cross times"). With a 1 ns maximum step the sine gave 1.24 ns again, with every zero-cross time 0.05 to 0.07 ns later than the pulse's, but in 41752 time points against 30796. The channel bench's figures with the pulse are therefore converged to that level. The channel and typical benches keep the pulse.
 - The model bench's step window in the channel bench (sine clock, 20 ns maximum step, about 1 ns from 10 ns before each charge to 350 ns after it) gave a walk of 1.22 ns against 1.24 ns in 18046 time points, but each point cost about 40 % more, and READY came 14 ns later because the logic's input bridge saw each clock edge up to a step late. At the same cost per point as the pulse's run, it would have saved under 20 %.
 - A 10 ns maximum step in the channel bench with the pulse clock moved each zero-cross time by about 0.09 ns and the walk by 0.013 ns, and saved 30 % of the time points.
 - ngspice's KLU solver made the threshold bench slower (212 s against 174 s, in separate runs).
