@@ -21,10 +21,12 @@ corners: rtl
 # corner, so the offset bench runs once for each corner.
 OFFSET_CORNERS := tt slow_cold slow_hot fast_hot
 
+MISMATCH_RUN ?= `make mismatch` on commit $(shell git rev-parse --short HEAD) ($(shell date +%F))
+
 mismatch: rtl layout
 	mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) threshold --samples 30 --out build/signoff/mismatch_threshold | tee build/mismatch.log
-	cp build/signoff/mismatch_threshold/spec/table.md doc/mismatch_table.md
+	python3 benches/mismatch_table.py doc/mismatch_table.md build/signoff/mismatch_threshold/spec --run "$(MISMATCH_RUN)"
 	for corner in $(OFFSET_CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 300 --out build/signoff/mismatch_offset_$$corner \
 	        | tee build/offset_mismatch_$$corner.log || exit 1; \
