@@ -24,7 +24,7 @@ The specification names three resistively loaded stages and an inverter for the 
 
 ## Results
 
-Every figure below is from CI's `signoff run` on a fresh clone of commit 0654bd4 (2026-12-22), which ended SIGNOFF PASS for both configurations, worst value over the corners named, with the bench that made it. The two model rows are the exception. Their figures come from `make model` and from `signoff sim` of `model_walk` at each corner on commit 3d1f9a7 (2026-12-23), whose front-end deck drives the logic's outputs through its buffers. The comparator and its trim DAC are drawn (`layout/comparator.py`), and every bench that holds the comparator runs on its extraction (capacitance only); the other blocks run as schematic. signoff labels such a figure "schematic", since not every cell of the bench is drawn; the source column here says which. The model's figures come from the real-number model with its parameters fitted to block runs at the same corner. `doc/datasheet.md` lists every row at every corner.
+Every figure below is from CI's `signoff run` on a fresh clone of commit 3639bdb (2026-12-23), which ended SIGNOFF PASS for both configurations, worst value over the corners named, with the bench that made it. The comparator and its trim DAC are drawn (`layout/comparator.py`), and every bench that holds the comparator runs on its extraction (capacitance only); the other blocks run as schematic. signoff labels such a figure "schematic", since not every cell of the bench is drawn; the source column here says which. The model's figures come from the real-number model with its parameters fitted to block runs at the same corner. `doc/datasheet.md` lists every row at every corner.
 
 | row | limit | figure | source | corners | bench | status |
 |---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ Every figure below is from CI's `signoff run` on a fresh clone of commit 0654bd4
 | threshold before calibration, 10 mismatch samples a corner | reported | -1.45 to +0.95 mV | schematic, comparator extracted | all four | threshold | reported |
 | ENC with 20 pF | at most 1000 e | 769 (slow_cold) to 915 e (fast_hot) | schematic, comparator extracted, from .noise | all four | noise | met |
 | ENC, stretch | at most 700 e | 769 to 915 e | schematic, comparator extracted, from .noise | all four | noise | missed (stretch) |
-| jitter at -15 fC, stretch | at most 1.5 ns | 2.35 to 3.17 ns | schematic, comparator extracted, from .noise | all four | noise | missed (stretch) |
+| jitter at -15 fC, stretch | at most 1.5 ns | 2.35 to 3.18 ns | schematic, comparator extracted, from .noise | all four | noise | missed (stretch) |
 | TAC INL, 2 to 40 ns | at most 1 % FS | 0.28 % | schematic | all four | tac | met |
 | active power | at most 1.2 mW | 1.07 mW | schematic, comparator extracted | tt | typical | met |
 | power-down current | at most 2 uA | 1.59 uA (0.55 to 1.59 uA over the corners) | schematic, comparator extracted | fast_hot (own row: all four) | powerdown | met |
@@ -75,7 +75,7 @@ The four planted faults (a TAC hold capacitor typo, a shaper sink width typo, a 
 | CAL_ERR | output | high with READY when the search ends at code 0 or 63 |
 | READY | output | calibrated, 11.6 us after EN's rise |
 
-We place and route the logic with the kit's stock OpenROAD flow (`make flow`, or `python3 flow/run.py`) and time the routed netlist with its extracted parasitics in OpenSTA, once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), each with a 5 % derate. The figures below are from the flow bench in CI's run on a fresh clone of commit 0654bd4 (2026-12-22), where it took 2.5 minutes on one core; `signoff sim` of the same bench on commit f524b21 gave the same figures.
+We place and route the logic with the kit's stock OpenROAD flow (`make flow`, or `python3 flow/run.py`) and time the routed netlist with its extracted parasitics in OpenSTA, once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), each with a 5 % derate. The figures below are from the flow bench in CI's run on a fresh clone of commit 3639bdb (2026-12-23), where it took 3 minutes on one core; CI's runs of commit 0654bd4 and `signoff sim` of the same bench on commit f524b21 gave the same figures.
 
 | figure | value |
 |---|---|
@@ -96,7 +96,7 @@ make typical     # the whole channel at tt: wake-up, trim, one -15 fC event
 make test        # everything from source, the measurement tests, then signoff on each configuration
 ```
 
-`make corners` runs every bench at every corner. `make mismatch` runs the threshold bench with 30 samples a corner (table in `doc/mismatch_table.md`: -0.13 to +0.20 mV after calibration over the 120 samples, none outside +-0.5 mV) and the offset bench with 300 samples at each corner (table in `doc/offset_table.md`). `make core` draws the comparator and signs it off, `make crossings` runs each block's shortest bench at the corners that CI does not run (`doc/crossings.md`), and `make datasheet RUN="..."` writes `doc/datasheet.md` and its plots from the last whole signoff run and the records of `make model`, naming the run as RUN gives it. CI took 70 minutes on 8 cores in a fresh clone of commit 0654bd4, 57 of them in the channel configuration's spec check and 10.5 in its planted faults. That is more than the 30 minutes that CI aims at; `doc/design.md` gives the time of each bench.
+`make corners` runs every bench at every corner. `make mismatch` runs the threshold bench with 30 samples a corner (table in `doc/mismatch_table.md`: -0.13 to +0.20 mV after calibration over the 120 samples, none outside +-0.5 mV) and the offset bench with 300 samples at each corner (table in `doc/offset_table.md`). `make core` draws the comparator and signs it off, `make crossings` runs each block's shortest bench at the corners that CI does not run (`doc/crossings.md`), and `make datasheet RUN="..."` writes `doc/datasheet.md` and its plots from the last whole signoff run and the records of `make model`, naming the run as RUN gives it. CI took 57 minutes on 8 cores in a fresh clone of commit 3639bdb, 46.6 of them in the channel configuration's spec check and 8.7 in its planted faults. That is more than the 30 minutes that CI aims at; `doc/design.md` gives the time of each bench and why.
 
 The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys, OpenROAD with OpenSTA and the OpenROAD flow scripts under `$FLOW_HOME`, KLayout's Python module, Python 3 with NumPy and Matplotlib, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff run` judges every bench against the rows of `signoff/giro-cross.limits.toml` at every corner, and the drawn core against `signoff/comparator.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 

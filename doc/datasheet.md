@@ -21,23 +21,23 @@ the attempts and their figures.
 
 ## Specification
 
-Every figure below comes from CI's run on a fresh clone of commit 0654bd4 (2026-12-22), whose verdict was SIGNOFF PASS, at each corner (a mismatch row gives the range of its samples). The source is set by the bench that made the figure. The model and model_walk benches are model, the logic bench is RTL in Icarus and the flow is its routed netlist. A bench whose blocks all ran on their extraction is extracted, and one that held the drawn comparator among schematic blocks is schematic with the comparator extracted.
+Every figure below comes from CI's run on a fresh clone of commit 3639bdb (2026-12-23), whose verdict was SIGNOFF PASS, at each corner (a mismatch row gives the range of its samples). The source is set by the bench that made the figure. The model and model_walk benches are model, the logic bench is RTL in Icarus and the flow is its routed netlist. A bench whose blocks all ran on their extraction is extracted, and one that held the drawn comparator among schematic blocks is schematic with the comparator extracted.
 
 | row | about | limit | unit | tt | slow_cold | slow_hot | fast_hot | source | status |
 |---|---|---|---|---|---|---|---|---|---|
 | function_typical | whole channel at -15 fC: one start, TAC charged from ZC to STOP | min 1 |  | 1 |  |  |  | schematic, comparator extracted | met |
 | function | whole channel, events of -5 to -50 fC: one start each, TAC charged from ZC to STOP | min 1 |  | 1 | 1 | 1 | 1 | schematic, comparator extracted | met |
-| walk | walk of the zero-cross time from 5 to 50 fC after calibration | max 4 | ns | 1.235 | 3.26 | 0.7834 | 1.162 | schematic, comparator extracted | met |
+| walk | walk of the zero-cross time from 5 to 50 fC after calibration | max 4 | ns | 1.235 | 3.26 | 0.7836 | 1.162 | schematic, comparator extracted | met |
 | ready | enable to calibrated-ready | max 20 | us | 11.65 | 11.65 | 11.65 | 11.65 | schematic, comparator extracted | met |
-| threshold | comparator threshold referred to FAST after calibration, mismatch run | min -0.5, max 0.5 | mV | -0.02217 to 0.111 (10 samples) | -0.03213 to 0.1546 (10 samples) | -0.1302 to 0.1356 (10 samples) | -0.05382 to 0.1996 (10 samples) | schematic, comparator extracted | met |
-| threshold_precal | comparator threshold referred to FAST before calibration, reported | reported (stretch) | mV | -1.201 to 0.6684 (10 samples) | -1.235 to 0.5768 (10 samples) | -1.446 to 0.9487 (10 samples) | -1.293 to 0.9037 (10 samples) | schematic, comparator extracted | not judged |
-| jitter | timing jitter at -15 fC, estimated from .noise | max 1.5 (stretch) | ns | 2.562 | 2.793 | 3.172 | 2.349 | schematic, comparator extracted | not judged |
+| threshold | comparator threshold referred to FAST after calibration, mismatch run | min -0.5, max 0.5 | mV | -0.02187 to 0.1113 (10 samples) | -0.03213 to 0.1546 (10 samples) | -0.1302 to 0.1355 (10 samples) | -0.05407 to 0.1996 (10 samples) | schematic, comparator extracted | met |
+| threshold_precal | comparator threshold referred to FAST before calibration, reported | reported (stretch) | mV | -1.201 to 0.6683 (10 samples) | -1.234 to 0.577 (10 samples) | -1.445 to 0.9488 (10 samples) | -1.293 to 0.9036 (10 samples) | schematic, comparator extracted | not judged |
+| jitter | timing jitter at -15 fC, estimated from .noise | max 1.5 (stretch) | ns | 2.558 | 2.796 | 3.176 | 2.351 | schematic, comparator extracted | not judged |
 | enc | ENC with 20 pF, from .noise | max 1000 | e rms | 849.9 | 768.8 | 900.6 | 915.1 | schematic, comparator extracted | met |
 | enc_stretch | ENC with 20 pF, stretch goal | max 700 (stretch) | e rms | 849.9 | 768.8 | 900.6 | 915.1 | schematic, comparator extracted | not judged |
 | tac_inl | TAC integral nonlinearity over 2 to 40 ns | max 1 | % FS | 0.05321 | 0.03347 | 0.01554 | 0.2845 | schematic | met |
 | active_power | active power | max 1.2 | mW | 1.068 |  |  |  | schematic, comparator extracted | met |
 | powerdown_current | power-down supply current | max 2 | uA |  |  |  | 1.591 | schematic, comparator extracted | met |
-| model_agreement | model zero-cross time against the transistors at -15 fC | max 1 | ns | 0.3635 | 0.6702 | 0.4174 | 0.2163 | model | met |
+| model_agreement | model zero-cross time against the transistors at -15 fC | max 1 | ns | 0.3032 | 0.5003 | 0.2887 | 0.1907 | model | met |
 | csa_stability | charge amplifier loop phase margin with 20 pF | min 60 | deg | 80.61 | 79.44 | 80.51 | 81.8 | schematic, comparator extracted | met |
 | boost_stability | cascode boost loop phase margin | min 45 | deg | 83.26 | 83.39 | 85.14 | 83.03 | schematic, comparator extracted | met |
 | shaper_stability | shaper amplifier loop phase margin | min 60 | deg | 105.3 | 105.2 | 108.7 | 105.2 | schematic, comparator extracted | met |
@@ -50,8 +50,8 @@ Every figure below comes from CI's run on a fresh clone of commit 0654bd4 (2026-
 | flow_setup_fast | setup slack at the fast corner with 5 % derate | min 0 | ns | 79.23 |  |  |  | routed netlist | met |
 | flow_hold_fast | hold slack at the fast corner with 5 % derate | min 0 | ns | 0.123 |  |  |  | routed netlist | met |
 | function_noise_corners | whole channel at -15 fC with seeded front-end noise, at every corner | min 1 |  | 1 | 1 | 1 | 1 | schematic, comparator extracted | met |
-| fast_quiet_level | FAST against VREF_F over 250 ns before each event of the channel bench, after calibration | min -0.1, max 0.1 | mV | 0.001071 to 0.01023 (5 samples) | -0.01048 to 0.06947 (5 samples) | -0.005909 to 0.03711 (5 samples) | 0.00283 to 0.006563 (5 samples) | schematic, comparator extracted | met |
-| model_walk | walk of the model's zero-cross time over ten charges from 5 to 50 fC after the model's own noiseless calibration, held to the specification's walk limit | max 4 | ns | 1.489 | 3.251 | 0.586 | 1.18 | model | met |
+| fast_quiet_level | FAST against VREF_F over 250 ns before each event of the channel bench, after calibration | min -0.1, max 0.1 | mV | 0.001074 to 0.01023 (5 samples) | -0.01048 to 0.06947 (5 samples) | -0.005909 to 0.03711 (5 samples) | 0.00283 to 0.006562 (5 samples) | schematic, comparator extracted | met |
+| model_walk | walk of the model's zero-cross time over ten charges from 5 to 50 fC after the model's own noiseless calibration, held to the specification's walk limit | max 4 | ns | 1.265 | 3.248 | 0.606 | 1.184 | model | met |
 | powerdown_corners | power-down supply current with the logic at transistor level and the clocks running, at every corner | max 2 | uA | 0.6685 | 0.5546 | 0.6328 | 1.591 | schematic, comparator extracted | met |
 | core_walk_budget | comparator alone, on its extraction as in every bench here: spread over 5 to 50 fC of the delay from FAST crossing the comparator's static threshold to COMP, held to the comparator's share of the walk budget | max 2 | ns | 0.554 | 0.731 | 0.716 | 0.574 | extracted | met |
 | supply_step_shift | shift of the trimmed threshold referred to FAST for a 20 mV step of VDDD with VDDA held | max 0.1 | mV |  |  | 0.007751 |  | extracted | met |
@@ -72,18 +72,18 @@ The drawn comparator alone, from the comparator configuration in the same run (S
 
 ## Model records
 
-These figures are all from the real-number model, in make model 2026-12-22 83ee9c4, with the parameters fitted at each corner. Walk is over 5 to 50 fC in 1 fC steps, the TAC's INL is over its fitted range, the STOP phase is swept over one 40 ns period, and the residual threshold is taken over seeded calibrations drawn from the 300-sample offset spread with the comparator's noise. The model has no term for the latches' minimum interval, so its records are kept inside the TAC's fitted range.
+These figures are all from the real-number model, in make model 2026-12-23 3d1f9a7, with the parameters fitted at each corner. Walk is over 5 to 50 fC in 1 fC steps, the TAC's INL is over its fitted range, the STOP phase is swept over one 40 ns period, and the residual threshold is taken over seeded calibrations drawn from the 300-sample offset spread with the comparator's noise. The model has no term for the latches' minimum interval, so its records are kept inside the TAC's fitted range.
 
 | corner | walk, 5 to 50 fC (ns) | TAC INL (% FS) | ZC to STOP over the STOP phase (ns) | calibrations | residual threshold, filled bins (mV) |
 |---|---|---|---|---|---|
-| tt | 1.48 | 0.071 | 1.2 to 39.3 | 1000 | -0.20 to +0.18 |
-| slow_cold | 3.17 | 0.020 | 1.2 to 39.5 | 1000 | -0.16 to +0.18 |
-| slow_hot | 0.54 | 0.015 | 1.2 to 39.4 | 1000 | -0.26 to +0.24 |
+| tt | 1.26 | 0.070 | 1.2 to 39.3 | 1000 | -0.20 to +0.18 |
+| slow_cold | 3.16 | 0.020 | 1.2 to 39.5 | 1000 | -0.16 to +0.18 |
+| slow_hot | 0.56 | 0.018 | 1.2 to 39.4 | 1000 | -0.26 to +0.24 |
 | fast_hot | 1.18 | 0.297 | 1.2 to 39.3 | 1000 | -0.22 to +0.22 |
 
 ## Plots
 
-Drawn by `doc/plots.py` from CI's run on a fresh clone of commit 0654bd4 (2026-12-22) and the model records above.
+Drawn by `doc/plots.py` from CI's run on a fresh clone of commit 3639bdb (2026-12-23) and the model records above.
 
 ![walk](walk.png)
 

@@ -113,25 +113,26 @@ In `make model` on commit 3d1f9a7 with three corners at once and other jobs' run
 
 ## CI time
 
-CI's run on a fresh clone of commit 0654bd4 (2026-12-22, empty HOME, 8 cores) took 70 minutes: 57 in the channel configuration's spec check, 10.5 in its three planted faults, and under 4 in the comparator's configuration, the unit tests and the builds. A threshold run of `make mismatch`, started before it at the lowest priority, shared the machine; it took little of the CPU but was still running. The table gives each bench's runs, read off the run folders' file times, so each time is the wall time of one run while seven others ran beside it.
+CI's run on a fresh clone of commit 3639bdb (2026-12-23, empty HOME, 8 cores, nothing else running) took 57 minutes: 46.6 in the channel configuration's spec check, 8.7 in its three planted faults, and under 2 in the comparator's configuration, the unit tests and the builds. The run on commit 0654bd4 (2026-12-22) took 70 minutes, 57 of them in the spec check and 10.5 in the faults. The table gives each bench's runs, read off the run folders' file times, so each time is the wall time of one run while seven others ran beside it.
 
-| bench | runs | minutes, all runs | minutes, longest run |
-|---|---|---|---|
-| threshold | 40 | 216 | 9.8 |
-| channel | 4 | 52 | 15.0 |
-| model | 4 | 43 | 12.1 |
-| typical | 4 | 32 | 8.9 |
-| powerdown | 4 | 31 | 8.9 |
-| model_walk | 4 | 21 | 6.1 |
-| noise | 4 | 21 | 5.4 |
-| core | 4 | 7 | 2.1 |
-| tac | 4 | 6 | 1.6 |
-| flow | 1 | 2 | 2.5 |
-| frontend, stability, startup, offset, supply, logic | 18 | 6 | 0.8 |
+| bench | runs | minutes, all runs | minutes, longest run | minutes, all runs on 0654bd4 |
+|---|---|---|---|---|
+| threshold | 40 | 137 | 7.2 | 216 |
+| channel | 4 | 53 | 14.9 | 52 |
+| typical | 4 | 40 | 10.4 | 32 |
+| powerdown | 4 | 38 | 10.0 | 31 |
+| model | 4 | 35 | 10.0 | 43 |
+| model_walk | 4 | 13 | 4.8 | 21 |
+| core | 4 | 11 | 3.1 | 7 |
+| noise | 4 | 7 | 2.0 | 21 |
+| tac | 4 | 6 | 1.6 | 6 |
+| flow | 1 | 3 | 3.0 | 2.5 |
+| frontend, stability, startup, offset, supply, logic | 18 | 8 | 0.7 | 6 |
+| all | 91 | 351 | | 437 |
 
-The runs took about twice as long as on the machine of the earlier fresh-clone run of commit c2564b9, where a threshold run took about 140 s against 5.4 minutes here. The benches that run was made of add up to about 46 of the 57 minutes here, and the model, model_walk and flow benches add the rest. The faults rerun tac and model_walk at each corner and the logic bench once.
+The typical, powerdown and core decks did not change between the two runs, so their spread (up to 60 % on core) shows how much a run's time depends on its neighbours. The spec check cannot take less than its run-minutes over the 8 cores, 44 minutes here, and took 46.6.
 
-CI therefore misses the 30 minutes that it aims at, and the item stays on the pending list. The powerdown bench now averages over 2 us in place of 4 us, which takes about 40 % off its runs and reads about 3 % high at fast_hot (1.59 uA against 1.55 uA), since the current still falls slowly through the window. The next cuts are in the two longest benches. The threshold bench takes small steps throughout because its comparator noise source steps every 20 ns, and about a quarter of its 21.2 us is the logic's bias and feedback settling, which this bench does not need.
+The 30 minutes that CI aims at are out of reach on this machine without changing what the rows measure. The earlier figure of 26 minutes came from the fresh-clone run of commit c2564b9 on a machine where each run took about half as long (a threshold run about 140 s against 5.4 minutes in the run of 0654bd4), and before the model, model_walk and flow benches and two of the faults existed. Here the locked rows alone fix 40 threshold runs of a 21.2 us transient with the comparator's noise, and four channel runs of a 29.6 us wake-up with five events at a converged step, which take about 190 run-minutes, 24 minutes of the 8 cores, before the model, typical, powerdown and noise benches that the other rows need and the faults' reruns. The powerdown bench averages over 2 us in place of 4 us, first in the run of 0654bd4, which took about 40 % off its runs and reads about 3 % high at fast_hot (1.59 uA against 1.55 uA), since the current still falls slowly through the window. We made three rounds of cuts, each recorded with its CI run or hand runs below and in the model bench's section: the powerdown window (0654bd4, 70 minutes), then the threshold bench's clock, the noise bench's transient and the model bench's step window (3639bdb, 57 minutes), and the channel bench's clock and step, which were tried and not taken. The `ci_time` item stays on the pending list with the best figure, 57 minutes. What is left to cut would take samples, events or accuracy away from a row.
 
 ### Threshold and noise benches
 
