@@ -109,7 +109,7 @@ The planted circuit fault for this row is the shaper's output sink drawn tenfold
 
 ### Run times
 
-In `make model` on commit 3d1f9a7 with three corners at once and other jobs' runs beside them, the model bench took 6.8, 7.6, 6.8 and 7.4 minutes at tt, slow_cold, slow_hot and fast_hot, of which the block decks took 3.0, 3.6, 3.0 and 3.9 minutes and the whole channel the rest. The whole target took 14.6 minutes. `signoff sim` of `model_walk` on the same commit took 2.0, 2.1, 1.7 and 3.6 minutes at tt, slow_cold, slow_hot and fast_hot with two to six other simulations on the machine, and 2.3 minutes at tt under the fault. The changes that made these times are in the CI time section.
+In `make model` on commit 3d1f9a7 with three corners at once and other jobs' runs beside them, the model bench took 6.8, 7.6, 6.8 and 7.4 minutes at tt, slow_cold, slow_hot and fast_hot, of which the block decks took 3.0, 3.6, 3.0 and 3.9 minutes and the whole channel the rest. The whole target took 14.6 minutes. `signoff sim` of `model_walk` on the same commit took 2.0, 2.1, 1.7 and 3.6 minutes at tt, slow_cold, slow_hot and fast_hot with two to six other simulations on the machine, and 2.3 minutes at tt under the fault. The changes that made these times are in the CI time section. `make model` in a fresh clone of commit 3639bdb (four corners at once, 10 minutes, after CI's run) wrote every parameter file and record again with the same figures; only the commit that they name differed.
 
 ## CI time
 
