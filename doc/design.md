@@ -132,7 +132,7 @@ CI's run on a fresh clone of commit 3639bdb (2026-12-23, empty HOME, 8 cores, no
 
 The typical, powerdown and core decks did not change between the two runs, so their spread (up to 60 % on core) shows how much a run's time depends on its neighbours. The spec check cannot take less than its run-minutes over the 8 cores, 44 minutes here, and took 46.6.
 
-The 30 minutes that CI aims at are out of reach on this machine without changing what the rows measure. The earlier figure of 26 minutes came from the fresh-clone run of commit c2564b9 on a machine where each run took about half as long (a threshold run about 140 s against 5.4 minutes in the run of 0654bd4), and before the model, model_walk and flow benches and two of the faults existed. Here the locked rows alone fix 40 threshold runs of a 21.2 us transient with the comparator's noise, and four channel runs of a 29.6 us wake-up with five events at a converged step, which take about 190 run-minutes, 24 minutes of the 8 cores, before the model, typical, powerdown and noise benches that the other rows need and the faults' reruns. The powerdown bench averages over 2 us in place of 4 us, first in the run of 0654bd4, which took about 40 % off its runs and reads about 3 % high at fast_hot (1.59 uA against 1.55 uA), since the current still falls slowly through the window. We made three rounds of cuts, each recorded with its CI run or hand runs below and in the model bench's section: the powerdown window (0654bd4, 70 minutes), then the threshold bench's clock, the noise bench's transient and the model bench's step window (3639bdb, 57 minutes), and the channel bench's clock and step, which were tried and not taken. The `ci_time` item stays on the pending list with the best figure, 57 minutes. What is left to cut would take samples, events or accuracy away from a row.
+The 30 minutes that CI aims at are out of reach on this machine without changing what the rows measure. The earlier figure of 26 minutes came from the fresh-clone run of commit c2564b9 on a machine where each run took about half as long (a threshold run about 140 s against 5.4 minutes in the run of 0654bd4), and before the model, model_walk and flow benches and two of the faults existed. Here the locked rows alone fix 40 threshold runs of a 21.2 us transient with the comparator's noise, and four channel runs of a 29.6 us wake-up with five events at a converged step, which take about 190 run-minutes, 24 minutes of the 8 cores, before the model, typical, powerdown and noise benches that the other rows need and the faults' reruns. Counting only the runs that a locked row needs (threshold, channel, model and noise at every corner, typical at tt, powerdown at fast_hot, tac, stability, startup, the flow and the logic bench), the run of 3639bdb spent 263 run-minutes, 33 minutes of the 8 cores, and the planted faults 8.7 minutes more. The powerdown bench averages over 2 us in place of 4 us, first in the run of 0654bd4, which took about 40 % off its runs and reads about 3 % high at fast_hot (1.59 uA against 1.55 uA), since the current still falls slowly through the window. We made three rounds of cuts, each recorded with its CI run or hand runs below and in the model bench's section: the powerdown window (0654bd4, 70 minutes), then the threshold bench's clock, the noise bench's transient and the model bench's step window (3639bdb, 57 minutes), and the channel bench's clock and step, which were tried and not taken. The `ci_time` item stays on the pending list with the best figure, 57 minutes. What is left to cut would take samples, events or accuracy away from a row.
 
 ### Threshold and noise benches
 
