@@ -24,7 +24,6 @@ GAP_S = 4e-6
 ARM_OPEN_S = 60e-9
 SLOPE_WINDOW_S = 5e-9
 TAC_READ_S = 20e-9
-FINE_WINDOW_S = 350e-9          # the front-end deck's fine-step window after each charge
 FINE_STEP_S = 2e-9
 CHANNEL_END = "12.95u"          # the STOP edge 440 ns after the charge, and 10 ns to read the TAC
 SEQUENCE_TOLERANCE_NS = 1.0
@@ -140,11 +139,13 @@ def frontend_events(wave, starts_s, v_os_mv, vdd):
     return events
 
 
-def check_steps(time, starts_s):
-    """The solver's steps from each charge to the end of the deck's fine-step window must stay within 2 ns."""
+def check_steps(time, starts_s, events):
+    """The solver's steps from each charge until just after its ZC edge, over everything that the fits read,
+    must stay within 2 ns."""
     steps = numpy.diff(time)
-    for start in starts_s:
-        inside = (time[1:] > start) & (time[:-1] < start + FINE_WINDOW_S)
+    for start, event in zip(starts_s, events, strict=True):
+        end = start + event["zc_ns"] * 1e-9 + SLOPE_WINDOW_S
+        inside = (time[1:] > start) & (time[:-1] < end)
         if not inside.any():
             raise ModelError(f"the front-end run does not cover the event at {start * 1e6:.2f} us")
         if steps[inside].max() > FINE_STEP_S * (1 + 1e-6):
@@ -357,8 +358,8 @@ def block_runs(folder, corner, vdd, walk_only=False):
     noise_sizing.simulate(folder, "model_frontend.sp", noise_sizing.deck("model_frontend.sp"))
     wave = load_table(os.path.join(folder, "frontend.txt"), ("fast_mv", "comp", "zc"))
     starts = [FIRST_EVENT_S + number * GAP_S for number in range(len(FRONTEND_FC))]
-    check_steps(wave["time"], starts)
     events = frontend_events(wave, starts, offset["offset_mv"], vdd)
+    check_steps(wave["time"], starts, events)
     write_waveforms(os.path.join(folder, "fast_waves.txt"), wave, starts)
     mute_fall = deck_parameter("model_frontend.sp", "t_mute_off")
     points = quiet_points(events, starts, mute_fall)

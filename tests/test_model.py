@@ -106,12 +106,15 @@ class Timing(unittest.TestCase):
     def test_event_steps(self):
         fine = numpy.concatenate([numpy.arange(0, 12.5e-6, 20e-9), numpy.arange(12.5e-6, 12.9e-6, 1.9e-9),
                                   numpy.arange(12.9e-6, 13e-6, 20e-9)])
-        model.check_steps(fine, [12.5e-6])
+        model.check_steps(fine, [12.5e-6], [{"zc_ns": 380.0}])
         coarse = numpy.concatenate([fine[fine < 12.7e-6], [12.7025e-6], fine[fine > 12.7026e-6]])
         with self.assertRaises(model.ModelError):
-            model.check_steps(coarse, [12.5e-6])
+            model.check_steps(coarse, [12.5e-6], [{"zc_ns": 310.0}])
         with self.assertRaises(model.ModelError):
-            model.check_steps(fine, [14e-6])
+            model.check_steps(fine, [14e-6], [{"zc_ns": 310.0}])
+        # a ZC edge after the fine steps end, as at slow_cold, must fail
+        with self.assertRaises(model.ModelError):
+            model.check_steps(fine, [12.5e-6], [{"zc_ns": 410.0}])
 
     def test_wake_sequence(self):
         values = {"v_os_mv": -0.043, "lsb_mv": 0.174}
