@@ -79,7 +79,7 @@ Cw_zc ZC 0 5f
 
 * STEP CONTROL
 * ngspice keeps one maximum step for the whole run, and 2 ns everywhere left
-* FAST's crossings 0.3 ns off a 1 ns run. Two dummy RC loads carry a 22 MHz
+* FAST's crossings 0.3 ns off a 1 ns run. Two dummy RC loads carry a 30 MHz
 * quadrature pair from 10 ns before each charge to 600 ns after it, where ARM
 * closes, and their truncation error holds the step under 2 ns there. ZC comes
 * near 380 ns at slow_cold. The 20 ns maximum applies in the quiet stretches.
@@ -88,8 +88,8 @@ Vwin WIN 0 pwl(0 0 {tq-10n} 0 {tq-9n} 1 {tq+600n} 1 {tq+601n} 0
 + {tq+2*gap-10n} 0 {tq+2*gap-9n} 1 {tq+2*gap+600n} 1 {tq+2*gap+601n} 0
 + {tq+3*gap-10n} 0 {tq+3*gap-9n} 1 {tq+3*gap+600n} 1 {tq+3*gap+601n} 0
 + {tq+4*gap-10n} 0 {tq+4*gap-9n} 1 {tq+4*gap+600n} 1 {tq+4*gap+601n} 0)
-Bstep_s STEP_S 0 V = v(win) * sin(6.2831853 * 22e6 * time)
-Bstep_c STEP_C 0 V = v(win) * cos(6.2831853 * 22e6 * time)
+Bstep_s STEP_S 0 V = v(win) * sin(6.2831853 * 30e6 * time)
+Bstep_c STEP_C 0 V = v(win) * cos(6.2831853 * 30e6 * time)
 Rstep_s STEP_S STEP_SL 1k
 Cstep_s STEP_SL 0 1p
 Rstep_c STEP_C STEP_CL 1k
