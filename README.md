@@ -24,7 +24,7 @@ The specification names three resistively loaded stages and an inverter for the 
 
 ## Results
 
-Every figure below is from CI's `signoff run` on a fresh clone of commit 3639bdb (2026-12-23), which ended SIGNOFF PASS for both configurations, worst value over the corners named, with the bench that made it. The comparator and its trim DAC are drawn (`layout/comparator.py`), and every bench that holds the comparator runs on its extraction (capacitance only); the other blocks run as schematic. signoff labels such a figure "schematic", since not every cell of the bench is drawn; the source column here says which. The model's figures come from the real-number model with its parameters fitted to block runs at the same corner. `doc/datasheet.md` lists every row at every corner.
+Every figure below is from CI's `signoff run` on a fresh clone of commit 3639bdb (2026-12-23), which ended SIGNOFF PASS for both configurations, worst value over the corners named, with the bench that made it. The two model rows are the exception: their figures come from `make model` and from `signoff sim` of `model_walk` at each corner on commit 8afabdb (2026-12-23), whose front-end deck holds its fine steps to ARM's close, and CI has not run that commit yet. The comparator and its trim DAC are drawn (`layout/comparator.py`), and every bench that holds the comparator runs on its extraction (capacitance only); the other blocks run as schematic. signoff labels such a figure "schematic", since not every cell of the bench is drawn; the source column here says which. The model's figures come from the real-number model with its parameters fitted to block runs at the same corner. `doc/datasheet.md` lists every row at every corner.
 
 | row | limit | figure | source | corners | bench | status |
 |---|---|---|---|---|---|---|
@@ -41,8 +41,8 @@ Every figure below is from CI's `signoff run` on a fresh clone of commit 3639bdb
 | TAC INL, 2 to 40 ns | at most 1 % FS | 0.28 % | schematic | all four | tac | met |
 | active power | at most 1.2 mW | 1.07 mW | schematic, comparator extracted | tt | typical | met |
 | power-down current | at most 2 uA | 1.59 uA (0.55 to 1.59 uA over the corners) | schematic, comparator extracted | fast_hot (own row: all four) | powerdown | met |
-| model's ZC time against the transistors at -15 fC | at most 1 ns | 0.19 (fast_hot) to 0.50 ns (slow_cold) | model against schematic, comparator extracted | all four | model | met |
-| model's walk, ten charges from 5 to 50 fC (own row) | at most 4 ns | 0.61 (slow_hot) to 3.25 ns (slow_cold) | model | all four | model_walk | met |
+| model's ZC time against the transistors at -15 fC | at most 1 ns | 0.23 (fast_hot) to 0.57 ns (slow_cold) | model against schematic, comparator extracted | all four | model | met |
+| model's walk, ten charges from 5 to 50 fC (own row) | at most 4 ns | 0.61 (slow_hot) to 3.31 ns (slow_cold) | model | all four | model_walk | met |
 | CSA, boost and shaper phase margins | 60, 45, 60 deg | 79.4, 83.0, 105.2 deg | schematic, comparator extracted | all four | stability | met |
 | bias start-up to 1 % | at most 2 us | 0.44 us | schematic | all four | startup | met |
 | logic bench around the model and reset test | 0 | 0, 0 | RTL in Icarus, each corner's model parameters | none | logic | met |

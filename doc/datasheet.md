@@ -72,14 +72,14 @@ The drawn comparator alone, from the comparator configuration in the same run (S
 
 ## Model records
 
-These figures are all from the real-number model, in make model 2026-12-23 3d1f9a7, with the parameters fitted at each corner. Walk is over 5 to 50 fC in 1 fC steps, the TAC's INL is over its fitted range, the STOP phase is swept over one 40 ns period, and the residual threshold is taken over seeded calibrations drawn from the 300-sample offset spread with the comparator's noise. The model has no term for the latches' minimum interval, so its records are kept inside the TAC's fitted range.
+These figures are all from the real-number model, in make model 2026-12-23 8afabdb-dirty, with the parameters fitted at each corner. Walk is over 5 to 50 fC in 1 fC steps, the TAC's INL is over its fitted range, the STOP phase is swept over one 40 ns period, and the residual threshold is taken over seeded calibrations drawn from the 300-sample offset spread with the comparator's noise. The model has no term for the latches' minimum interval, so its records are kept inside the TAC's fitted range.
 
 | corner | walk, 5 to 50 fC (ns) | TAC INL (% FS) | ZC to STOP over the STOP phase (ns) | calibrations | residual threshold, filled bins (mV) |
 |---|---|---|---|---|---|
-| tt | 1.26 | 0.070 | 1.2 to 39.3 | 1000 | -0.20 to +0.18 |
-| slow_cold | 3.16 | 0.020 | 1.2 to 39.5 | 1000 | -0.16 to +0.18 |
+| tt | 1.20 | 0.070 | 1.2 to 39.3 | 1000 | -0.20 to +0.18 |
+| slow_cold | 3.23 | 0.020 | 1.2 to 39.5 | 1000 | -0.16 to +0.18 |
 | slow_hot | 0.56 | 0.018 | 1.2 to 39.4 | 1000 | -0.26 to +0.24 |
-| fast_hot | 1.18 | 0.297 | 1.2 to 39.3 | 1000 | -0.22 to +0.22 |
+| fast_hot | 1.24 | 0.297 | 1.2 to 39.3 | 1000 | -0.22 to +0.22 |
 
 ## Plots
 

@@ -87,23 +87,23 @@ with the delay timed from FAST crossing the comparator's threshold to ZC. A ZC c
 
 ### Error budget of model_agreement
 
-Figures from `make model` on commit 3d1f9a7 (2026-12-23), model bench at each corner, with the front-end deck's drive through the logic's buffers, schematic with the comparator extracted (capacitance). The error is split into FAST's crossing and the comparator's delay, and each into the fit's miss at 15 fC (model against the front-end run's own 15 fC event) and the difference between the front-end run and the whole channel. Both searches ended on the same code at every corner, so the residual code costs nothing here, and the quiet levels agree within 0.0002 mV (under 0.001 ns).
+Figures from `make model` on commit 8afabdb (2026-12-23; its tree held only an uncommitted note in doc/failures.md, so the files name it 8afabdb-dirty), model bench at each corner, with the front-end deck's drive through the logic's buffers and its fine steps up to ARM's close, schematic with the comparator extracted (capacitance). The error is split into FAST's crossing and the comparator's delay, and each into the fit's miss at 15 fC (model against the front-end run's own 15 fC event) and the difference between the front-end run and the whole channel. Both searches ended on the same code at every corner, so the residual code costs nothing here, and the quiet levels agree within 0.0002 mV (under 0.001 ns).
 
 | corner | zc_error (ns) | model ZC (ns) | channel ZC (ns) | codes | crossing, fit (ns) | crossing, bench (ns) | delay, fit (ns) | delay, bench (ns) | TAC, model and channel (V) |
 |---|---|---|---|---|---|---|---|---|---|
 | limit | 1 | | | | | | | | |
-| tt | 0.30 | 309.12 | 309.42 | 32, 32 | 0.17 | 0.01 | 0.10 | 0.02 | 0.158, 0.154 |
-| slow_cold | 0.50 | 379.91 | 380.41 | 33, 33 | 0.24 | 0.02 | 0.22 | 0.03 | 0.220, 0.215 |
-| slow_hot | 0.29 | 368.45 | 368.74 | 32, 32 | 0.15 | 0.03 | 0.08 | 0.03 | 0.346, 0.343 |
-| fast_hot | 0.19 | 248.79 | 248.98 | 32, 32 | 0.13 | -0.02 | 0.07 | 0.01 | 0.589, 0.587 |
+| tt | 0.30 | 309.12 | 309.42 | 32, 32 | 0.17 | 0.02 | 0.09 | 0.02 | 0.158, 0.154 |
+| slow_cold | 0.57 | 379.84 | 380.41 | 33, 33 | 0.31 | 0.01 | 0.20 | 0.06 | 0.221, 0.215 |
+| slow_hot | 0.29 | 368.45 | 368.74 | 32, 32 | 0.16 | 0.01 | 0.09 | 0.03 | 0.346, 0.343 |
+| fast_hot | 0.23 | 248.74 | 248.98 | 32, 32 | 0.18 | -0.03 | 0.07 | 0.02 | 0.590, 0.587 |
 
-The model is early at every corner, and nearly all of it comes from the fits (the ln fit of the crossing leaves up to 0.21 ns at the fitted charges, and the delay fit up to 0.22 ns). The whole channel's crossing now lies within 0.03 ns of the front-end run's, against 0.13 to 0.19 ns later in `make model` on commit fd7c133, whose front-end deck drove WAKE, MUTE and TRIM from ideal sources and took a 2 ns step throughout. If the two searches end one code apart, a code costs LSB / s15, about 0.72 ns at slow_hot, which the row's margin at that corner (0.71 ns) would just not cover.
+The model is early at every corner, and nearly all of it comes from the fits (the ln fit of the crossing leaves up to 0.22 ns at the fitted charges, and the delay fit up to 0.22 ns). The whole channel's crossing now lies within 0.03 ns of the front-end run's, against 0.13 to 0.19 ns later in `make model` on commit fd7c133, whose front-end deck drove WAKE, MUTE and TRIM from ideal sources and took a 2 ns step throughout. If the two searches end one code apart, a code costs LSB / s15, about 0.72 ns at slow_hot, which the row's margin at that corner (0.71 ns) would just not cover.
 
-Zeroing w_x leaves zc_error_ns unchanged at -15 fC (309.12 ns at tt, run by hand on the tt parameter file of the same run), because 15 fC is the reference charge of the ln term and lies near the geometric mean of the fitted charges, so t_x0 from a fit without w_x moves by only 0.002 ns. The same change cuts the model's walk at tt from 1.27 to 0.12 ns, so w_x does reach the walk row. The check that 15 fC is predicted is the crossing's fit column above.
+Zeroing w_x leaves zc_error_ns unchanged at -15 fC (309.12 ns at tt, run by hand on the tt parameter file of `make model` on commit 3d1f9a7), because 15 fC is the reference charge of the ln term and lies near the geometric mean of the fitted charges, so t_x0 from a fit without w_x moves by only 0.002 ns. The same change cuts the model's walk at tt from 1.27 to 0.12 ns, so w_x does reach the walk row. The check that 15 fC is predicted is the crossing's fit column above.
 
 ### Model walk and records
 
-`model_walk` runs ten charges from 5 to 50 fC, 4 us apart as in the channel bench, after the model's own noiseless calibration. `signoff sim` of `model_walk` on commit 3d1f9a7 gave 1.27, 3.25, 0.61 and 1.18 ns at tt, slow_cold, slow_hot and fast_hot, against 1.49, 3.25, 0.59 and 1.18 ns in CI's run on a fresh clone of commit 0654bd4, with the earlier front-end deck, and 1.24, 3.26, 0.78 and 1.16 ns from the channel bench in that CI run. The long records are in `doc/model_records.md` with their CSV files: the walk with each charge alone 1.35 us after MUTE falls is 1.26, 3.16, 0.56 and 1.18 ns at tt, slow_cold, slow_hot and fast_hot, against 1.24, 3.26, 0.78 and 1.16 ns from the channel bench. The 1000 seeded calibrations a corner, with offsets drawn from the 300-sample spread and the comparator's noise, leave a residual threshold within -0.24 to +0.23 mV, none beyond +-0.5 mV and none at a rail.
+`model_walk` runs ten charges from 5 to 50 fC, 4 us apart as in the channel bench, after the model's own noiseless calibration. `signoff sim` of `model_walk` on commit 8afabdb gave 1.21, 3.31, 0.61 and 1.24 ns at tt, slow_cold, slow_hot and fast_hot (1.27, 3.25, 0.61 and 1.18 ns on commit 3d1f9a7, whose fine steps ended before ZC at slow_cold), against 1.49, 3.25, 0.59 and 1.18 ns in CI's run on a fresh clone of commit 0654bd4, with the earlier front-end deck, and 1.24, 3.26, 0.78 and 1.16 ns from the channel bench in that CI run. The long records are in `doc/model_records.md` with their CSV files: the walk with each charge alone 1.35 us after MUTE falls is 1.20, 3.23, 0.56 and 1.24 ns at tt, slow_cold, slow_hot and fast_hot, against 1.24, 3.26, 0.78 and 1.16 ns from the channel bench. The 1000 seeded calibrations a corner, with offsets drawn from the 300-sample spread and the comparator's noise, leave a residual threshold within -0.24 to +0.23 mV, none beyond +-0.5 mV and none at a rail.
 
 The planted circuit fault for this row is the shaper's output sink drawn tenfold narrow. SLOW then slews on large charges, and `model_walk` on a patched copy gave 66.2 ns at tt and 27.5 ns at fast_hot in CI's run of commit 0654bd4, and 67.1 ns at tt on commit 3d1f9a7, against the 4 ns limit.
 

@@ -101,3 +101,7 @@ To take the calibration clock's breakpoints out of the transient, the channel be
 There were two causes. The charge's exp source sets no breakpoint, and the event's start, where the injected current passes 10 nA, had been found on a time point that a clock edge happened to place at each charge's arrival. Without it each start was interpolated across a 2 ns step and came out 0.8 ns early. ARM's PWL now has a corner at each arrival. The second cause is the step. FAST's millivolt signal sits on VREF_F's 0.6 V, so the truncation-error test lets the step grow to the 2 ns cap, where the pulse's edges had held it near 1 ns. With the sine and a 1 ns cap the walk is 1.24 ns again, but the run takes 41752 time points against 30796.
 
 The channel and typical benches therefore keep the pulse clock. The threshold bench times no event and now runs on the sine, which puts no breakpoints in its transient: at tt its three figures agree with the pulse's to within 0.001 mV, with the same trim code, in 28 % less time.
+
+## The model bench's fine-step window ended before ZC at slow_cold
+
+The model bench's front-end deck holds its step under 2 ns only in a window after each charge, and the window first ended 350 ns after it, with the bench's step check ending there too. At slow_cold FAST crosses near 373 ns and ZC comes near 380 ns, so `make model` on commit 3d1f9a7 fitted that corner's crossing and delay from steps of 3 to 5.6 ns (read off the front-end table of a `make model` run on a fresh clone of commit 3639bdb), and the check passed. The window now runs to 600 ns, where ARM closes, and the check runs from each charge to 5 ns past that event's own ZC edge. With the window that long, the 22 MHz step-control pair let a 2.01 ns step through at tt, which the check stopped, so the pair now runs at 30 MHz.
