@@ -65,9 +65,14 @@ Iq3 IN QN exp(0 {20f/(tau_lyso-tau_rise)} {tq+2*gap} {tau_rise} {tq+2*gap} {tau_
 Iq4 IN QN exp(0 {50f/(tau_lyso-tau_rise)} {tq+3*gap} {tau_rise} {tq+3*gap} {tau_lyso})
 Iq5 IN QN exp(0 {15f/(tau_lyso-tau_rise)} {tq+4*gap} {tau_rise} {tq+4*gap} {tau_lyso})
 
+* TEST PULSE INPUT, IDLE
+* TP sits at its idle level, the 15 fC step's height, from the supply ramp on.
+Vtp TP_S 0 pwl(0 0 0.3u 0.3)
+Rtp TP_S TP 50
+
 * FRONT END WITH ITS BIAS, THE COMPARATOR AS ITS LOAD
 Xbias VDDA 0 EN IB_CSA IB_SH IB_CMP IB_TAC VREF_CSA VREF_SH VREF_F bias
-Xcsa VDDA 0 EN WAKE IN OUT VREF_CSA IB_CSA csa
+Xcsa VDDA 0 EN WAKE IN OUT VREF_CSA IB_CSA TP csa
 Xsh VDDA 0 EN OUT SLOW VREF_SH VREF_CSA IB_SH shaper
 Xdiff VDDA 0 SLOW FAST VREF_F MUTE differentiator
 Xcmp VDDD 0 EN FAST VREF_F TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 MUTE ARM COMP ZC IB_CMP comparator

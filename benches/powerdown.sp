@@ -30,8 +30,13 @@ Cstop STOP 0 0.5p
 Cdet IN 0 20p
 Ileak IN 0 pwl(0 0 1u 5n)
 
+* TEST PULSE INPUT, IDLE
+* TP sits at its idle level, the 15 fC step's height, from the supply ramp on.
+Vtp TP_S 0 pwl(0 0 1u 0.3)
+Rtp TP_S TP 50
+
 * CHANNEL AND LOGIC AT TRANSISTOR LEVEL
-Xch VDDA 0 VDDD 0 EN IN WAKE MUTE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ARM STOP COMP ZC TAC_OUT channel
+Xch VDDA 0 VDDD 0 EN IN TP WAKE MUTE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ARM STOP COMP ZC TAC_OUT channel
 Xcal VDDD 0 CLK EN COMP WAKE MUTE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL_ERR READY giro_cal_gates
 
 .control

@@ -45,8 +45,13 @@ Ileak IN 0 5n
 Vq QN 0 0
 Iq IN QN exp(0 {qin/(tau_lyso-tau_rise)} {tq} {tau_rise} {tq} {tau_lyso})
 
+* TEST PULSE INPUT, IDLE
+* TP sits at its idle level, the 15 fC step's height, from the supply ramp on.
+Vtp TP_S 0 pwl(0 0 0.3u 0.3)
+Rtp TP_S TP 50
+
 * CHANNEL AND LOGIC
-Xch VDDA 0 VDDD 0 EN IN WAKE MUTE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ARM STOP COMP ZC TAC_OUT channel
+Xch VDDA 0 VDDD 0 EN IN TP WAKE MUTE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ARM STOP COMP ZC TAC_OUT channel
 Xcal VDDD 0 CLK EN COMP WAKE MUTE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL_ERR READY cal_logic
 * next stage, the eight-channel block's sampler, estimated
 Ctac_load TAC_OUT 0 50f

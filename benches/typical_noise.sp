@@ -23,9 +23,13 @@ Ileak IN 0 5n
 Rshot IN SHOT 1e12
 Cshot SHOT 0 1u
 
+* TEST PULSE INPUT, IDLE
+Vtp TP_S 0 0.3
+Rtp TP_S TP 50
+
 * FRONT END WITH ITS LOADS
 Xbias VDDA 0 EN IB_CSA IB_SH IB_CMP IB_TAC VREF_CSA VREF_SH VREF_F bias
-Xcsa VDDA 0 EN WAKE IN OUT VREF_CSA IB_CSA csa
+Xcsa VDDA 0 EN WAKE IN OUT VREF_CSA IB_CSA TP csa
 Xsh VDDA 0 EN OUT SLOW VREF_SH VREF_CSA IB_SH shaper
 Xdiff VDDA 0 SLOW FAST VREF_F MUTE differentiator
 Xcmp VDDD 0 EN FAST VREF_F TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 MUTE ARM COMP ZC IB_CMP comparator

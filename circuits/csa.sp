@@ -1,4 +1,4 @@
-.subckt csa VDDA VSSA EN WAKE IN OUT VREF_CSA IB_CSA
+.subckt csa VDDA VSSA EN WAKE IN OUT VREF_CSA IB_CSA TP
 
 * ENABLE AND WAKE GATING
 Xen_p enb EN VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -39,6 +39,10 @@ Xsink_sw sink_sw EN VSSA VSSA sg13_lv_nmos w=40u l=0.13u ng=8
 Xcasc OUT boost x VSSA sg13_lv_nmos w=80u l=0.5u ng=16
 Xload OUT pb VDDA VDDA sg13_lv_pmos w=24u l=2u ng=6                 ; 30 uA, also the wake charging current
 Xcf OUT IN cap_cmim w=18.26u l=18.26u                               ; 0.5 pF
+
+* TEST PULSE
+* TP idles at the step's height and injects on its falling edge, 0.1 V for 5 fC.
+Xinj TP IN cap_cmim w=5.74u l=5.74u                                 ; 50 fF, a tenth of Cf
 
 * INPUT CASCODE BIAS
 * A replica of the cascode at its current density, 0.25 V below VDDA, holds the input
