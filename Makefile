@@ -70,8 +70,11 @@ test: rtl layout
 	done
 
 # RUN names the whole signoff run under build/signoff, for example
-# make datasheet RUN="CI's run on a fresh clone of commit 1a2b3c4 (2026-12-22)"
+# make datasheet RUN="CI's run on a fresh clone of commit 1a2b3c4 (2026-12-22)".
+# Without it the run is named by its report's time and the last commit before
+# it. The inputs are read before any plot is redrawn.
 datasheet:
+	python3 doc/datasheet.py --check --run "$(RUN)"
 	python3 doc/plots.py
 	python3 doc/datasheet.py --run "$(RUN)"
 

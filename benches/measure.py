@@ -12,6 +12,17 @@ CHARGE_ONSET_A = 10e-9
 QUIET_WINDOW_S = 250e-9
 CHARGE_WINDOW_S = 1e-6
 COLUMNS = ("time", "en", "ready", "arm", "zc", "stop", "tac_out", "fast", "vref_f", "i_charge", "i_vdda", "i_vddd")
+EVENT_COLUMNS = ("time", "arm", "zc", "stop", "tac_out", "tp", "fast", "vref_f", "out", "slow", "i_charge")
+# The events bench's detector charges in the order of arrival, by role and charge in fC. The test pulse
+# comes between the 15 fC detector charge and the overload.
+EVENT_ROLES = (("lone_5fc", 5.0), ("early_50fc", 50.0), ("early_5fc", 5.0), ("late_50fc", 50.0),
+               ("late_5fc", 5.0), ("double_50fc", 50.0), ("double_50fc_2", 50.0), ("double_5fc", 5.0),
+               ("detector_15fc", 15.0), ("overload_500fc", 500.0), ("overload_5fc", 5.0))
+OVERLOAD_ROLES = ("overload_500fc",)
+CHARGE_TOLERANCE = 0.05
+TAC_START_MV_NS = 3.0
+TAC_GAP_S = 2e-9
+CHARGE_LEAD_S = 10e-9
 
 
 class MeasureError(Exception):
@@ -65,15 +76,23 @@ def event_starts(time, current):
     return crossings(time, current, CHARGE_ONSET_A)
 
 
-def judge_event(wave, start, half):
-    """One event: its figures, and the first reason it fails, if any."""
+def arm_window(wave, start, half):
+    """The first ARM window after start, as its rise and fall, or None when ARM never rose."""
     time = wave["time"]
     arms = [edge for edge in crossings(time, wave["arm"], half) if edge > start]
     if not arms:
+        return None
+    falls = [edge for edge in crossings(time, wave["arm"], half, rising=False) if edge > arms[0]]
+    return arms[0], falls[0] if falls else time[-1]
+
+
+def judge_event(wave, start, half):
+    """One event: its figures, and the first reason it fails, if any."""
+    time = wave["time"]
+    window = arm_window(wave, start, half)
+    if window is None:
         return {}, "ARM never rose after the charge"
-    arm_rise = arms[0]
-    falls = [edge for edge in crossings(time, wave["arm"], half, rising=False) if edge > arm_rise]
-    arm_fall = falls[0] if falls else time[-1]
+    arm_rise, arm_fall = window
     edges = [edge for edge in crossings(time, wave["zc"], half) if arm_rise <= edge <= arm_fall]
     if len(edges) != 1:
         return {}, f"{len(edges)} ZC rising edges in the ARM window"
@@ -121,14 +140,20 @@ def fast_slope(wave, start, zc):
     return numpy.polyfit(time[near] * 1e9, fast[near] * 1e3, 1)[0]
 
 
-def event_parts(wave, start, zc):
-    """FAST's quiet level before an event, the event's charge, FAST's upward crossings of its own quiet level
-    and of VREF_F after the first lobe, and the comparator's delay from the latter to ZC."""
+def quiet_level(wave, start):
+    """FAST against VREF_F, averaged over the 250 ns before start, in V."""
     time, fast = wave["time"], wave["fast"] - wave["vref_f"]
     before = (time >= start - QUIET_WINDOW_S) & (time <= start)
     if before.sum() < 3:
         raise MeasureError("too few points before the charge for FAST's quiet level")
-    quiet = float(numpy.trapezoid(fast[before], time[before]) / numpy.ptp(time[before]))
+    return float(numpy.trapezoid(fast[before], time[before]) / numpy.ptp(time[before]))
+
+
+def event_parts(wave, start, zc):
+    """FAST's quiet level before an event, the event's charge, FAST's upward crossings of its own quiet level
+    and of VREF_F after the first lobe, and the comparator's delay from the latter to ZC."""
+    time, fast = wave["time"], wave["fast"] - wave["vref_f"]
+    quiet = quiet_level(wave, start)
     pulse = (time >= start) & (time <= start + CHARGE_WINDOW_S)
     charge = float(numpy.trapezoid(wave["i_charge"][pulse], time[pulse]))
     window = (time >= start) & (time <= zc)
@@ -215,15 +240,112 @@ def measure(wave, vdd, bench):
     return chosen, reasons
 
 
+# EVENT STREAMS
+
+def tac_starts(wave, begin, end):
+    """How many times the TAC starts to charge between begin and end: runs where TAC_OUT rises faster than
+    3 mV/ns, joined across gaps under 2 ns, that add more than 10 mV."""
+    time, tac = wave["time"], wave["tac_out"]
+    inside = numpy.nonzero((time >= begin) & (time <= end))[0]
+    if len(inside) < 3:
+        raise MeasureError("too few points in an ARM window to count TAC starts")
+    t, v = time[inside], tac[inside]
+    slope = numpy.diff(v) * 1e3 / (numpy.diff(t) * 1e9)
+    runs = []
+    for index in numpy.nonzero(slope > TAC_START_MV_NS)[0]:
+        if runs and t[index] - runs[-1][1] < TAC_GAP_S:
+            runs[-1][1] = t[index + 1]
+            runs[-1][3] = v[index + 1]
+        else:
+            runs.append([t[index], t[index + 1], v[index], v[index + 1]])
+    return sum(1 for run in runs if (run[3] - run[2]) * 1e3 > TAC_QUIET_MV)
+
+
+def charge_midpoint(time, current, start):
+    """When half of the charge that arrives within 1 us of its onset has arrived."""
+    pulse = (time >= start - CHARGE_LEAD_S) & (time <= start + CHARGE_WINDOW_S)
+    if pulse.sum() < 3:
+        raise MeasureError("too few points in a charge for its midpoint")
+    t, i = time[pulse], current[pulse]
+    cumulative = numpy.concatenate(([0.0], numpy.cumsum(0.5 * (i[1:] + i[:-1]) * numpy.diff(t))))
+    return float(numpy.interp(0.5 * cumulative[-1], cumulative, t))
+
+
+def test_pulse_fall(wave):
+    """The test pulse's falling edge at half its height, the only one in the run."""
+    tp = wave["tp"]
+    falls = crossings(wave["time"], tp, 0.5 * float(numpy.max(tp)), rising=False)
+    if len(falls) != 1:
+        raise MeasureError(f"the test pulse fell {len(falls)} times, where the bench gives it one fall")
+    return falls[0]
+
+
+def measure_events(wave, vdd):
+    """Figures of the events bench: each event's ZC time and quiet level, the shifts of the 5 fC events after
+    pile-up and overload against the lone one, the test pulse against the detector charge, and whether every
+    ARM window held the TAC starts it should."""
+    half = vdd / 2
+    time = wave["time"]
+    starts = event_starts(time, wave["i_charge"])
+    if len(starts) != len(EVENT_ROLES):
+        raise MeasureError(f"{len(starts)} detector charges, where the bench gives {len(EVENT_ROLES)}")
+    for start, (role, expected) in zip(starts, EVENT_ROLES):
+        pulse = (time >= start - CHARGE_LEAD_S) & (time <= start + CHARGE_WINDOW_S)
+        charge = float(numpy.trapezoid(wave["i_charge"][pulse], time[pulse])) * 1e15
+        if abs(charge / expected - 1) > CHARGE_TOLERANCE:
+            raise MeasureError(f"the {role} event carries {charge:.3g} fC, where the bench gives {expected:g} fC")
+    events = dict(zip((role for role, _ in EVENT_ROLES), starts))
+    events["test_pulse_15fc"] = test_pulse_fall(wave)
+
+    figures, reasons, zc = {}, [], {}
+    for role, start in sorted(events.items(), key=lambda item: item[1]):
+        figures[f"quiet_{role}_mv"] = quiet_level(wave, start) * 1e3
+        window = arm_window(wave, start, half)
+        if window is None:
+            reasons.append(f"{role}: ARM never rose after the charge")
+            continue
+        count = tac_starts(wave, *window)
+        if role in OVERLOAD_ROLES:
+            if count > 1:
+                reasons.append(f"{role}: {count} TAC starts in the ARM window")
+            continue
+        event, reason = judge_event(wave, start, half)
+        if not reason and count != 1:
+            reason = f"{count} TAC starts in the ARM window"
+        if reason:
+            reasons.append(f"{role}: {reason}")
+        if "zc_ns" in event:
+            figures[f"zc_{role}_ns"] = event["zc_ns"]
+            zc[role] = start + event["zc_ns"] * 1e-9
+
+    def shift(role):
+        return (zc[role] - events[role]) * 1e9 - figures["zc_lone_5fc_ns"] if role in zc and "lone_5fc" in zc else None
+
+    pileup = [value for value in (shift("early_5fc"), shift("late_5fc")) if value is not None]
+    if len(pileup) == 2:
+        figures["pileup_shift_ns"] = max(pileup, key=abs)
+    for name, role in (("pileup_double_ns", "double_5fc"), ("overload_shift_ns", "overload_5fc")):
+        if (value := shift(role)) is not None:
+            figures[name] = value
+    if "test_pulse_15fc" in zc and "detector_15fc" in zc:
+        detector = zc["detector_15fc"] - charge_midpoint(time, wave["i_charge"], events["detector_15fc"])
+        figures["tp_error_ns"] = (zc["test_pulse_15fc"] - events["test_pulse_15fc"] - detector) * 1e9
+    figures["events_works"] = 0 if reasons else 1
+    return figures, reasons
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Channel figures from the waveforms of the typical and channel benches.")
-    parser.add_argument("bench", choices=("typical", "channel"))
+    parser = argparse.ArgumentParser(description="Channel figures from the waveforms of the typical, channel and events benches.")
+    parser.add_argument("bench", choices=("typical", "channel", "events"))
     parser.add_argument("waves", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     args = parser.parse_args(argv)
     if not math.isfinite(args.vdd):
         raise MeasureError("no supply voltage: give --vdd or SIGNOFF_VDD")
-    figures, reasons = measure(load(args.waves), args.vdd, args.bench)
+    if args.bench == "events":
+        figures, reasons = measure_events(read_table(args.waves, EVENT_COLUMNS), args.vdd)
+    else:
+        figures, reasons = measure(load(args.waves), args.vdd, args.bench)
     for reason in reasons:
         print(f"miss: {reason}")
     for name, value in figures.items():

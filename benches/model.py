@@ -380,6 +380,9 @@ def write_waveforms(path, wave, starts):
     columns = []
     for charge in WAVEFORM_FC:
         start = starts[FRONTEND_FC.index(charge)]
+        if start + grid[-1] > wave["time"][-1]:
+            raise ModelError(f"the front-end run ends {(wave['time'][-1] - start) * 1e9:.0f} ns after the {charge:g} fC "
+                             f"charge, short of the {grid[-1] * 1e9:.0f} ns that the waveform plot draws")
         columns.append(numpy.interp(start + grid, wave["time"], wave["fast_mv"]))
     with open(path, "w") as stream:
         stream.write("time_ns " + " ".join(f"fast_{charge:g}fc_mv" for charge in WAVEFORM_FC) + "\n")

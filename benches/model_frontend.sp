@@ -103,7 +103,9 @@ Cstep_c STEP_CL 0 1p
 .control
 set num_threads=1
 save v(fast) v(vref_f) v(comp) v(zc)
-tran 5n 29.1u 0 20n
+* The run ends 1.1 us after the last charge, so the datasheet's FAST plot has
+* data for its whole microsecond.
+tran 5n 29.6u 0 20n
 let fast_mv = 1000 * (v(fast) - v(vref_f))
 let comp = v(comp)
 let zc = v(zc)

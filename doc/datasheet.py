@@ -1,9 +1,11 @@
 import argparse
 import csv
+import datetime
 import json
 import math
 import pathlib
 import re
+import subprocess
 import sys
 import tomllib
 
@@ -237,18 +239,38 @@ PLOTS = (
 )
 
 
+def default_run(build):
+    """A name for the last whole run when none is given: the time of its report and the last commit before it."""
+    report = build / CONFIGURATIONS[0][0] / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"no report at {report}; the datasheet needs a whole signoff run")
+    made = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc)
+    try:
+        commit = subprocess.run(["git", "-C", str(ROOT), "rev-list", "-1", f"--before={made.isoformat()}", "HEAD"],
+                                capture_output=True, text=True, check=True).stdout.strip()[:7]
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise DatasheetError(f"no commit to name the run by: {error}") from None
+    if not commit:
+        raise DatasheetError(f"no commit before {report}'s time to name the run by")
+    return f"the signoff run in build/signoff of {made:%Y-%m-%d %H:%M} UTC, on commit {commit} (the last commit before it)"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Writes doc/datasheet.md from the last whole signoff run and make model's records.")
-    parser.add_argument("--run", required=True, help="the whole signoff run, as the datasheet names it")
+    parser.add_argument("--run", default="", help="the whole signoff run, as the datasheet names it; by default "
+                                                  "named from its report's time and the commit")
+    parser.add_argument("--check", action="store_true", help="read every input and write nothing")
     parser.add_argument("--build", type=pathlib.Path, default=ROOT / "build" / "signoff")
     parser.add_argument("--records", type=pathlib.Path, default=ROOT / "doc")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc" / "datasheet.md")
     args = parser.parse_args(argv)
-    if not args.run.strip():
-        raise DatasheetError("name the run that made the figures (make datasheet RUN=...)")
+    run = args.run.strip() or default_run(args.build)
     channel_verdict, channel, _ = table(CONFIGURATIONS[0][1], args.build / CONFIGURATIONS[0][0])
     core_verdict, core, checks = table(CONFIGURATIONS[1][1], args.build / CONFIGURATIONS[1][0])
     model_run, records = model_records(args.records)
+    if args.check:
+        print(f"datasheet: inputs read, from {run}")
+        return
     text = [
         "# giro-cross datasheet",
         "",
@@ -262,7 +284,7 @@ def main(argv=None):
         BLOCKS,
         "## Specification",
         "",
-        f"Every figure below comes from {args.run}, whose verdict was SIGNOFF {channel_verdict}, at each corner "
+        f"Every figure below comes from {run}, whose verdict was SIGNOFF {channel_verdict}, at each corner "
         "(a mismatch row gives the range of its samples). The source is set by the bench that made the figure. "
         "The model and model_walk benches are model, the logic bench is RTL in Icarus and the flow is its routed "
         "netlist. A bench whose blocks all ran on their extraction is extracted, and one that held the drawn "
@@ -289,7 +311,7 @@ def main(argv=None):
         "",
         "## Plots",
         "",
-        f"Drawn by `doc/plots.py` from {args.run} and the model records above.",
+        f"Drawn by `doc/plots.py` from {run} and the model records above.",
         "",
     ]
     for image, caption in PLOTS:

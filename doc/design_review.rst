@@ -9,7 +9,10 @@ design as built. A review of the first transistor channel added T1 to T5,
 worked from its netlists, benches and CI waveforms. M1 to M10 come from a
 review of the plan for the real-number model, the logic's bench and flow and
 the datasheet, read against the built channel's figures before those parts
-were built. No limit was eased.
+were built. E1 to E10 come from a review of the plan for event streams, the
+test pulse and the drawn TAC, read against the circuits, the design notes and
+the model's parameter files, with a Laplace solution of the differentiator's
+network and no circuit simulation. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -255,6 +258,90 @@ were built. No limit was eased.
      - moderate
      - sg13g2_buf_1 in the model bench's cell list.
      - model and model_walk benches run at every corner
+   * - E1
+     - VREF_F's 20 pF on 15 kOhm, with Cd and Rd, has a pole near 390 ns.
+       After 50 fC, FAST - VREF_F is still 0.67 mV when a second event
+       crosses 1.77 us later, about 6 ns at tt's 5 fC slope and about 11 ns
+       at slow_hot. The channel bench's events are 4 us apart, where 0.002 mV
+       is left, so no bench showed it.
+     - serious
+     - VREF_F mended first, with its pole well under 200 ns or a return for
+       FAST's current that avoids the comparator's reference, and the
+       overload loop closed within 2 us.
+     - events bench: ``pileup_shift_ns`` and ``overload_shift_ns`` at every
+       corner
+   * - E2
+     - A test pulse from a TP held at VSSA can only rise, which puts +15 fC
+       into IN against the channel's electrons. FAST swings 70 mV above
+       VREF_F first, COMP is high when ARM rises, and the TAC starts about
+       210 ns early. The return edge has no stated time and piles up.
+     - serious
+     - TP idles at the step's height, injects on its falling edge and
+       returns by a 5 us ramp outside any ARM window. It is still from EN to
+       READY, and every bench drives it at its idle level.
+     - events bench: ``tp_error_ns`` at every corner
+   * - E3
+     - At slow_hot FAST slopes 0.090 mV/ns at 5 fC, below slow_cold's 0.097,
+       so the budget lines of 0.10 mV come to 1.11 ns, over the 1 ns row. The
+       quiet level's drift between the lone event and the second had no
+       line.
+     - serious
+     - Budget converted at slow_hot, with a drift line, 0.09 mV in all.
+     - events bench at slow_hot, and the walk budget in the design notes
+   * - E4
+     - 5 nA of leakage and a 50 fC event 1.5 us earlier hold OUT about
+       180 mV up, not 100 mV. The degenerated pair saturates at about 20 nA
+       (30 mV at OUT), and an overload path that turns on at 150 mV passes
+       the single-event rows but conducts on this pile-up.
+     - serious
+     - Feedback linear up to 180 mV at every corner, an overload path off
+       below it, and a 50 fC event on a 50 fC event in the bench.
+     - events bench: ``pileup_double_ns``
+   * - E5
+     - An events bench that replays the wake-up, the TAC's runs and a
+       separate test-pulse bench bring CI to about 71 minutes, past the 65
+       planned.
+     - serious
+     - The events bench drives the wake through the logic's buffers at
+       mid-code without the search and holds the test-pulse pair, 40
+       run-minutes over the four corners.
+     - CI's time for each bench in the design notes
+   * - E6
+     - The charge amplifier's tail line used SLOW's 450 mV peak where SLOW's
+       DC response to OUT's step (about 70 mV at 50 fC) belongs.
+     - minor
+     - About 2 eps mV at 1.5 us, so eps up to about 1.5 % fits the line.
+     - none needed
+   * - E7
+     - The TAC's source-to-reference ratio of 26.9 to 16 is no small count
+       of equal units. 3:2 gives 9.7 mV/ns at slow_cold and 7:4 gives
+       19.8 mV/ns at fast_hot, against the 10.5 to 19.5 mV/ns that the
+       channel benches allow.
+     - minor
+     - Ratio 5:3 in equal unit fingers.
+     - tac and tac_core benches
+   * - E8
+     - The plan dropped a TAC wire estimate that the channel does not have,
+       while the ZC wire between two drawn blocks keeps its estimate. The
+       source's +5 % assumes the benches' 50 fF TAC_OUT load.
+     - minor
+     - Cw_zc stays, and tac_core loads TAC_OUT with 50 fF.
+     - tac_core bench
+   * - E9
+     - A 50 fC event during the search drives about 19 uA through the MUTE
+       gate, about 4 mV at the comparator, which can flip a decision. A wrong
+       MSB costs up to 32 LSB without CAL_ERR.
+     - minor here
+     - Outside the specification, which calibrates with the input quiet.
+       Recorded as a known limit, for a later mode.
+     - none yet
+   * - E10
+     - While the feedback slews, its tail is largest near the end of the
+       ramp, about 2.5 us after a 50 fC event, so 1.5 us alone is not the
+       worst point.
+     - minor
+     - Pile-up tested at 1.5 and 2.5 us.
+     - events bench: ``pileup_shift_ns``, the worse of the two
 
 The figures that close T1 to T5 and S1, from CI's run on a fresh clone of
 commit c2564b9 (2026-12-22), with the comparator's extraction (capacitance)

@@ -165,8 +165,20 @@ class BadInput(unittest.TestCase):
         (self.folder / "walk.png").unlink()
         self.fails()
 
-    def test_unnamed_run(self):
-        self.fails(run=" ")
+    def test_unnamed_run_is_named_by_its_report(self):
+        datasheet.main(arguments(self, run=" "))
+        text = (self.folder / "datasheet.md").read_text()
+        self.assertIn("the signoff run in build/signoff of ", text)
+        self.assertRegex(text, r"on commit [0-9a-f]{7} \(the last commit before it\)")
+
+    def test_check_writes_nothing(self):
+        datasheet.main(arguments(self) + ["--check"])
+        self.assertFalse((self.folder / "datasheet.md").exists())
+
+    def test_check_reads_the_report(self):
+        (self.build / "giro-cross" / "report.json").unlink()
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.main(arguments(self) + ["--check"])
 
 
 if __name__ == "__main__":

@@ -165,6 +165,15 @@ class Inputs(unittest.TestCase):
         with self.assertRaises(model.ModelError):
             model.load_table(path, ("fast_mv", "zc"))
 
+    def test_waveforms_need_a_microsecond_after_each_charge(self):
+        starts = [model.FIRST_EVENT_S + number * model.GAP_S for number in range(len(model.FRONTEND_FC))]
+        time = numpy.arange(0, starts[-1] + 600e-9, 1e-9)
+        wave = {"time": time, "fast_mv": numpy.zeros_like(time)}
+        with self.assertRaises(model.ModelError):
+            model.write_waveforms(os.devnull, wave, starts)
+        longer = numpy.arange(0, starts[-1] + 1100e-9, 1e-9)
+        model.write_waveforms(os.devnull, {"time": longer, "fast_mv": numpy.zeros_like(longer)}, starts)
+
     def test_garbled_model_output(self):
         with self.assertRaises(model.ModelError):
             model.model_lines("event charge_fc = -15 zc_ns = 3x0.1\n", "event")
