@@ -2,7 +2,7 @@ CONFIG  := signoff/giro-cross.toml
 SIGNOFF := signoff
 BENCHES := typical channel threshold noise tac stability startup powerdown
 
-.PHONY: all rtl typical corners mismatch crossings model cal flow test datasheet clean
+.PHONY: all rtl typical corners mismatch crossings tpwalk model cal flow test datasheet clean
 
 all: rtl
 
@@ -46,6 +46,15 @@ flow:
 # The results are kept in doc/crossings.md, misses included.
 crossings: rtl
 	$(SIGNOFF) sim benches/crossings.toml startup stability noise tac frontend core --out build/signoff/crossings
+
+# Outside CI: walk with test pulses of 5 to 50 fC at the four corners, for the
+# datasheet, which reads it from build/signoff/tp_walk.
+TP_WALK_CORNERS := tt slow_cold slow_hot fast_hot
+TP_WALK_JOBS    := 4
+
+tpwalk: rtl layout
+	printf '%s\n' $(TP_WALK_CORNERS) | xargs -P $(TP_WALK_JOBS) -I CORNER sh -c \
+	    '$(SIGNOFF) sim benches/tp_walk.toml tp_walk --corner CORNER --out build/signoff/tp_walk_CORNER'
 
 # The model bench at each corner, three at a time, then each corner's
 # parameter file into tests/cases/ and the model's long records into doc/.

@@ -23,6 +23,9 @@ CHARGE_TOLERANCE = 0.05
 TAC_START_MV_NS = 3.0
 TAC_GAP_S = 2e-9
 CHARGE_LEAD_S = 10e-9
+TP_COLUMNS = ("time", "en", "ready", "arm", "zc", "stop", "tac_out", "tp", "fast", "vref_f")
+TP_FC_PER_V = 50.0              # the 50 fF injection capacitor
+TP_FALL_V_S = 10e6              # test-pulse edges fall at 0.1 to 1 V/ns, and its returns rise at under 1 mV/ns
 
 
 class MeasureError(Exception):
@@ -250,6 +253,8 @@ def tac_starts(wave, begin, end):
     if len(inside) < 3:
         raise MeasureError("too few points in an ARM window to count TAC starts")
     t, v = time[inside], tac[inside]
+    distinct = numpy.concatenate(([True], numpy.diff(t) > 0))
+    t, v = t[distinct], v[distinct]
     slope = numpy.diff(v) * 1e3 / (numpy.diff(t) * 1e9)
     runs = []
     for index in numpy.nonzero(slope > TAC_START_MV_NS)[0]:
@@ -334,9 +339,47 @@ def measure_events(wave, vdd):
     return figures, reasons
 
 
+# TEST-PULSE WALK
+
+def test_pulse_falls(wave):
+    """Each fall of TP as its midpoint and its drop in V: runs where TP falls faster than 10 mV/ns."""
+    time, tp = wave["time"], wave["tp"]
+    falling = numpy.concatenate(([False], numpy.diff(tp) / numpy.diff(time) < -TP_FALL_V_S, [False]))
+    changes = numpy.diff(falling.astype(int))
+    begins, ends = numpy.nonzero(changes == 1)[0], numpy.nonzero(changes == -1)[0]
+    falls = []
+    for begin, end in zip(begins, ends):
+        high, low = tp[begin], tp[end]
+        middle = crossings(time[begin:end + 1], tp[begin:end + 1], 0.5 * (high + low), rising=False)
+        falls.append((middle[0], high - low))
+    return falls
+
+
+def measure_tp_walk(wave, vdd):
+    """Walk over the test pulses of the tp_walk bench after calibration, each ZC time from its pulse's midpoint."""
+    half = vdd / 2
+    falls = test_pulse_falls(wave)
+    if len(falls) < 2:
+        raise MeasureError(f"{len(falls)} test pulses, where walk needs at least two")
+    figures, reasons, times = {}, [], []
+    readies = crossings(wave["time"], wave["ready"], half)
+    if not readies or readies[0] > falls[0][0]:
+        reasons.append("READY had not risen before the first test pulse")
+    for number, (start, _) in enumerate(falls, 1):
+        event, reason = judge_event(wave, start, half)
+        if reason:
+            reasons.append(f"pulse {number}: {reason}")
+        times.append(event.get("zc_ns"))
+    if None not in times:
+        figures["walk_ns"] = max(times) - min(times)
+        figures |= dict(zip(event_names([drop * TP_FC_PER_V for _, drop in falls]), times))
+    figures["works"] = 0 if reasons else 1
+    return figures, reasons
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Channel figures from the waveforms of the typical, channel and events benches.")
-    parser.add_argument("bench", choices=("typical", "channel", "events"))
+    parser = argparse.ArgumentParser(description="Channel figures from the waveforms of the typical, channel, events and tp_walk benches.")
+    parser.add_argument("bench", choices=("typical", "channel", "events", "tp_walk"))
     parser.add_argument("waves", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     args = parser.parse_args(argv)
@@ -344,6 +387,8 @@ def main(argv=None):
         raise MeasureError("no supply voltage: give --vdd or SIGNOFF_VDD")
     if args.bench == "events":
         figures, reasons = measure_events(read_table(args.waves, EVENT_COLUMNS), args.vdd)
+    elif args.bench == "tp_walk":
+        figures, reasons = measure_tp_walk(read_table(args.waves, TP_COLUMNS), args.vdd)
     else:
         figures, reasons = measure(load(args.waves), args.vdd, args.bench)
     for reason in reasons:

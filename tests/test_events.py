@@ -157,5 +157,63 @@ class BadInput(unittest.TestCase):
             measure.measure_events(wave, VDD)
 
 
+def tp_walk_wave(pulses):
+    """Waveforms of the tp_walk bench: each pulse is (drop in V, ZC delay from the fall's midpoint in ns)."""
+    time = numpy.arange(0, (len(pulses) + 1.5) * SPACING, 0.25e-9)
+    wave = {name: numpy.zeros_like(time) for name in measure.TP_COLUMNS}
+    wave["time"] = time
+    wave["en"] = step(time, [0.1e-6])
+    wave["ready"] = step(time, [0.9e-6])
+    wave["vref_f"][:] = 0.6
+    wave["fast"][:] = 0.6
+    wave["tp"][:] = 1.0
+    wave["stop"] = step(time, [t for k in range(int(time[-1] / 20e-9)) for t in (k * 40e-9 + 7e-9, k * 40e-9 + 27e-9)])
+    stops = numpy.arange(7e-9, time[-1], 40e-9)
+    arm_edges, zc_edges = [], []
+    for number, (drop, delay) in enumerate(pulses):
+        start = SPACING * (number + 1)
+        wave["tp"] -= drop * numpy.clip((time - start) / 1e-9, 0, 1) - drop * numpy.clip((time - start - 0.65e-6) / 0.3e-6, 0, 1)
+        cross = start + 0.5e-9 + delay * 1e-9
+        lobe = (time > start) & (time < cross)
+        wave["fast"][lobe] -= 0.24 * drop * numpy.sin(numpy.pi * (time[lobe] - start) / (cross - start))
+        arm_edges += [start + 60e-9, start + 600e-9]
+        zc_edges += [cross, start + 650e-9]
+        stop = min(t for t in stops if t > cross)
+        ramp = numpy.clip((time - cross) * 1e9 * 15.0e-3, 0, (stop - cross) * 1e9 * 15.0e-3)
+        wave["tac_out"] += numpy.where((time > start + 60e-9) & (time < start + 600e-9), ramp, 0.0)
+    wave["arm"] = step(time, sorted(arm_edges))
+    wave["zc"] = step(time, sorted(zc_edges))
+    return wave
+
+
+class TestPulseWalk(unittest.TestCase):
+    def test_walk_in_both_orders(self):
+        for pulses in (((0.1, 268.0), (1.0, 265.5)), ((1.0, 265.5), (0.1, 268.0))):
+            figures, reasons = measure.measure_tp_walk(tp_walk_wave(pulses), VDD)
+            self.assertEqual(reasons, [])
+            self.assertAlmostEqual(figures["walk_ns"], 2.5, delta=0.3)
+            self.assertAlmostEqual(figures["zc_5fc_ns"], 268.0, delta=0.3)
+            self.assertAlmostEqual(figures["zc_50fc_ns"], 265.5, delta=0.3)
+
+    def test_charges_from_the_drop(self):
+        wave = tp_walk_wave(((0.1, 268.0), (0.2, 267.0), (0.4, 266.0), (1.0, 265.0), (0.1, 268.4)))
+        figures, reasons = measure.measure_tp_walk(wave, VDD)
+        self.assertEqual(reasons, [])
+        self.assertEqual([name for name in figures if name.startswith("zc_")],
+                         ["zc_5fc_ns", "zc_10fc_ns", "zc_20fc_ns", "zc_50fc_ns", "zc_5fc_2_ns"])
+        self.assertAlmostEqual(figures["walk_ns"], 3.4, delta=0.3)
+
+    def test_missed_pulse_has_no_walk(self):
+        wave = tp_walk_wave(((0.1, 268.0), (1.0, 265.5)))
+        wave["zc"][wave["time"] > 1.5e-6] = 0.0
+        figures, reasons = measure.measure_tp_walk(wave, VDD)
+        self.assertEqual(figures["works"], 0)
+        self.assertNotIn("walk_ns", figures)
+
+    def test_one_pulse_is_not_enough(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.measure_tp_walk(tp_walk_wave(((0.1, 268.0),)), VDD)
+
+
 if __name__ == "__main__":
     unittest.main()
