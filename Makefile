@@ -48,7 +48,7 @@ crossings: rtl
 	$(SIGNOFF) sim benches/crossings.toml startup stability noise tac frontend core --out build/signoff/crossings
 
 # Outside CI: walk with test pulses of 5 to 50 fC at the four corners, for the
-# datasheet, which reads it from build/signoff/tp_walk.
+# datasheet, which reads it from build/signoff/tp_walk_<corner>.
 TP_WALK_CORNERS := tt slow_cold slow_hot fast_hot
 TP_WALK_JOBS    := 4
 
