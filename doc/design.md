@@ -66,6 +66,47 @@ Figures from CI's run on a fresh clone of commit c2564b9 (2026-12-22): channel b
 
 At slow_cold FAST's own crossing (2.31 ns) and the quiet level (0.82 ns) overrun their parts of the budget, while walk stays within its 4 ns; that corner has the least margin, 0.74 ns.
 
+## Event streams
+
+A PET channel sees its events at random times, and a cosmic muon crossing a crystal leaves around 1 pC. The events bench (`benches/events.sp`) runs the whole channel through one stream of events and judges each 5 fC event against a lone 5 fC event of the same run. WAKE, MUTE and TRIM come through the logic's sg13g2_buf_1 buffers with the logic's wake sequence and the trim at mid-code, since every row compares events of one run. The search is skipped.
+
+| arrival (us) | charge | role |
+|---|---|---|
+| 12.5 | 5 fC | lone event, the reference |
+| 16.5, 18.0 | 50 fC, 5 fC | pile-up at 1.5 us |
+| 23.0, 25.5 | 50 fC, 5 fC | pile-up at 2.5 us, near the end of the feedback's ramp |
+| 30.0, 31.5, 33.0 | 50, 50, 5 fC | a 50 fC event on a 50 fC event, then 5 fC |
+| 37.5 | 15 fC in 1 ns | the test pulse's reference |
+| 41.0 | 15 fC test pulse | TP falls 0.3 V in 1 ns, then ramps back over 5 us from 42 us |
+| 48.5, 53.5 | 500 fC, 5 fC | overload, then 5 fC 5 us later |
+
+Every arrival has its own ARM window (60 to 600 ns) and STOP burst. The overload's ZC time is not judged, but its window may hold at most one TAC start. The test pulse and its reference are timed from the midpoints of their 1 ns charges, the other events from their onsets.
+
+### Starting point
+
+The first runs of the bench were made on the circuit as it stood before the event-stream work (commit 973ba46, `signoff sim` of the events bench at each corner, schematic with the comparator extracted). Each shift is the 5 fC event's ZC time against the lone event's, and the quiet level is FAST against VREF_F over the 250 ns before the 5 fC event.
+
+| corner | 1.5 us after 50 fC (ns) | quiet level there (mV) | 2.5 us after (ns) | after two 50 fC (ns) | 5 us after 500 fC | test pulse (ns) | runs in a window |
+|---|---|---|---|---|---|---|---|
+| tt | -6.83 | +2.16 | -0.58 | -9.07 | ZC at ARM's rise, no TAC start | -0.002 | failed |
+| slow_cold | -21.71 | +5.95 | -4.35 | -23.34 | ZC at ARM's rise, no TAC start | -0.097 | failed |
+| slow_hot | -15.02 | +4.16 | -2.38 | -18.98 | ZC at ARM's rise, no TAC start | -0.026 | failed |
+| fast_hot | -1.21 | +0.58 | -0.09 | -1.32 | -24.67 ns, quiet level +2.97 mV | +0.046 | met |
+
+At the slow corners the 5 fC event after a 50 fC one fired up to 23 ns early, and after the overload COMP was still high when ARM rose, so the start latch, released by ARM at that moment, missed the edge and the event was lost. The quiet level 1.5 us after 50 fC (2.2 to 6.0 mV) is three to nine times what VREF_F's pole alone leaves by the plan's estimate (0.67 mV at tt), so the charge amplifier's slewing feedback adds a large share. The runs took 4.9 to 6.4 minutes each beside six other simulations.
+
+### Budget at the second event
+
+FAST slopes 0.090 mV/ns at 5 fC at slow_hot, the least of the four corners, so each 0.1 mV by which FAST - VREF_F differs from the lone event's quiet level moves the second event by about 1.1 ns. The tails that an earlier event leaves must add up to under 0.09 mV by then.
+
+| tail at the second event | budget, referred to FAST |
+|---|---|
+| VREF_F moved by the differentiator's current | 0.03 mV |
+| charge amplifier's discharge that the pole-zero does not cancel | 0.03 mV |
+| quiet level's drift between the lone event and the second | 0.02 mV |
+| comparator after 240 mV of overdrive | 0.01 mV |
+| total, against 0.1 mV (1.1 ns) | 0.09 mV |
+
 ## Choices that differ from the plan
 
 - The comparator has four differential stages and a decision stage, where the specification names three resistively loaded stages and an inverter. The first three pairs keep their rppd loads. The fourth pair has a PMOS mirror load, whose swing a 50 kOhm rppd limits to about 0.3 V, and a PMOS decision stage matched to that mirror at 30 uA drives the inverter. With three stages into an inverter, the comparator's delay spread 2.45 ns between 5 and 50 fC at slow_hot (review case T3), and the threshold followed VDDD at about 9 mV/V referred to FAST, because the inverter's trip moved against the third stage's output (review case T5). A mirror load alone did not help, and a decision stage behind an unlimited mirror was slower still (attempts 3 and 4 in the walk section of the attempts on unmet rows). Limiting the swing, adding the resistive stage ahead of the mirror and running the decision stage at 30 uA brought the core bench's spread to 0.61, 0.72, 0.83 and 0.54 ns at tt, slow_cold, slow_hot and fast_hot (attempt 7, schematic). CI's run on the extracted core gave 0.55 to 0.73 ns, and 0.008 mV for a 20 mV step of VDDD at slow_hot.
