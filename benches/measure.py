@@ -26,6 +26,7 @@ CHARGE_LEAD_S = 10e-9
 TP_COLUMNS = ("time", "en", "ready", "arm", "zc", "stop", "tac_out", "tp", "fast", "vref_f")
 TP_FC_PER_V = 50.0              # the 50 fF injection capacitor
 TP_FALL_V_S = 10e6              # test-pulse edges fall at 0.1 to 1 V/ns, and its returns rise at under 1 mV/ns
+TP_MIN_DROP_V = 0.05            # half the 5 fC pulse
 
 
 class MeasureError(Exception):
@@ -342,16 +343,19 @@ def measure_events(wave, vdd):
 # TEST-PULSE WALK
 
 def test_pulse_falls(wave):
-    """Each fall of TP as its midpoint and its drop in V: runs where TP falls faster than 10 mV/ns."""
+    """Each fall of TP as its midpoint and its drop in V: runs where TP falls faster than 10 mV/ns by at least
+    50 mV."""
     time, tp = wave["time"], wave["tp"]
-    falling = numpy.concatenate(([False], numpy.diff(tp) / numpy.diff(time) < -TP_FALL_V_S, [False]))
+    step, change = numpy.diff(time), numpy.diff(tp)
+    falling = numpy.concatenate(([False], (step > 0) & (change < -TP_FALL_V_S * step), [False]))
     changes = numpy.diff(falling.astype(int))
     begins, ends = numpy.nonzero(changes == 1)[0], numpy.nonzero(changes == -1)[0]
     falls = []
     for begin, end in zip(begins, ends):
         high, low = tp[begin], tp[end]
         middle = crossings(time[begin:end + 1], tp[begin:end + 1], 0.5 * (high + low), rising=False)
-        falls.append((middle[0], high - low))
+        if high - low >= TP_MIN_DROP_V:
+            falls.append((middle[0], high - low))
     return falls
 
 

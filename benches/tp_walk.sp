@@ -1,9 +1,9 @@
-giro-cross test-pulse walk: whole channel from power-down, test pulses of 5, 10, 20, 50 and 5 fC on TP
+giro-cross test-pulse walk: whole channel from power-down, test pulses of 5, 10, 20, 5 and 50 fC on TP
 .include ../circuits/channel.sp
 .include cal_cosim.inc
 
 .param tq=12.5u
-.param gap=6.5u
+.param gap=10u
 .param tp_idle=1.0
 
 * SUPPLIES
@@ -39,14 +39,16 @@ Ileak IN 0 5n
 
 * TEST PULSES
 * TP idles at 1 V, the 50 fC step's height, and every pulse falls from there
-* in 1 ns by 20 mV a fC. It ramps back over 5 us from 1 us after the fall,
-* outside every ARM window, and rests 0.5 us before the next pulse.
+* in 1 ns by 20 mV a fC. It ramps back over 6 us from 1 us after the fall,
+* outside every ARM window, and rests 3 us before the next pulse. The return
+* of a 1 V step puts 8 nA into IN, so OUT moves about 25 mV while it lasts and
+* needs the rest to settle. The 50 fC pulse comes last for the same reason.
 Vtp TP_S 0 pwl(0 0 0.3u {tp_idle}
-+ {tq} {tp_idle} {tq+1n} {tp_idle-0.1} {tq+1u} {tp_idle-0.1} {tq+6u} {tp_idle}
-+ {tq+gap} {tp_idle} {tq+gap+1n} {tp_idle-0.2} {tq+gap+1u} {tp_idle-0.2} {tq+gap+6u} {tp_idle}
-+ {tq+2*gap} {tp_idle} {tq+2*gap+1n} {tp_idle-0.4} {tq+2*gap+1u} {tp_idle-0.4} {tq+2*gap+6u} {tp_idle}
-+ {tq+3*gap} {tp_idle} {tq+3*gap+1n} {tp_idle-1.0} {tq+3*gap+1u} {tp_idle-1.0} {tq+3*gap+6u} {tp_idle}
-+ {tq+4*gap} {tp_idle} {tq+4*gap+1n} {tp_idle-0.1} {tq+4*gap+1u} {tp_idle-0.1} {tq+4*gap+6u} {tp_idle})
++ {tq} {tp_idle} {tq+1n} {tp_idle-0.1} {tq+1u} {tp_idle-0.1} {tq+7u} {tp_idle}
++ {tq+gap} {tp_idle} {tq+gap+1n} {tp_idle-0.2} {tq+gap+1u} {tp_idle-0.2} {tq+gap+7u} {tp_idle}
++ {tq+2*gap} {tp_idle} {tq+2*gap+1n} {tp_idle-0.4} {tq+2*gap+1u} {tp_idle-0.4} {tq+2*gap+7u} {tp_idle}
++ {tq+3*gap} {tp_idle} {tq+3*gap+1n} {tp_idle-0.1} {tq+3*gap+1u} {tp_idle-0.1} {tq+3*gap+7u} {tp_idle}
++ {tq+4*gap} {tp_idle} {tq+4*gap+1n} {tp_idle-1.0})
 Rtp TP_S TP 50
 
 * CHANNEL AND LOGIC
@@ -58,7 +60,7 @@ Ctac_load TAC_OUT 0 50f
 .control
 set num_threads=1
 save v(en) v(ready) v(arm) v(zc) v(stop) v(tac_out) v(tp) v(xch.fast) v(xch.vref_f)
-tran 5n 39.2u 0 2n
+tran 5n 53.2u 0 2n
 let en = v(en)
 let ready = v(ready)
 let arm = v(arm)

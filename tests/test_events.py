@@ -210,6 +210,14 @@ class TestPulseWalk(unittest.TestCase):
         self.assertEqual(figures["works"], 0)
         self.assertNotIn("walk_ns", figures)
 
+    def test_repeated_time_points_and_small_steps_are_no_pulses(self):
+        wave = tp_walk_wave(((0.1, 268.0), (1.0, 265.5)))
+        index = numpy.searchsorted(wave["time"], 1.8e-6)
+        for name in wave:
+            wave[name] = numpy.insert(wave[name], index, wave[name][index])
+        wave["tp"][index + 1:index + 3] -= 0.02
+        self.assertEqual(len(measure.test_pulse_falls(wave)), 2)
+
     def test_one_pulse_is_not_enough(self):
         with self.assertRaises(measure.MeasureError):
             measure.measure_tp_walk(tp_walk_wave(((0.1, 268.0),)), VDD)
