@@ -211,6 +211,10 @@ def parameters(v_os_mv, lsb_mv, sigma_c_mv, events, points, tac):
     residuals = {"fit_crossing_residual_ns": float(numpy.max(numpy.abs(crossing_residuals))),
                  "fit_slope_residual_pct": float(numpy.max(numpy.abs(slope_residuals))),
                  "fit_delay_residual_ns": float(numpy.max(numpy.abs(delay_residuals)))}
+    # Each charge's misses, run minus fit, show where the fitted forms bend away from the front end.
+    for charge, crossing, delay in zip(charges, crossing_residuals, delay_residuals, strict=True):
+        residuals[f"fit_crossing_residual_{charge:g}fc_ns"] = float(crossing)
+        residuals[f"fit_delay_residual_{charge:g}fc_ns"] = float(delay)
     return values | tac, residuals
 
 

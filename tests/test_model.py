@@ -63,6 +63,19 @@ class Fits(unittest.TestCase):
         _, _, inl = model.fit_tac([0, 1, 2, 3, 4], [0, 1, 2.1, 3, 4])
         self.assertAlmostEqual(inl, 2.0, delta=1e-6)
 
+    def test_residuals_by_charge(self):
+        # FAST's crossing bows 0.3 ns late at 10 and 20 fC against the log line through 5 and 50 fC
+        bow = {5.0: 0.0, 10.0: 0.3, 20.0: 0.3, 50.0: 0.0, 15.0: 0.3}
+        events = [{"crossing_ns": 300 - 0.9 * math.log(charge / 15) + bow[charge], "slope_mv_ns": 0.02 * charge,
+                   "delay_ns": 6 + 0.06 / (0.02 * charge), "fall_ns": 10.0} for charge in model.FRONTEND_FC]
+        points = [(1.35 + 4 * number, 0.01) for number in range(5)]
+        _, residuals = model.parameters(0.0, 0.15, 0.07, events, points, {})
+        for charge in (10, 20):
+            self.assertAlmostEqual(residuals[f"fit_crossing_residual_{charge}fc_ns"], 0.15, delta=0.02)
+        for charge in (5, 50):
+            self.assertAlmostEqual(residuals[f"fit_crossing_residual_{charge}fc_ns"], -0.15, delta=0.02)
+            self.assertAlmostEqual(residuals[f"fit_delay_residual_{charge}fc_ns"], 0.0, delta=1e-6)
+
     def test_too_few_points(self):
         with self.assertRaises(model.ModelError):
             model.fit_crossing([5.0, 10.0], [300.0, 301.0])

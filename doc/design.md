@@ -146,6 +146,8 @@ Zeroing w_x leaves zc_error_ns unchanged at -15 fC (309.12 ns at tt, run by hand
 
 `model_walk` runs ten charges from 5 to 50 fC, 4 us apart as in the channel bench, after the model's own noiseless calibration. `signoff sim` of `model_walk` on commit 8afabdb gave 1.21, 3.31, 0.61 and 1.24 ns at tt, slow_cold, slow_hot and fast_hot (1.27, 3.25, 0.61 and 1.18 ns on commit 3d1f9a7, whose fine steps ended before ZC at slow_cold), against 1.49, 3.25, 0.59 and 1.18 ns in CI's run on a fresh clone of commit 0654bd4, with the earlier front-end deck, and 1.24, 3.26, 0.78 and 1.16 ns from the channel bench in that CI run. The long records are in `doc/model_records.md` with their CSV files: the walk with each charge alone 1.35 us after MUTE falls is 1.20, 3.23, 0.56 and 1.24 ns at tt, slow_cold, slow_hot and fast_hot, against 1.24, 3.26, 0.78 and 1.16 ns from the channel bench. The 1000 seeded calibrations a corner, with offsets drawn from the 300-sample spread and the comparator's noise, leave a residual threshold within -0.24 to +0.23 mV, none beyond +-0.5 mV and none at a rail.
 
+In the walk plot the channel bench's 10 and 20 fC events at slow_cold sit about 0.6 and 0.75 ns above the model's line, while 5 and 50 fC agree. The cause is the fits' forms, not the quiet level or the earlier event's tail. We reran `model_walk` at slow_cold on commit 973ba46 (schematic, comparator extracted) and took each charge's miss, run minus fit, from its front-end run. FAST's own crossing misses the line in ln Q by -0.22, +0.20, +0.22 and -0.19 ns at 5, 10, 20 and 50 fC, and the comparator's delay misses d_0 + d_1/s by -0.09, +0.15, +0.16 and -0.21 ns. Both bow the same way, so against the 50 fC event the model reads 0.75 ns early at 10 fC, 0.78 ns at 20 fC and 0.09 ns at 5 fC, as the plot shows. The quiet levels before the channel bench's events (-0.011 to +0.031 mV) against the model record's single level move those points by under 0.05 ns, and the front-end run measures each crossing against its own quiet level, so an earlier event's tail does not enter the fits. The model bench now prints each charge's two misses (`fit_crossing_residual_10fc_ns` and the like), so every `make model` shows them.
+
 The planted circuit fault for this row is the shaper's output sink drawn tenfold narrow. SLOW then slews on large charges, and `model_walk` on a patched copy gave 66.2 ns at tt and 27.5 ns at fast_hot in CI's run of commit 0654bd4, and 67.1 ns at tt on commit 3d1f9a7, against the 4 ns limit.
 
 ### Run times
