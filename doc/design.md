@@ -107,6 +107,10 @@ FAST slopes 0.090 mV/ns at 5 fC at slow_hot, the least of the four corners, so e
 | comparator after 240 mV of overdrive | 0.01 mV |
 | total, against 0.1 mV (1.1 ns) | 0.09 mV |
 
+### Events during the search
+
+The calibration assumes a quiet input, as the specification has it. A 50 fC event during the search drives about 19 uA through the MUTE gate, about 4 mV at the comparator, which can flip a decision, and a wrong MSB costs up to 32 LSB without raising CAL_ERR. No bench covers this, and the channel has no guard against it. It is a known limit, planned as a later mode (for example a search that repeats a decision whose five samples disagree, or that restarts when FAST leaves VREF_F).
+
 ## Choices that differ from the plan
 
 - The comparator has four differential stages and a decision stage, where the specification names three resistively loaded stages and an inverter. The first three pairs keep their rppd loads. The fourth pair has a PMOS mirror load, whose swing a 50 kOhm rppd limits to about 0.3 V, and a PMOS decision stage matched to that mirror at 30 uA drives the inverter. With three stages into an inverter, the comparator's delay spread 2.45 ns between 5 and 50 fC at slow_hot (review case T3), and the threshold followed VDDD at about 9 mV/V referred to FAST, because the inverter's trip moved against the third stage's output (review case T5). A mirror load alone did not help, and a decision stage behind an unlimited mirror was slower still (attempts 3 and 4 in the walk section of the attempts on unmet rows). Limiting the swing, adding the resistive stage ahead of the mirror and running the decision stage at 30 uA brought the core bench's spread to 0.61, 0.72, 0.83 and 0.54 ns at tt, slow_cold, slow_hot and fast_hot (attempt 7, schematic). CI's run on the extracted core gave 0.55 to 0.73 ns, and 0.008 mV for a 20 mV step of VDDD at slow_hot.
