@@ -12,9 +12,13 @@ XOFFR tac_rail enable_b VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1    ; defines 
 * VDDD/18 below the mirror gate. That keeps the source device just in
 * saturation and leaves the rest of the headroom to the ramp. Note that
 * IB_TAC is therefore the foot of RCAS, about 65 mV below the diode.
-XPD mirror_gate mirror_gate tac_rail VDDD sg13_lv_pmos w=16u l=2u ng=2    ; 5 uA per 8 um finger
+* The source and its diode-connected reference are one array of equal unit
+* fingers, w=2.65u l=2u each, 10 for the source and 6 for the reference (5:3),
+* drawn in common centroid between dummies. 5:3 is 1.5 times the reference,
+* plus 11 % for the source's lower source-drain voltage and the 50 fF load.
+XPD mirror_gate mirror_gate tac_rail VDDD sg13_lv_pmos w=15.9u l=2u ng=6    ; 6 units
 XRCAS mirror_gate IB_TAC VSSD rppd w=1u l=25.85u    ; a third of the V/R resistor
-XPS source_top mirror_gate tac_rail VDDD sg13_lv_pmos w=26.9u l=2u ng=3    ; 1.5 times the reference, plus 7 % for its lower source-drain voltage and 5 % for the 50 fF load
+XPS source_top mirror_gate tac_rail VDDD sg13_lv_pmos w=26.5u l=2u ng=10    ; 10 units
 XPC steer IB_TAC source_top source_top sg13_lv_pmos w=24u l=1u ng=3    ; own well, no body effect
 
 * STEERING
