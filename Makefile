@@ -78,10 +78,16 @@ datasheet:
 clean:
 	rm -rf build
 
-.PHONY: layout core
+.PHONY: layout core tac-core
 
+# Both drawn blocks, the comparator and the TAC
 layout:
 	$${PYTHON_EXE:-python3} layout/comparator.py build/layout/comparator.gds
+	$${PYTHON_EXE:-python3} layout/tac.py build/layout/tac.gds
 
 core: layout
 	$(SIGNOFF) run signoff/comparator.toml
+
+# The drawn TAC alone: DRC, LVS, extraction and the tac_core row at the four corners
+tac-core: layout
+	$(SIGNOFF) run signoff/tac.toml
