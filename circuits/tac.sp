@@ -9,15 +9,17 @@ XOFFR tac_rail enable_b VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1    ; defines 
 
 * CURRENT SOURCE
 * The reference current also flows through RCAS, so the cascode gate sits
-* VDDD/18 below the mirror gate. That keeps the source device just in
+* VDDD/16 below the mirror gate. That keeps the source device just in
 * saturation and leaves the rest of the headroom to the ramp. Note that
-* IB_TAC is therefore the foot of RCAS, about 65 mV below the diode.
+* IB_TAC is therefore the foot of RCAS, about 75 mV below the diode.
+* VDDD/16 rather than VDDD/18 gives the source 10 mV more and centres the
+* gain on the 10.5 to 19.5 mV/ns that the channel's works allows.
 * The source and its diode-connected reference are one array of equal unit
 * fingers, w=2.65u l=2u each, 10 for the source and 6 for the reference (5:3),
 * drawn in common centroid between dummies. 5:3 is 1.5 times the reference,
 * plus 11 % for the source's lower source-drain voltage and the 50 fF load.
 XPD mirror_gate mirror_gate tac_rail VDDD sg13_lv_pmos w=15.9u l=2u ng=6    ; 6 units
-XRCAS mirror_gate IB_TAC VSSD rppd w=1u l=25.85u    ; a third of the V/R resistor
+XRCAS mirror_gate IB_TAC VSSD rppd w=1u l=28.9u    ; 3/16 of the V/R resistor at twice its current
 XPS source_top mirror_gate tac_rail VDDD sg13_lv_pmos w=26.5u l=2u ng=10    ; 10 units
 XPC steer IB_TAC source_top source_top sg13_lv_pmos w=24u l=1u ng=3    ; own well, no body effect
 
