@@ -72,7 +72,7 @@ At slow_cold FAST's own crossing (2.31 ns) and the quiet level (0.82 ns) overrun
 - The differentiator's Cd is 4 pF, not 1 pF. The comparator's input capacitance is nonlinear, and with 1 pF it took a third of the 5 fC slope and moved FAST's crossing with amplitude. VREF_F therefore needs 20 pF and its own divider. See `doc/failures.md`.
 - The comparator's first pair is 50 um^2. `make mismatch` runs the offset bench with 300 mismatch samples at each corner on the merged comparator's extraction (capacitance, 2026-12-22; table in doc/offset_table.md): sigma 0.85 to 0.91 mV and a mean within 0.13 mV of zero. The trim range covers the mean plus and minus 4.5 sigma at every corner, even on the worst sample; the tightest margin is at slow_cold, +4.50 mV against +3.82 mV.
 - The trim's LSB is the DAC unit's current over the first pair's gm in weak inversion, so it grows with temperature: 0.149 mV at slow_cold to 0.198 mV at fast_hot (offset bench in CI, extracted comparator), above the plan's 0.08 to 0.15 mV. Covering 4.5 sigma with six bits at slow_cold forces that. Without noise the half-LSB correction leaves at most half an LSB, about 0.1 mV. CI's threshold bench, with seeded comparator noise, gave -0.13 to +0.20 mV over its 40 samples, so up to one LSB at fast_hot (sample 4). The comparator's noise causes it (see below). The limit is +-0.5 mV.
-- The TAC's gain spans about 10.9 to 18.7 mV/ns over the corners (tac bench, schematic), about -27 % to +25 % of 15 mV/ns rather than +-22 %. A V/R current into a MIM follows both the resistor and the capacitor corners, and these add up to about that spread.
+- The TAC's gain spans about 10.9 to 18.7 mV/ns over the corners (tac bench, extracted TAC: see The drawn TAC), about -27 % to +24 % of 15 mV/ns rather than +-22 %. A V/R current into a MIM follows both the resistor and the capacitor corners, and these add up to about that spread.
 - The charge amplifier's wake path is a diode from OUT to IN rather than a 20 uA resistive path, which would have cut the loop's phase margin with 20 pF.
 
 ## Real-number model
@@ -176,3 +176,32 @@ The whole-channel run with the shorted noise source gave 309.42 ns against 309.4
 
 In the model runs alone, the noise and offset decks took 18 and 20 s before and after, the TAC deck 69 and 54 s, the front-end deck 177 and 93 s, and the whole channel 291 and 304 s, so the whole-channel run is now more than half of a model run. The shorted noise source took a quarter of that run's steps away but no measurable time, which suggests that the steps it removed were cheap ones. `model_walk` on the copy with the planted shaper fault took 140 s at tt. Over CI's four corners and the fault's reruns this takes roughly 30 run-minutes off the model benches, about 4 minutes of CI's wall time on 8 cores.
 
+
+## The drawn TAC
+
+`layout/tac.py` draws the TAC as `layout/comparator.py` draws the comparator, with the helpers that both now share in `layout/drawing.py` (the comparator's GDS is unchanged by the move: KLayout's LayoutDiff finds the two identical). Kit PCells from SG13_dev and the kit's standard cells are placed by the script above one channel of Metal3 tracks, and the devices drop to it on Metal4; there is no router. From left to right: the logic (the enable inverter, the discharge gate, the start and stop flops and the charge gate), the power-down switches, RCAS folded between dummies, the mirror array, the cascode in its own well, the two steering switches, the hold MIM and its clear switch.
+
+- The source and its diode-connected reference are one row of 16 equal units (w=2.65u l=2u, one finger each), 10 for the source and 6 for the reference, in the order SRSSRSRS SRSRSSRS, which is its own mirror, so both devices have their centroid at the row's centre. A dummy stands at each end. The schematic gives them as w=26.5u ng=10 and w=15.9u ng=6, 5:3 in place of 26.9 um : 16 um.
+- The steering switches sit between the cascode and the MIM, so the steering node is the cascode's drain strips and a few microns of wire: 6.4 fF of wiring in the extraction. TAC_OUT has 10 fF of wiring, most of it the top plate's strap over the bottom plate's margin.
+- STOP reaches only the stop flop's clock pin, at the left end, about 100 um from TAC_OUT, and its track is at the other edge of the channel. The extraction has no capacitance between STOP and TAC_OUT.
+- The hold MIM is one square of 25.8 um, 1 pF. Its top plate leaves on TopMetal1 towards the switches and comes down through TopVia1, Metal5 and Via4 to the Metal4 drop; the bottom plate drops to VSSD from its margin.
+- The layout reads every size from `circuits/tac.sp`, so the planted hold-capacitor slip reaches the drawing once `make layout` runs again; the TAC's configuration plants it that way (see Design failures).
+
+At 5:3 with the cascode bias of VDDD/18, the extracted gain was 10.70 to 18.36 mV/ns (runs `tac_schematic_v1` and `tac_extracted_v1`, 10.77 to 18.50 on the schematic), 1.9 % above the 10.5 mV/ns that the channel's `works` allows at slow_cold and 5.9 % under 19.5 at fast_hot. RCAS went from 25.85 um to 28.9 um, so the cascode gate sits VDDD/16 under the mirror gate and the source device keeps about 10 mV more; that raised the gain about 1.6 % at every corner and leaves 3.5 % at slow_cold and 4.3 % at fast_hot on the extraction.
+
+The tac bench in the channel configuration, each corner one at a time (`signoff sim signoff/giro-cross.toml tac -j 1`), on commit a7cd7e8 (2026-12-23): the schematic with `--schematic` (run `/work/runs/tac/tac_schematic`) and the extraction through the TAC's layout key (run `/work/runs/tac/tac_extracted`).
+
+| corner | gain, schematic (mV/ns) | gain, extracted (mV/ns) | inl, schematic (% FS) | inl, extracted (% FS) |
+|---|---|---|---|---|
+| tt | 14.34 | 14.23 | 0.057 | 0.057 |
+| slow_cold | 10.94 | 10.87 | 0.032 | 0.036 |
+| slow_hot | 10.99 | 10.91 | 0.016 | 0.043 |
+| fast_hot | 18.81 | 18.66 | 0.289 | 0.272 |
+
+The extraction lowers the gain by 0.7 to 0.8 %, the wiring's 17 fF on TAC_OUT and the steering node against 1.05 pF. `tac_core`, the TAC alone on its extraction from the bench's V/R current source in parallel with the 398 kOhm output resistance measured on `circuits/bias.sp` at tt (the deck says how), with the 50 fF load, in `signoff run signoff/tac.toml` on the same commit (run `/work/runs/tac/tac_signoff`, SIGNOFF PASS): inl_pct 0.055, 0.027, 0.044 and 0.257 % FS and gain 14.21, 11.23, 11.00 and 18.15 mV/ns at tt, slow_cold, slow_hot and fast_hot, against the locked 1 % FS. Its gain follows the V/R equation rather than the bias block's own amplifier and mirror, so it differs from the tac bench's by up to 3.5 % away from tt; only its INL is a row.
+
+The same run: DRC has no violation, LVS matches 92 devices and 8 ports, and the extraction holds 108 MOS devices, one MIM, four rppd segments (RCAS's two and its two dummies) and 302 wiring capacitors (307 fF), against 90 MOS instances with 106 fingers, one MIM and one rppd in the schematic with the standard cells expanded: the 16 units, the 2 dummies and the cascode's 3 fingers become devices of their own. The planted hold-capacitor slip is caught by tac_core_inl (28 to 46 % FS). The TAC's area is 185.8 um x 39.8 um, 7392 um^2 (`tac.area_um2`); the MIM's height sets the block's and the space over the device row is empty, so a second device row there, or the mirror array in two rows, would shorten the block in a later cut.
+
+The tac bench took 34.9, 32.8, 33.1 and 34.9 s at tt, slow_cold, slow_hot and fast_hot on the schematic and 40.3, 40.2, 37.5 and 38.2 s on the extraction, 2 min 16 s and 2 min 38 s for the four corners, about 15 % more. The comparator's configuration still ends SIGNOFF PASS after the helpers moved (`signoff run signoff/comparator.toml` on commit be5e73c, run `/work/runs/tac/comparator_signoff`: core_walk 0.56 to 0.73 ns, its planted via fault caught by LVS).
+
+![The drawn TAC](tac_layout.png)

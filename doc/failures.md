@@ -105,3 +105,11 @@ The channel and typical benches therefore keep the pulse clock. The threshold be
 ## The model bench's fine-step window ended before ZC at slow_cold
 
 The model bench's front-end deck holds its step under 2 ns only in a window after each charge, and the window first ended 350 ns after it, with the bench's step check ending there too. At slow_cold FAST crosses near 373 ns and ZC comes near 380 ns, so `make model` on commit 3d1f9a7 fitted that corner's crossing and delay from steps of 3 to 5.6 ns (read off the front-end table of a `make model` run on a fresh clone of commit 3639bdb), and the check passed. The window now runs to 600 ns, where ARM closes, and the check runs from each charge to 5 ns past that event's own ZC edge. With the window that long, the 22 MHz step-control pair let a 2.01 ns step through at tt, which the check stopped, so the pair now runs at 30 MHz.
+
+## The comparator's planted fault stopped applying when its helpers moved
+
+`tests/faults/load_link_via_missing.patch` removes a via in the comparator's load pairs, which `layout/comparator.py` drew. Moving the drawing helpers that the comparator and the TAC share into `layout/drawing.py` took `Row.loads` with them, and the patch no longer applied (hunk failed at line 447). The patch now removes the same via in `layout/drawing.py`; the TAC draws no load pair, so the slip reaches the comparator alone, and `signoff run signoff/comparator.toml` on commit be5e73c caught it by LVS again.
+
+## The hold-capacitor fault no longer reaches the channel's tac bench
+
+`tests/faults/tac_hold_cap_typo.patch` types the hold MIM's length as 2.58u in `circuits/tac.sp`. Once the channel's configuration gives the TAC its layout key, the tac bench simulates the extraction of `build/layout/tac.gds`, and the `[[fault]]` entry in `signoff/giro-cross.toml` has no build step, so the copy keeps the 1 pF drawing: `signoff sim` of the tac bench at tt on a patched copy gave 14.00 mV/ns and 0.052 % FS, the clean figures (run `/work/runs/tac/fault_nobuild`), and the entry would no longer catch. `layout/tac.py` reads the MIM's size from the schematic, so with `make layout` after the patch the same run gave 36.97 % FS (run `/work/runs/tac/fault_build`). The TAC's own configuration plants the slip with `build = "make layout"` against tac_core_inl, which caught it at 28 to 46 % FS. The channel configuration's entry needs the same `build = "make layout"` line; it was left to that file's owner, since this change touched only the TAC's `[[cell]]` block there.
