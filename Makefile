@@ -88,6 +88,8 @@ layout:
 core: layout
 	$(SIGNOFF) run signoff/comparator.toml
 
-# The drawn TAC alone: DRC, LVS, extraction and the tac_core row at the four corners
+# The drawn TAC alone: DRC, LVS, extraction and the tac_core row at the four corners,
+# then its picture
 tac-core: layout
 	$(SIGNOFF) run signoff/tac.toml
+	$${PYTHON_EXE:-python3} layout/picture.py build/layout/tac.gds doc/tac_layout.png 1400 320

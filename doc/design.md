@@ -204,4 +204,6 @@ The same run: DRC has no violation, LVS matches 92 devices and 8 ports, and the 
 
 The tac bench took 34.9, 32.8, 33.1 and 34.9 s at tt, slow_cold, slow_hot and fast_hot on the schematic and 40.3, 40.2, 37.5 and 38.2 s on the extraction, 2 min 16 s and 2 min 38 s for the four corners, about 15 % more. The comparator's configuration still ends SIGNOFF PASS after the helpers moved (`signoff run signoff/comparator.toml` on commit be5e73c, run `/work/runs/tac/comparator_signoff`: core_walk 0.56 to 0.73 ns, its planted via fault caught by LVS).
 
+With both drawn blocks extracted, the channel bench at tt (`signoff sim signoff/giro-cross.toml channel --corner tt`, run `/work/runs/tac/channel_tt`, 5 min 4 s beside two other projects' runs) gave works = 1, walk 1.23 ns, READY at 11.65 us and FAST's quiet level within 0.001 to 0.010 mV; the other channel benches and the other corners were not run here.
+
 ![The drawn TAC](tac_layout.png)
