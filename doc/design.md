@@ -198,11 +198,11 @@ The tac bench in the channel configuration, each corner one at a time (`signoff 
 | slow_hot | 10.99 | 10.91 | 0.016 | 0.043 |
 | fast_hot | 18.81 | 18.66 | 0.289 | 0.272 |
 
-The extraction lowers the gain by 0.7 to 0.8 %, the wiring's 17 fF on TAC_OUT and the steering node against 1.05 pF. `tac_core`, the TAC alone on its extraction from the bench's V/R current source in parallel with the 398 kOhm output resistance measured on `circuits/bias.sp` at tt (the deck says how), with the 50 fF load, in `signoff run signoff/tac.toml` on the same commit (run `/work/runs/tac/tac_signoff`, SIGNOFF PASS): inl_pct 0.055, 0.027, 0.044 and 0.257 % FS and gain 14.21, 11.23, 11.00 and 18.15 mV/ns at tt, slow_cold, slow_hot and fast_hot, against the locked 1 % FS. Its gain follows the V/R equation rather than the bias block's own amplifier and mirror, so it differs from the tac bench's by up to 3.5 % away from tt; only its INL is a row.
+The extraction lowers the gain by 0.7 to 0.8 %, close to the 1 % that TAC_OUT's 10 fF of wiring adds to its 1.05 pF. `tac_core`, the TAC alone on its extraction from the bench's V/R current source in parallel with the 398 kOhm output resistance measured on `circuits/bias.sp` at tt (the deck says how), with the 50 fF load, in `signoff run signoff/tac.toml` on the same commit (run `/work/runs/tac/tac_signoff`, SIGNOFF PASS): inl_pct 0.055, 0.027, 0.044 and 0.257 % FS and gain 14.21, 11.23, 11.00 and 18.15 mV/ns at tt, slow_cold, slow_hot and fast_hot, against the locked 1 % FS. Its gain follows the V/R equation rather than the bias block's own amplifier and mirror, so it differs from the tac bench's by up to 3.3 % away from tt; only its INL is a row.
 
 The same run: DRC has no violation, LVS matches 92 devices and 8 ports, and the extraction holds 108 MOS devices, one MIM, four rppd segments (RCAS's two and its two dummies) and 302 wiring capacitors (307 fF), against 90 MOS instances with 106 fingers, one MIM and one rppd in the schematic with the standard cells expanded: the 16 units, the 2 dummies and the cascode's 3 fingers become devices of their own. The planted hold-capacitor slip is caught by tac_core_inl (28 to 46 % FS). The TAC's area is 185.8 um x 39.8 um, 7392 um^2 (`tac.area_um2`); the MIM's height sets the block's and the space over the device row is empty, so a second device row there, or the mirror array in two rows, would shorten the block in a later cut.
 
-The tac bench took 34.9, 32.8, 33.1 and 34.9 s at tt, slow_cold, slow_hot and fast_hot on the schematic and 40.3, 40.2, 37.5 and 38.2 s on the extraction, 2 min 16 s and 2 min 38 s for the four corners, about 15 % more. The comparator's configuration still ends SIGNOFF PASS after the helpers moved (`signoff run signoff/comparator.toml` on commit be5e73c, run `/work/runs/tac/comparator_signoff`: core_walk 0.56 to 0.73 ns, its planted via fault caught by LVS).
+The tac bench took 34.9, 32.8, 33.1 and 34.9 s at tt, slow_cold, slow_hot and fast_hot on the schematic and 40.3, 40.2, 37.5 and 38.2 s on the extraction (read off the run folders' file times, one run at a time), 2 min 16 s and 2 min 38 s for the four corners, about 15 % more. The comparator's configuration still ends SIGNOFF PASS after the helpers moved (`signoff run signoff/comparator.toml` on commit be5e73c, run `/work/runs/tac/comparator_signoff`: core_walk 0.56 to 0.73 ns, its planted via fault caught by LVS).
 
 With both drawn blocks extracted, the channel bench at tt (`signoff sim signoff/giro-cross.toml channel --corner tt`, run `/work/runs/tac/channel_tt`, 5 min 4 s beside two other projects' runs) gave works = 1, walk 1.23 ns, READY at 11.65 us and FAST's quiet level within 0.001 to 0.010 mV; the other channel benches and the other corners were not run here.
 
