@@ -6,14 +6,15 @@ giro-cross tac_core: the TAC alone, gain and integral nonlinearity over 2 to 40 
 * current source in parallel with that output's resistance. The bias forces
 * VDDA/6 across 40 kOhm of rppd and its NMOS mirror sinks twice that current
 * from IB_TAC, so the source follows the resistor corner and the supply as the
-* bias does. The output resistance of IB_TAC in circuits/bias.sp, measured at
-* tt with IB_TAC held at the tac bench's 0.606 V and moved 25 mV either way
-* (run /work/runs/tac/zout, 2026-12-23), is 398 kOhm. Rout returns to
-* the mirror's diode voltage (0.397 V in the same run), where the output copies the
-* V/R current, so it is in parallel with the source for small signals. The
-* source is 1.94 times the V/R current, not 2: the bias block's amplifier leaves
-* VDIV 3 mV under VDDA/6 and its mirror copies 1 % low, so it sinks 10.27 uA at
-* 0.606 V at tt, and with 1.94 the bench sinks the same.
+* bias does. The output resistance of IB_TAC in circuits/bias.sp, measured by
+* a short transient at tt with IB_TAC held by a source at the tac bench's level
+* and moved 25 mV either way (decks b.sp and b2.sp in /work/runs/tac/zout,
+* 2026-12-23), is 398 kOhm at 0.606 V and 395 kOhm at 0.599 V, the level once
+* RCAS is 28.9 um. Rout returns to the mirror's diode voltage (0.397 V in the
+* same runs), where the output copies the V/R current, so it is in parallel with
+* the source for small signals. The source is 1.94 times the V/R current, not 2:
+* the bias block's amplifier leaves VDIV 3 mV under VDDA/6 and its mirror copies
+* 1 % low, so it sinks 10.26 uA at 0.599 V at tt, and the bench 10.24 uA.
 Evr vr 0 VDDA 0 {1/6}
 Vsense vr vr_1 0
 Xvr1 vr_1 vr_2 0 rppd w=1u l=38.5u b=0
