@@ -198,7 +198,7 @@ The tac bench in the channel configuration, each corner one at a time (`signoff 
 | slow_hot | 10.99 | 10.91 | 0.016 | 0.043 |
 | fast_hot | 18.81 | 18.66 | 0.289 | 0.272 |
 
-The extraction lowers the gain by 0.7 to 0.8 %, close to the 1 % that TAC_OUT's 10 fF of wiring adds to its 1.05 pF. `tac_core`, the TAC alone on its extraction from the bench's V/R current source in parallel with the 398 kOhm output resistance measured on `circuits/bias.sp` at tt (the deck says how), with the 50 fF load, in `signoff run signoff/tac.toml` on the same commit (run `/work/runs/tac/tac_signoff`, SIGNOFF PASS): inl_pct 0.055, 0.027, 0.044 and 0.257 % FS and gain 14.21, 11.23, 11.00 and 18.15 mV/ns at tt, slow_cold, slow_hot and fast_hot, against the locked 1 % FS. Its gain follows the V/R equation rather than the bias block's own amplifier and mirror, so it differs from the tac bench's by up to 3.3 % away from tt; only its INL is a row.
+The extraction lowers the gain by 0.7 to 0.8 %, close to the 1 % that TAC_OUT's 10 fF of wiring adds to its 1.05 pF. `tac_core`, the TAC alone on its extraction from the bench's V/R current source in parallel with the 398 kOhm output resistance measured on `circuits/bias.sp` at tt (the deck says how), with the 50 fF load, in `signoff run signoff/tac.toml` on the same commit (run `/work/runs/tac/tac_signoff`, SIGNOFF PASS): inl_pct 0.055, 0.027, 0.044 and 0.257 % FS and gain 14.21, 11.23, 11.00 and 18.15 mV/ns at tt, slow_cold, slow_hot and fast_hot, against the locked 1 % FS; `signoff sim signoff/tac.toml tac_core -j 1` (run `/work/runs/tac/tac_core_sim`, 1 min 44 s for the four corners) gave the same figures. Its gain follows the V/R equation rather than the bias block's own amplifier and mirror, so it differs from the tac bench's by up to 3.3 % away from tt; only its INL is a row.
 
 The same run: DRC has no violation, LVS matches 92 devices and 8 ports, and the extraction holds 108 MOS devices, one MIM, four rppd segments (RCAS's two and its two dummies) and 302 wiring capacitors (307 fF), against 90 MOS instances with 106 fingers, one MIM and one rppd in the schematic with the standard cells expanded: the 16 units, the 2 dummies and the cascode's 3 fingers become devices of their own. The planted hold-capacitor slip is caught by tac_core_inl (28 to 46 % FS). The TAC's area is 185.8 um x 39.8 um, 7392 um^2 (`tac.area_um2`); the MIM's height sets the block's and the space over the device row is empty, so a second device row there, or the mirror array in two rows, would shorten the block in a later cut.
 
