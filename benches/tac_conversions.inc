@@ -1,6 +1,3 @@
-* giro-cross TAC conversions, shared by the tac bench (bias and TAC) and the tac_core bench
-* (TAC alone). The deck that includes this file gives IB_TAC its current.
-
 * SUPPLIES
 * The supplies ramp up with EN low, as at power-on. The powered-down channel
 * then starts from an operating point that converges at every corner.

@@ -1,9 +1,3 @@
-"""Shared drawing for the hand-placed analog blocks (comparator, TAC).
-
-A block script calls begin() with its cell's name and schematic, places devices with Row and its own
-arrays, lets channel.draw() lay the Metal3 tracks, labels its ports and calls save(). Kit PCells
-(library SG13_dev) and the kit's standard cells are placed; there is no router.
-"""
 import collections
 import math
 import os

@@ -234,9 +234,9 @@ In the model runs alone, the noise and offset decks took 18 and 20 s before and 
 - The hold MIM is one square of 25.8 um, 1 pF. Its top plate leaves on TopMetal1 towards the switches and comes down through TopVia1, Metal5 and Via4 to the Metal4 drop; the bottom plate drops to VSSD from its margin.
 - The layout reads every size from `circuits/tac.sp`, so the planted hold-capacitor slip reaches the drawing once `make layout` runs again; the TAC's configuration plants it that way (see Design failures).
 
-At 5:3 with the cascode bias of VDDD/18, the extracted gain was 10.70 to 18.36 mV/ns (runs `tac_schematic_v1` and `tac_extracted_v1`, 10.77 to 18.50 on the schematic), 1.9 % above the 10.5 mV/ns that the channel's `works` allows at slow_cold and 5.9 % under 19.5 at fast_hot. RCAS went from 25.85 um to 28.9 um, so the cascode gate sits VDDD/16 under the mirror gate and the source device keeps about 10 mV more; that raised the gain about 1.6 % at every corner and leaves 3.5 % at slow_cold and 4.3 % at fast_hot on the extraction.
+At 5:3 with the cascode bias of VDDD/18, the extracted gain was 10.70 to 18.36 mV/ns (10.77 to 18.50 on the schematic), 1.9 % above the 10.5 mV/ns that the channel's `works` allows at slow_cold and 5.9 % under 19.5 at fast_hot. RCAS went from 25.85 um to 28.9 um, so the cascode gate sits VDDD/16 under the mirror gate and the source device keeps about 10 mV more; that raised the gain about 1.6 % at every corner and leaves 3.5 % at slow_cold and 4.3 % at fast_hot on the extraction.
 
-The tac bench in the channel configuration, each corner one at a time (`signoff sim signoff/giro-cross.toml tac -j 1`), on commit a7cd7e8 (2026-12-23): the schematic with `--schematic` (run `/work/runs/tac/tac_schematic`) and the extraction through the TAC's layout key (run `/work/runs/tac/tac_extracted`).
+The tac bench in the channel configuration, each corner one at a time (`signoff sim signoff/giro-cross.toml tac -j 1`), on commit a7cd7e8 (2026-12-23): the schematic with `--schematic` and the extraction through the TAC's layout key.
 
 | corner | gain, schematic (mV/ns) | gain, extracted (mV/ns) | inl, schematic (% FS) | inl, extracted (% FS) |
 |---|---|---|---|---|
@@ -245,12 +245,12 @@ The tac bench in the channel configuration, each corner one at a time (`signoff 
 | slow_hot | 10.99 | 10.91 | 0.016 | 0.043 |
 | fast_hot | 18.81 | 18.66 | 0.289 | 0.272 |
 
-The extraction lowers the gain by 0.7 to 0.8 %, close to the 1 % that TAC_OUT's 10 fF of wiring adds to its 1.05 pF. `tac_core`, the TAC alone on its extraction from the bench's V/R current source in parallel with the 398 kOhm output resistance measured on `circuits/bias.sp` at tt (the deck says how), with the 50 fF load, in `signoff run signoff/tac.toml` on the same commit (run `/work/runs/tac/tac_signoff`, SIGNOFF PASS): inl_pct 0.055, 0.027, 0.044 and 0.257 % FS and gain 14.21, 11.23, 11.00 and 18.15 mV/ns at tt, slow_cold, slow_hot and fast_hot, against the locked 1 % FS; `signoff sim signoff/tac.toml tac_core -j 1` (run `/work/runs/tac/tac_core_sim`, 1 min 44 s for the four corners) gave the same figures. Its gain follows the V/R equation rather than the bias block's own amplifier and mirror, so it differs from the tac bench's by up to 3.3 % away from tt; only its INL is a row.
+The extraction lowers the gain by 0.7 to 0.8 %, close to the 1 % that TAC_OUT's 10 fF of wiring adds to its 1.05 pF. `tac_core`, the TAC alone on its extraction from the bench's V/R current source in parallel with the 398 kOhm output resistance measured on `circuits/bias.sp` at tt (the deck says how), with the 50 fF load, in `signoff run signoff/tac.toml` on the same commit (SIGNOFF PASS): inl_pct 0.055, 0.027, 0.044 and 0.257 % FS and gain 14.21, 11.23, 11.00 and 18.15 mV/ns at tt, slow_cold, slow_hot and fast_hot, against the locked 1 % FS; `signoff sim signoff/tac.toml tac_core -j 1` (1 min 44 s for the four corners) gave the same figures. Its gain follows the V/R equation rather than the bias block's own amplifier and mirror, so it differs from the tac bench's by up to 3.3 % away from tt; only its INL is a row.
 
 The same run: DRC has no violation, LVS matches 92 devices and 8 ports, and the extraction holds 108 MOS devices, one MIM, four rppd segments (RCAS's two and its two dummies) and 302 wiring capacitors (307 fF), against 90 MOS instances with 106 fingers, one MIM and one rppd in the schematic with the standard cells expanded: the 16 units, the 2 dummies and the cascode's 3 fingers become devices of their own. The planted hold-capacitor slip is caught by tac_core_inl (28 to 46 % FS). The TAC's area is 185.8 um x 39.8 um, 7392 um^2 (`tac.area_um2`); the MIM's height sets the block's and the space over the device row is empty, so a second device row there, or the mirror array in two rows, would shorten the block in a later cut.
 
-The tac bench took 34.9, 32.8, 33.1 and 34.9 s at tt, slow_cold, slow_hot and fast_hot on the schematic and 40.3, 40.2, 37.5 and 38.2 s on the extraction (read off the run folders' file times, one run at a time), 2 min 16 s and 2 min 38 s for the four corners, about 15 % more. The comparator's configuration still ends SIGNOFF PASS after the helpers moved (`signoff run signoff/comparator.toml` on commit be5e73c, run `/work/runs/tac/comparator_signoff`: core_walk 0.56 to 0.73 ns, its planted via fault caught by LVS).
+The tac bench took 34.9, 32.8, 33.1 and 34.9 s at tt, slow_cold, slow_hot and fast_hot on the schematic and 40.3, 40.2, 37.5 and 38.2 s on the extraction (read off the run folders' file times, one run at a time), 2 min 16 s and 2 min 38 s for the four corners, about 15 % more. The comparator's configuration still ends SIGNOFF PASS after the drawing helpers moved (`signoff run signoff/comparator.toml` on commit be5e73c: core_walk 0.56 to 0.73 ns, its planted via fault caught by LVS).
 
-With both drawn blocks extracted, the channel bench at tt (`signoff sim signoff/giro-cross.toml channel --corner tt`, run `/work/runs/tac/channel_tt`, 5 min 4 s beside two other projects' runs) gave works = 1, walk 1.23 ns, READY at 11.65 us and FAST's quiet level within 0.001 to 0.010 mV; the other channel benches and the other corners were not run here.
+With both drawn blocks extracted, the channel bench at tt (`signoff sim signoff/giro-cross.toml channel --corner tt`, 5 min 4 s beside other simulations) gave works = 1, walk 1.23 ns, READY at 11.65 us and FAST's quiet level within 0.001 to 0.010 mV; the other channel benches and the other corners were not run here.
 
 ![The drawn TAC](tac_layout.png)

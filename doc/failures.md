@@ -112,4 +112,4 @@ The model bench's front-end deck holds its step under 2 ns only in a window afte
 
 ## The hold-capacitor fault no longer reaches the channel's tac bench
 
-`tests/faults/tac_hold_cap_typo.patch` types the hold MIM's length as 2.58u in `circuits/tac.sp`. Once the channel's configuration gives the TAC its layout key, the tac bench simulates the extraction of `build/layout/tac.gds`, and the `[[fault]]` entry in `signoff/giro-cross.toml` has no build step, so the copy keeps the 1 pF drawing: `signoff sim` of the tac bench at tt on a patched copy of commit 1f48d21 gave 14.00 mV/ns and 0.052 % FS, the clean figures (run `/work/runs/tac/fault_nobuild`), and the entry would no longer catch. `layout/tac.py` reads the MIM's size from the schematic, so with `make layout` after the patch the same run gave 36.97 % FS (run `/work/runs/tac/fault_build`). The TAC's own configuration plants the slip with `build = "make layout"` against tac_core_inl, which caught it at 28 to 46 % FS. The channel configuration's entry needs the same `build = "make layout"` line; it was left to that file's owner, since this change touched only the TAC's `[[cell]]` block there.
+`tests/faults/tac_hold_cap_typo.patch` types the hold MIM's length as 2.58u in `circuits/tac.sp`. Once the channel's configuration gives the TAC its layout key, the tac bench simulates the extraction of `build/layout/tac.gds`, and the `[[fault]]` entry in `signoff/giro-cross.toml` has no build step, so the copy keeps the 1 pF drawing: `signoff sim` of the tac bench at tt on a patched copy of commit 1f48d21 gave 14.00 mV/ns and 0.052 % FS, the clean figures, and the entry would no longer catch. `layout/tac.py` reads the MIM's size from the schematic, so with `make layout` after the patch the same run gave 36.97 % FS. The TAC's own configuration plants the slip with `build = "make layout"` against tac_core_inl, which caught it at 28 to 46 % FS. The channel configuration's entry has the same `build = "make layout"` line now.
