@@ -116,6 +116,19 @@ let lowest=vecmin(level)
 if width_error < 1n & lowest > 0
   print inl_pct
   print gain_mv_ns
+
+  * CONVERSIONS TABLE
+  * The datasheet's TAC plot draws each conversion and its distance from the
+  * line beside the model's record.
+  set tranplot=$curplot
+  setplot new
+  let interval_ns={$tranplot}.width*1e9
+  let tac_v={$tranplot}.level
+  let inl_pct={$tranplot}.residual*100/({$tranplot}.slope*38n)
+  setscale interval_ns
+  set wr_singlescale
+  set wr_vecnames
+  wrdata conversions.txt tac_v inl_pct
 else
   echo "ERROR: a conversion was not measured"
 end

@@ -229,7 +229,8 @@ PLOTS = (
                  "record (model), circles the channel bench's events (schematic, comparator extracted)."),
     ("fast_waves.png", "FAST at 5, 15 and 50 fC at tt, from the model bench's front-end run "
                        "(schematic, comparator extracted)."),
-    ("tac.png", "The TAC's transfer and INL at each corner (model record)."),
+    ("tac.png", "The TAC's transfer and INL at each corner. Lines are the model's record (model), circles the "
+                "tac bench's conversions against their best line (schematic bias, TAC extracted)."),
     ("threshold.png", "Threshold referred to FAST before and after calibration, 10 mismatch samples a corner "
                       "(threshold bench, schematic, comparator extracted)."),
     ("noise.png", "SLOW's output noise density with 20 pF at each corner (noise bench, .noise, "

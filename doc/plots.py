@@ -148,13 +148,25 @@ def walk(records, logs, path):
     save(plot, path)
 
 
-def tac(records, path):
+def tac_points(tables):
+    """By corner, the tac bench's own conversions: interval, TAC_OUT and distance from the best line."""
+    points = {}
+    for corner in CORNERS:
+        if corner not in tables:
+            raise PlotError(f"no tac bench conversions at {corner}")
+        table = read_columns(tables[corner], ["interval_ns", "tac_v", "inl_pct"], "interval_ns")
+        points[corner] = (table["interval_ns"], table["tac_v"], table["inl_pct"])
+    return points
+
+
+def tac(records, tables, path):
     curves = {}
     for record in read_csv(records, ("corner", "interval_ns", "tac_v", "inl_pct")):
         if record["corner"] not in CORNERS:
             raise PlotError(f"{records}: unknown corner {record['corner']!r}")
         curves.setdefault(record["corner"], []).append(
             [number(record[name], records) for name in ("interval_ns", "tac_v", "inl_pct")])
+    points = tac_points(tables)
     plot, (transfer, inl) = pyplot.subplots(2, 1, sharex=True, figsize=(5.0, 4.0), dpi=DPI)
     for corner in CORNERS:
         if corner not in curves:
@@ -162,10 +174,13 @@ def tac(records, path):
         interval, volts, error = numpy.array(sorted(curves[corner])).T
         transfer.plot(interval, volts, color=COLOURS[corner], linewidth=1, label=corner)
         inl.plot(interval, error, color=COLOURS[corner], linewidth=1)
+        measured, level, distance = points[corner]
+        transfer.plot(measured, level, "o", color=COLOURS[corner], markersize=3, markerfacecolor="none")
+        inl.plot(measured, distance, "o", color=COLOURS[corner], markersize=3, markerfacecolor="none")
     for axes in (transfer, inl):
         axes.grid(True, linewidth=0.3)
     transfer.set_ylabel("TAC_OUT (V)")
-    transfer.legend(fontsize=7)
+    transfer.legend(fontsize=7, title="lines model, circles tac bench", title_fontsize=7)
     inl.set_ylabel("INL (% FS)")
     inl.set_xlabel("ZC to STOP (ns)")
     save(plot, path)
@@ -212,7 +227,8 @@ def main(argv=None):
     fast_waves(spec / "model" / "tt" / "fast_waves.txt", args.out / "fast_waves.png")
     walk(args.records / "model_walk.csv", {corner: spec / "channel" / corner / "post.log" for corner in CORNERS},
          args.out / "walk.png")
-    tac(args.records / "model_tac.csv", args.out / "tac.png")
+    tac(args.records / "model_tac.csv", {corner: spec / "tac" / corner / "conversions.txt" for corner in CORNERS},
+        args.out / "tac.png")
     threshold(spec / "values.csv", args.out / "threshold.png")
     noise({corner: spec / "noise" / corner / "slow_spectrum.txt" for corner in CORNERS}, args.out / "noise.png")
 

@@ -71,6 +71,21 @@ class Plots(unittest.TestCase):
         plots.fast_waves(table, self.folder / "fast.png")
         self.assertGreater((self.folder / "fast.png").stat().st_size, 1000)
 
+    def test_tac_model_and_bench(self):
+        records = self.write("tac.csv", "corner,interval_ns,tac_v,inl_pct\n" + "".join(
+            f"{corner},{interval},{0.015 * interval},0.0\n" for corner in plots.CORNERS for interval in (2, 20, 40)))
+        tables = {corner: self.write(f"{corner}.txt", "interval_ns tac_v inl_pct\n" + "".join(
+            f"{interval} {0.0151 * interval} {0.01 * (-1) ** interval}\n" for interval in (2, 4, 8, 12, 16, 20, 25, 30, 35, 40)))
+            for corner in plots.CORNERS}
+        points = plots.tac_points(tables)
+        self.assertAlmostEqual(points["fast_hot"][1][-1], 0.604, places=6)
+        self.assertAlmostEqual(points["tt"][2][1], 0.01, places=6)
+        plots.tac(records, tables, self.folder / "tac.png")
+        self.assertGreater((self.folder / "tac.png").stat().st_size, 1000)
+        del tables["slow_hot"]
+        with self.assertRaises(plots.PlotError):
+            plots.tac(records, tables, self.folder / "tac.png")
+
     def test_garbled_table(self):
         table = self.write("fast.txt", "time_ns fast_5fc_mv fast_15fc_mv fast_50fc_mv\n0 0 0 0\n1 -1 -3 x\n2 0 0 0\n")
         with self.assertRaises(plots.PlotError):
