@@ -2,7 +2,7 @@ CONFIG  := signoff/giro-cross.toml
 SIGNOFF := signoff
 BENCHES := typical channel threshold noise tac stability startup powerdown
 
-.PHONY: all rtl typical corners mismatch crossings tpwalk model cal flow test datasheet clean
+.PHONY: all rtl typical corners mismatch crossings tpwalk tac-compare model cal flow test datasheet clean
 
 all: rtl
 
@@ -55,6 +55,11 @@ TP_WALK_JOBS    := 4
 tpwalk: rtl layout
 	printf '%s\n' $(TP_WALK_CORNERS) | xargs -P $(TP_WALK_JOBS) -I CORNER sh -c \
 	    '$(SIGNOFF) sim benches/tp_walk.toml tp_walk --corner CORNER --out build/signoff/tp_walk_CORNER'
+
+# Outside CI: the tac bench on the TAC's schematic at the four corners, for the
+# datasheet's table against the whole run's extracted figures.
+tac-compare: rtl layout
+	$(SIGNOFF) sim $(CONFIG) tac --schematic -j 4 --out build/signoff/tac_schematic
 
 # The model bench at each corner, three at a time, then each corner's
 # parameter file into tests/cases/ and the model's long records into doc/.

@@ -11,10 +11,12 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
-CONFIGURATIONS = (("giro-cross", "signoff/giro-cross.toml"), ("comparator", "signoff/comparator.toml"))
+CONFIGURATIONS = (("giro-cross", "signoff/giro-cross.toml"), ("comparator", "signoff/comparator.toml"),
+                  ("tac", "signoff/tac.toml"))
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 NETLISTS = ("schematic", "extracted", "layout", "configured")
 STATUS = {"pass": "met", "fail": "not met", "error": "no result", "n/a": "not applicable"}
+PRINTED = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$", re.M)
 
 # Benches whose figures come from something other than the transistor netlists
 # that signoff names in values.csv.
@@ -208,14 +210,59 @@ def model_records(folder):
     return runs.pop(), lines
 
 
+def printed(path, names):
+    """Figures that a bench printed as name = value, each exactly once."""
+    if not path.is_file():
+        raise DatasheetError(f"no bench output at {path}")
+    found = {}
+    for name, text in PRINTED.findall(path.read_text(errors="replace")):
+        if name in names:
+            if name in found:
+                raise DatasheetError(f"{path} prints {name} twice")
+            try:
+                found[name] = float(text)
+            except ValueError:
+                raise DatasheetError(f"{path}: {name} = {text} is not a number") from None
+            if not math.isfinite(found[name]):
+                raise DatasheetError(f"{path}: {name} = {text} is not finite")
+    if missing := [name for name in names if name not in found]:
+        raise DatasheetError(f"{path} does not print {', '.join(missing)}")
+    return found
+
+
+def tac_comparison(build):
+    """The tac bench's gain and INL on the schematic (make tac-compare) against the extraction (the whole run)."""
+    lines = ["| corner | gain, schematic (mV/ns) | gain, extracted (mV/ns) | INL, schematic (% FS) | INL, extracted (% FS) |",
+             "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        schematic = printed(build / "tac_schematic" / "spec" / "tac" / corner / "run.log", ("gain_mv_ns", "inl_pct"))
+        extracted = printed(build / "giro-cross" / "spec" / "tac" / corner / "run.log", ("gain_mv_ns", "inl_pct"))
+        lines.append(f"| {corner} | {schematic['gain_mv_ns']:.2f} | {extracted['gain_mv_ns']:.2f} "
+                     f"| {schematic['inl_pct']:.3f} | {extracted['inl_pct']:.3f} |")
+    return lines
+
+
+def test_pulse_walk(build, values):
+    """Walk over test pulses (make tpwalk) beside the channel bench's walk over detector charges."""
+    channel = read_values(values).get("walk", {})
+    lines = ["| corner | walk, detector charges (ns) | walk, test pulses (ns) | every test pulse started the TAC |",
+             "|---|---|---|---|"]
+    for corner in CORNERS:
+        found = printed(build / f"tp_walk_{corner}" / "spec" / "tp_walk" / corner / "post.log", ("walk_ns", "works"))
+        detector = f"{channel[corner][0][0]:.2f}" if channel.get(corner) else ""
+        lines.append(f"| {corner} | {detector} | {found['walk_ns']:.2f} "
+                     f"| {'yes' if found['works'] == 1 else 'no'} |")
+    return lines
+
+
 BLOCKS = """| block | what it is |
 |---|---|
 | bias | constant-gm and V/R currents, references and start-up, all gated by EN |
 | csa | boosted-cascode charge amplifier with Cf of 0.5 pF and a wake path switched by WAKE |
 | shaper | CR-RC shaper of about 100 ns, which makes SLOW |
 | differentiator | RC differentiator of 100 ns, which makes FAST, shorted to VREF_F while MUTE is high |
-| comparator | three resistively loaded pairs, a fourth pair with a swing-limited mirror load, a PMOS decision stage matched to that mirror, an inverter, and a 6-bit trim DAC with a half-LSB cell |
-| tac | current source into a 1 pF MIM from the first ZC edge after ARM to the next STOP edge |
+| comparator | drawn: three resistively loaded pairs, a fourth pair with a swing-limited mirror load, a PMOS decision stage matched to that mirror, an inverter, and a 6-bit trim DAC with a half-LSB cell |
+| tac | current source into a 1 pF MIM from the first ZC edge after ARM to the next STOP edge, drawn |
 | giro_cal | wake-up and successive-approximation trim logic on the 10 MHz calibration clock |
 
 The specification names three resistively loaded stages and an inverter for the comparator. With those, the
@@ -236,6 +283,7 @@ PLOTS = (
     ("noise.png", "SLOW's output noise density with 20 pF at each corner (noise bench, .noise, "
                   "schematic, comparator extracted)."),
     ("comparator_layout.png", "The comparator and its trim DAC as drawn (layout)."),
+    ("tac_layout.png", "The TAC as drawn (layout)."),
     ("giro_cal_layout.png", "The calibration logic as routed by the OpenROAD flow (routed layout)."),
 )
 
@@ -268,6 +316,9 @@ def main(argv=None):
     run = args.run.strip() or default_run(args.build)
     channel_verdict, channel, _ = table(CONFIGURATIONS[0][1], args.build / CONFIGURATIONS[0][0])
     core_verdict, core, checks = table(CONFIGURATIONS[1][1], args.build / CONFIGURATIONS[1][0])
+    tac_verdict, tac, tac_checks = table(CONFIGURATIONS[2][1], args.build / CONFIGURATIONS[2][0])
+    comparison = tac_comparison(args.build)
+    pulses = test_pulse_walk(args.build, args.build / CONFIGURATIONS[0][0] / "spec" / "values.csv")
     model_run, records = model_records(args.records)
     if args.check:
         print(f"datasheet: inputs read, from {run}")
@@ -299,6 +350,25 @@ def main(argv=None):
         + (f" Layout checks: {', '.join(checks)}." if checks else ""),
         "",
         *core,
+        "",
+        "## TAC",
+        "",
+        f"The drawn TAC alone, from the TAC configuration in the same run (SIGNOFF {tac_verdict})."
+        + (f" Layout checks: {', '.join(tac_checks)}." if tac_checks else ""),
+        "",
+        *tac,
+        "",
+        "The tac bench's gain and INL with the bias block, on the TAC's schematic (`make tac-compare`, outside CI) "
+        f"and on its extraction ({run}):",
+        "",
+        *comparison,
+        "",
+        "## Walk with test pulses",
+        "",
+        "Test pulses of 5 to 50 fC on TP after calibration (`make tpwalk`, outside CI, schematic with both drawn "
+        f"blocks extracted), beside the channel bench's walk over detector charges from {run}:",
+        "",
+        *pulses,
         "",
         "## Model records",
         "",

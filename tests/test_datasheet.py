@@ -68,9 +68,28 @@ class KnownAnswers(unittest.TestCase):
         self.assertIn("SIGNOFF OPEN", text)
         self.assertIn("SIGNOFF PASS", text)
 
+    def test_tac_section(self):
+        text = self.write()
+        self.assertIn("## TAC", text)
+        rows = table_rows(text)
+        self.assertEqual(rows["tac_core_inl"][4], "0.055")
+        self.assertEqual(rows["tac_core_inl"][-2], "extracted")
+
+    def test_tac_schematic_against_extraction(self):
+        rows = table_rows(self.write().split("## Walk with test pulses")[0])
+        self.assertEqual(rows["slow_cold"][1:5], ["10.94", "10.87", "0.032", "0.036"])
+        self.assertEqual(rows["fast_hot"][1:5], ["18.81", "18.66", "0.289", "0.272"])
+
+    def test_test_pulse_walk(self):
+        text = self.write()
+        line = next(line for line in text.splitlines() if line.startswith("| tt | 1.24 |"))
+        self.assertEqual([cell.strip() for cell in line.strip("|").split("|")], ["tt", "1.24", "1.31", "yes"])
+        line = next(line for line in text.splitlines() if line.startswith("| fast_hot |  | "))
+        self.assertTrue(line.endswith("| 1.20 | no |"))
+
     def test_model_records(self):
         text = self.write()
-        rows = table_rows(text)
+        rows = table_rows(text.split("## Model records")[1])
         # walk spreads with the smallest charge late at slow_cold and early at fast_hot
         self.assertEqual(rows["tt"][1:], ["1.20", "0.210", "1.5 to 40.5", "1000", "-0.15 to +0.15"])
         self.assertEqual(rows["slow_cold"][1], "3.26")
@@ -159,6 +178,23 @@ class BadInput(unittest.TestCase):
     def test_record_missing_a_corner(self):
         path = self.records / "model_stop_phase.csv"
         path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith("slow_hot")))
+        self.fails()
+
+    def test_missing_tac_schematic_run(self):
+        (self.build / "tac_schematic" / "spec" / "tac" / "slow_hot" / "run.log").unlink()
+        self.fails()
+
+    def test_garbled_tac_figure(self):
+        (self.build / "giro-cross" / "spec" / "tac" / "tt" / "run.log").write_text("inl_pct = 0.05\ngain_mv_ns = x\n")
+        self.fails()
+
+    def test_missing_test_pulse_walk(self):
+        (self.build / "tp_walk_slow_cold" / "spec" / "tp_walk" / "slow_cold" / "post.log").write_text("works = 1\n")
+        self.fails()
+
+    def test_repeated_figure(self):
+        path = self.build / "tp_walk_tt" / "spec" / "tp_walk" / "tt" / "post.log"
+        path.write_text(path.read_text() + "walk_ns = 9.9\n")
         self.fails()
 
     def test_missing_plot(self):
