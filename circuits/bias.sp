@@ -129,7 +129,7 @@ XMbks BK EN VSSA VSSA sg13_lv_nmos w=8u l=0.13u ng=2          ; power-down switc
 XMboff BO EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1       ; holds the output device off in power-down
 XRzf BO BZ VSSA rppd w=1u l=7.7u b=0                           ; 2 kOhm, about 1/gm2
 XCcf BZ VO cap_cmim w=30.5u l=30.5u                            ; 1.4 pF
-XRs_f VO VREF_F VSSA rppd w=2u l=3.2u b=0                     ; RS_F, 450 Ohm
+XRs_f VO VREF_F VSSA rppd w=2u l=2.1u b=0                     ; RS_F, 300 Ohm
 XMrf VREF_F ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 .ends bias
