@@ -211,6 +211,10 @@ def parameters(v_os_mv, lsb_mv, sigma_c_mv, events, points, tac):
     residuals = {"fit_crossing_residual_ns": float(numpy.max(numpy.abs(crossing_residuals))),
                  "fit_slope_residual_pct": float(numpy.max(numpy.abs(slope_residuals))),
                  "fit_delay_residual_ns": float(numpy.max(numpy.abs(delay_residuals)))}
+    # Each charge's misses, run minus fit, show where the fitted forms bend away from the front end.
+    for charge, crossing, delay in zip(charges, crossing_residuals, delay_residuals, strict=True):
+        residuals[f"fit_crossing_residual_{charge:g}fc_ns"] = float(crossing)
+        residuals[f"fit_delay_residual_{charge:g}fc_ns"] = float(delay)
     return values | tac, residuals
 
 
@@ -380,6 +384,9 @@ def write_waveforms(path, wave, starts):
     columns = []
     for charge in WAVEFORM_FC:
         start = starts[FRONTEND_FC.index(charge)]
+        if start + grid[-1] > wave["time"][-1]:
+            raise ModelError(f"the front-end run ends {(wave['time'][-1] - start) * 1e9:.0f} ns after the {charge:g} fC "
+                             f"charge, short of the {grid[-1] * 1e9:.0f} ns that the waveform plot draws")
         columns.append(numpy.interp(start + grid, wave["time"], wave["fast_mv"]))
     with open(path, "w") as stream:
         stream.write("time_ns " + " ".join(f"fast_{charge:g}fc_mv" for charge in WAVEFORM_FC) + "\n")
