@@ -21,3 +21,20 @@ The later attempts were measured first on the comparator alone, with the core be
 - Attempt 5 limited that swing with a resistor between the mirror's output and its gate (20 to 100 kOhm gave 1.40 to 1.55 ns at slow_cold) and gave the decision stage a short-channel sink (1.32 ns at slow_cold). A breakdown of each stage's lag showed the walk in the late high-gain stages (2.5 ns of lag at 5 fC against 1.2 ns at 50 fC).
 - Attempt 6 put a resistive stage ahead of the mirror stage, four stages in all: 0.88, 0.92, 1.19 and 0.83 ns.
 - Attempt 7 ran the decision stage at 30 uA with the same device sizes: 0.63, 0.74, 0.90 and 0.55 ns, and with the wider load switch 0.61, 0.72, 0.83 and 0.54 ns. This is the design that was drawn. The channel bench then gave 1.18 ns of walk at tt and 0.80 ns at slow_hot on the schematic, with the new front end. CI's figures on the extracted core are in the README.
+
+## VREF_F and FAST's return (events bench, the differentiator's share of the pile-up tail)
+
+The target is the share of FAST - VREF_F that VREF_F's own movement leaves at a second event 1.5 us and 2.5 us after a 50 fC event, under 0.03 mV at every corner, and nothing left 5 us after a 500 fC event. We measured it with a pile-up deck kept in the run folder and not committed: the front end with the comparator as its load and the logic's wake sequence through sg13g2_buf_1, as in the model's front-end deck, with a lone 5 fC event at 12.5 us, 50 fC at 16.5 us and 22.5 us, and 5 fC 1.5 us and 2.5 us after them. Two copies of Cd and Rd (kit devices, with a linear 0.2 pF for the comparator) are driven from a copy of SLOW. One returns to a fixed 0.6 V, and the other to a copy of VREF_F. Their difference at the 5 fC arrival, less the same at the lone event, is the share that VREF_F's movement leaves, and it leaves out the charge amplifier's tail and the comparator's own recovery. Every run went through `signoff sim` (schematic, comparator extracted).
+
+| attempt | circuit | share at 1.5 us, tt (mV) | at 2.5 us, tt (mV) | other corners at 1.5 us (mV) |
+|---|---|---|---|---|
+| 0 | 30k/30k rhigh divider with 20 pF (commit d4f4e85) | 1.55 | | |
+| 1 | five-transistor follower at 20 uA loaded by 15 pF, 5 uA divider | 0.226 | 0.00003 | |
+| 2 | two-stage follower, 15 uA output stage, Cc 2.8 pF, 1.74 kOhm in series | -0.058 | -0.0001 | |
+| 3 | output stage 20 uA in weak inversion, Cc 1.4 pF, 1.74 kOhm | +0.030 | +0.0001 | |
+| 4 | as 3 with 450 Ohm | -0.0035 | -0.00003 | slow_cold +0.037, slow_hot +0.009, fast_hot +0.00003 |
+| 5 | as 3 with 300 Ohm (commit b7efc2b) | -0.0068 | -0.00003 | slow_cold +0.0048, slow_hot -0.0122, fast_hot +0.0001 |
+
+Attempt 0's figure is FAST - VREF_F less the fixed-return copy, from the first version of the deck, so it holds the comparator's part too (0.008 mV in attempt 5 at tt). Attempt 1 cut the tail sevenfold, but the follower's 1/gm (3.4 kOhm) is a resistance in series with Rd, and it still lengthened the slow pole from about 120 to 137 ns (see Design failures). A linear model of the network, driven by the deck's SLOW, reproduced attempt 3's +0.030 mV within 0.001 mV and showed the tail at 1.5 us growing with R Cd - L/Rd, where R and L are the return's resistance and inductance. Attempt 2's follower measured 2.2 to 3.2 kOhm and 0.36 mH (an AC current into VREF_F with the differentiator removed), so its inductance overshot. Attempt 3 raised gm2 and the bandwidth, which brought L to 70 uH, and attempts 4 and 5 lowered the series resistor to balance R Cd against L/Rd at the slow corners, where the tail is largest.
+
+After a 500 fC event the share 5 us later is 0.0003 mV at tt (attempt 5, overload version of the deck). In the same run the 5 fC event's ZC came 256 ns early, from the charge amplifier's overload, which is not part of this return.

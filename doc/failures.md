@@ -105,3 +105,19 @@ The channel and typical benches therefore keep the pulse clock. The threshold be
 ## The model bench's fine-step window ended before ZC at slow_cold
 
 The model bench's front-end deck holds its step under 2 ns only in a window after each charge, and the window first ended 350 ns after it, with the bench's step check ending there too. At slow_cold FAST crosses near 373 ns and ZC comes near 380 ns, so `make model` on commit 3d1f9a7 fitted that corner's crossing and delay from steps of 3 to 5.6 ns (read off the front-end table of a `make model` run on a fresh clone of commit 3639bdb), and the check passed. The window now runs to 600 ns, where ARM closes, and the check runs from each charge to 5 ns past that event's own ZC edge. With the window that long, the 22 MHz step-control pair let a 2.01 ns step through at tt, which the check stopped, so the pair now runs at 30 MHz.
+
+## A single-stage VREF_F follower still left a tail
+
+A five-transistor follower at 20 uA with 15 pF on VREF_F put VREF_F's own pole near 50 ns, but FAST - VREF_F kept 0.23 mV 1.5 us after 50 fC at tt (pile-up deck). Its closed-loop output is 1/gm, about 3.4 kOhm, which sits in series with Rd and moved the differentiator's slow pole from about 120 to 137 ns, and the tail at 1.5 us grows by about 0.005 mV for each ns of that shift. The fix was a two-stage follower, whose output is a small resistance and an inductance, with a series resistor that balances the two.
+
+## The stability bench lost its WAKE-high figure
+
+The follower's first loop-gain analyses went in ahead of the charge amplifier's WAKE-high run, whose expressions name their AC plot (ac5), so that run read the follower's plot and found no crossover. The `let` figures of a plot are also gone once a later analysis runs. The follower's analyses now come after the bench's other figures are printed.
+
+## A new capacitor in the bias clashed with the V/R amplifier's
+
+The follower's Miller capacitor was first named `XCc`, the name of the V/R amplifier's compensation capacitor in the same subcircuit, and ngspice stopped with "device already exists". It is `XCcf` now.
+
+## A 450 Ohm series resistor left the VREF_F tail at slow_cold
+
+With 450 Ohm between the follower and VREF_F, the share at 1.5 us after 50 fC was 0.037 mV at slow_cold, over the 0.03 mV budget, while tt gave -0.004 mV. At slow_cold Rd is larger and the front end's tail longer, so the same resistance weighs more. The resistor is 300 Ohm now, which gives +0.005 mV at slow_cold and -0.012 mV at slow_hot.
