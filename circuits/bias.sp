@@ -130,6 +130,7 @@ XMboff BO EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1       ; holds the output
 XRzf BO BZ VSSA rppd w=1u l=7.7u b=0                           ; 2 kOhm, about 1/gm2
 XCcf BZ VO cap_cmim w=30.5u l=30.5u                            ; 1.4 pF
 XRs_f VO VREF_F VSSA rppd w=2u l=2.1u b=0                     ; RS_F, 300 Ohm
+XCf VREF_F VSSA cap_cmim w=36.5u l=36.5u                      ; 2 pF, holds the comparator's kickback
 XMrf VREF_F ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 .ends bias
