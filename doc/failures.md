@@ -121,3 +121,7 @@ The follower's Miller capacitor was first named `XCc`, the name of the V/R ampli
 ## A 450 Ohm series resistor left the VREF_F tail at slow_cold
 
 With 450 Ohm between the follower and VREF_F, the share at 1.5 us after 50 fC was 0.037 mV at slow_cold, over the 0.03 mV budget, while tt gave -0.004 mV. At slow_cold Rd is larger and the front end's tail longer, so the same resistance weighs more. The resistor is 300 Ohm now, which gives +0.005 mV at slow_cold and -0.012 mV at slow_hot.
+
+## The events transient stopped at the comparator's trip
+
+With VREF_F held only by the follower through 300 Ohm and the comparator's own gate, the events bench stopped at tt with "timestep too small" (trouble with node vdda) 4 ns after FAST crossed VREF_F after the 50 fC event at 23 us, as the comparator was about to trip. The old VREF_F had 20 pF on it, and the same deck on the old circuit ran through. A 2 pF MIM on VREF_F now takes the comparator's kickback, and the shortened deck (the events bench up to 23.6 us) runs through. It moved the share of the pile-up tail at tt by less than 0.0001 mV and the follower's phase margin with MUTE high from 87 to 79 degrees.
