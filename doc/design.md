@@ -109,6 +109,24 @@ FAST slopes 0.090 mV/ns at 5 fC at slow_hot, the least of the four corners, so e
 | comparator after 240 mV of overdrive | 0.01 mV |
 | total, against 0.1 mV (1.1 ns) | 0.09 mV |
 
+### VREF_F
+
+FAST's first lobe draws about 1.6 pC through Rd out of VREF_F at 50 fC, and the second lobe returns most of it. Whatever impedance VREF_F shows to that current moves the differentiator's slow pole away from Cd Rd, and the tail that FAST - VREF_F keeps at the next event grows about 0.005 mV for each ns of that shift at tt, more at the slow corners. The old 30k/30k divider with 20 pF left 1.5 mV 1.5 us after 50 fC. A resistance R in the return lengthens the pole by R Cd, and an inductance L shortens it by L / Rd.
+
+VREF_F is now driven by a two-stage follower from a 5 uA rhigh divider (VDIV_F, 5 pF), which carries no signal current. The NMOS pair runs at 5 uA in weak inversion with a PMOS mirror, and a PMOS common-source stage at 20 uA drives the output node VO against a sink mirrored from NB. A 1.4 pF Miller capacitor with 2 kOhm sets a loop crossover of 7 to 13 MHz. Within that bandwidth the follower's output looks like an inductance, L = Cc / (gm1 gm2), and RS_F (300 Ohm of rppd) from VO to VREF_F adds the resistance that balances it. A 2 pF MIM on VREF_F holds the comparator's kickback. The follower's offset (VREF_F is 0.605 V against 0.600 V at the tap at tt) moves FAST and the comparator's reference together, since FAST rests on VREF_F and the MUTE gate shorts FAST to it. In power-down the tail and the sink open their short-channel switches, the output device's gate is pulled to VDDA, and VDIV_F and VREF_F go to VSSA.
+
+The figures below come from a pile-up deck kept in the run folder (attempts on unmet rows, VREF_F section), run through `signoff sim` on commit e1ed095 for tt and b7efc2b for the other corners (schematic, comparator extracted), and from the stability bench on commit e1ed095. The share is the part of FAST - VREF_F at the 5 fC arrival that VREF_F's own movement leaves, against the lone event. The output resistance and inductance at 1 MHz come from an AC current into VREF_F with the differentiator removed, on commit fa1ef92 with 450 Ohm in place of today's 300 Ohm.
+
+| corner | share 1.5 us after 50 fC (mV) | 2.5 us after (mV) | R at 1 MHz with 450 Ohm (kOhm) | L (uH) | phase margin, MUTE low, high (deg) |
+|---|---|---|---|---|---|
+| budget | 0.03 | 0.03 | | | |
+| tt | -0.0068 | -0.00004 | 0.64 | 70 | 93, 79 |
+| slow_cold | +0.0048 | +0.0004 | 0.72 | 103 | |
+| slow_hot | -0.0122 | +0.0001 | 0.77 | 101 | |
+| fast_hot | +0.0001 | +0.00005 | 0.56 | 47 | |
+
+The follower adds 11 uA at tt against the old divider (the deck's VDDA current before the first event, 637.7 against 626.6 uA). After a 500 fC event the share is 0.0003 mV 5 us later at tt.
+
 ### Events during the search
 
 The calibration assumes a quiet input, as the specification has it. A 50 fC event during the search drives about 19 uA through the MUTE gate, about 4 mV at the comparator, which can flip a decision, and a wrong MSB costs up to 32 LSB without raising CAL_ERR. No bench covers this, and the channel has no guard against it. It is a known limit, planned as a later mode (for example a search that repeats a decision whose five samples disagree, or that restarts when FAST leaves VREF_F).
