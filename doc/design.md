@@ -125,6 +125,15 @@ The figures below come from a pile-up deck kept in the run folder (attempts on u
 | slow_hot | -0.0122 | +0.0001 | 0.77 | 101 | |
 | fast_hot | +0.0001 | +0.00005 | 0.56 | 47 | |
 
+The events bench on commit e1ed095 (`signoff sim` at each corner, schematic with the comparator extracted) gave the following, against the starting point above. The quiet level is the bench's, FAST against VREF_F over the 250 ns before the 5 fC event 1.5 us after 50 fC. What remains there at the slow corners is the charge amplifier's discharge, which the fixed-return copy in the pile-up deck carries in full (2.07 mV at the arrival at slow_cold), not VREF_F.
+
+| corner | 1.5 or 2.5 us after 50 fC, worse (ns) | quiet level 1.5 us after (mV) | 2.5 us after (mV) | after two 50 fC (ns) | 5 us after 500 fC (ns) | test pulse (ns) | runs in a window |
+|---|---|---|---|---|---|---|---|
+| tt | -0.40 | +0.114 | +0.013 | -2.42 | -256.4 | +0.013 | failed |
+| slow_cold | -4.61 | +4.97 | +0.157 | -5.04 | -330.8 | -0.042 | failed |
+| slow_hot | -0.37 | +2.12 | +0.054 | -3.55 | -317.7 | -0.034 | failed |
+| fast_hot | -0.36 | +0.068 | +0.031 | -0.40 | -21.9 | +0.054 | met |
+
 The follower adds 11 uA at tt against the old divider (the deck's VDDA current before the first event, 637.7 against 626.6 uA). After a 500 fC event the share is 0.0003 mV 5 us later at tt.
 
 ### Events during the search
