@@ -71,70 +71,43 @@ Xboost_c boost VSSA cap_cmim w=12u l=12u                            ; 0.2 pF, bo
 
 * FEEDBACK TRANSCONDUCTOR
 * R_eff = N / Gm, with Gm set by Xfb_r and N by the output mirrors below (about 3 MOhm at tt).
-* The pair runs at 3 uA a side and 100 kOhm, so it stays linear well past the 180 mV that
-* OUT reaches in range. Xfb_cp takes 2.5 uA off the a side's diode, which leaves 0.5 uA
-* standing there and copies to 20 nA at IN, while the diode still follows the a side's
-* signal up to the pair's limit.
 Xvref_r VREF_CSA vref_quiet VSSA rppd w=0.5u l=960u                 ; 500 kOhm
 Xvref_c vref_quiet VSSA cap_cmim w=26u l=26u
 Xvref_bypass_n VREF_CSA wake_on vref_quiet VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 Xvref_bypass_p VREF_CSA wake_n vref_quiet VDDA sg13_lv_pmos w=2u l=0.13u ng=1
-Xfb_ref_p fb_n pb VDDA VDDA sg13_lv_pmos w=0.6u l=2u ng=2           ; 1 uA
-Xfb_ref fb_n fb_n fb_ref_s VSSA sg13_lv_nmos w=2u l=4u ng=2
+Xfb_ref_p fb_n pb VDDA VDDA sg13_lv_pmos w=0.8u l=2u ng=1           ; 1 uA
+Xfb_ref fb_n fb_n fb_ref_s VSSA sg13_lv_nmos w=1u l=4u ng=1
 Xfb_ref_sw fb_ref_s EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
-Xfb_tail_a fb_sa fb_n fb_tail VSSA sg13_lv_nmos w=8u l=4u ng=8      ; 3 uA each
-Xfb_tail_b fb_sb fb_n fb_tail VSSA sg13_lv_nmos w=8u l=4u ng=8
-Xfb_tail_sw fb_tail EN VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
-Xfb_a fb_da OUT fb_sa VSSA sg13_lv_nmos w=16u l=1u ng=8
-Xfb_b fb_db vref_quiet fb_sb VSSA sg13_lv_nmos w=16u l=1u ng=8
-Xfb_r fb_sa fb_sb VSSA rppd w=0.5u l=192u                           ; 100 kOhm
-Xfb_load_a fb_da fb_da VDDA VDDA sg13_lv_pmos w=6u l=1u ng=4
-Xfb_cp fb_da pb VDDA VDDA sg13_lv_pmos w=2.1u l=2u ng=7               ; 2.5 uA
-Xfb_load_b fb_db fb_db VDDA VDDA sg13_lv_pmos w=4u l=1u ng=8
-
-* STANDING REPLICA
-* A quarter-size copy of the a side at rest sets the sink's gate, so the sink matches the
-* source's standing current and does not follow the signal.
-Xfb_tail_q fb_sq fb_n fb_tail VSSA sg13_lv_nmos w=1u l=4u ng=1
-Xfb_q fb_dq vref_quiet fb_sq VSSA sg13_lv_nmos w=2.67u l=1u ng=1
-Xfb_load_q fb_dq fb_dq VDDA VDDA sg13_lv_pmos w=6u l=1u ng=4
+Xfb_tail_a fb_sa fb_n fb_tail VSSA sg13_lv_nmos w=1u l=4u ng=1      ; 1 uA each
+Xfb_tail_b fb_sb fb_n fb_tail VSSA sg13_lv_nmos w=1u l=4u ng=1
+Xfb_tail_sw fb_tail EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xfb_a fb_da OUT fb_sa VSSA sg13_lv_nmos w=4u l=1u ng=1
+Xfb_b fb_db vref_quiet fb_sb VSSA sg13_lv_nmos w=4u l=1u ng=1
+Xfb_r fb_sa fb_sb VSSA rppd w=0.5u l=57.5u                          ; 30 kOhm
+Xfb_load_a fb_da fb_da VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1
+Xfb_load_b fb_db fb_db VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1
 
 * SCALED OUTPUTS INTO IN
-* The standing current of these mirrors is shot noise at IN, so they carry 20 nA at rest.
+* The standing current of these mirrors is shot noise at IN, so the tails run at 1 uA.
 * The sink mirror is cascoded because a plain weak-inversion NMOS mirror gains 40 % between
 * the diode's drain voltage and IN's.
 Xfb_src_sw fb_src_s enb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
-Xfb_src IN fb_da fb_src_s VDDA sg13_lv_pmos w=2.4u l=12u ng=1
-Xfb_src_d1 VDDA fb_da VDDA VDDA sg13_lv_pmos w=2.4u l=12u ng=1
-Xfb_src_d2 VDDA fb_da VDDA VDDA sg13_lv_pmos w=2.4u l=12u ng=1
-Xfb_src_d3 VDDA fb_da VDDA VDDA sg13_lv_pmos w=2.4u l=12u ng=1
+Xfb_src IN fb_da fb_src_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1       ; N about 50, 20 nA standing
 Xfb_snk_sw fb_snk_s enb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
-Xfb_snk_p fb_nc fb_dq fb_snk_s VDDA sg13_lv_pmos w=2.4u l=12u ng=1
+Xfb_snk_p fb_nc fb_db fb_snk_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
 Xfb_nc fb_nc fb_nc fb_nm VSSA sg13_lv_nmos w=1u l=4u ng=1
 Xfb_nm fb_nm fb_nm VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1
 Xfb_snk_c IN fb_nc fb_snk_d VSSA sg13_lv_nmos w=1u l=4u ng=1
 Xfb_snk fb_snk_d fb_nm VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1
-
-* OVERLOAD PATH
-* The b side's current falls towards zero once OUT is far beyond its range. A tenth of it
-* is compared with 75 nA at ov_c, which falls and switches 0.5 uA from pb into IN.
-Xov_ref ov_g ov_g VDDA VDDA sg13_lv_pmos w=1u l=1u ng=1
-Xov_ref_n ov_g fb_n fb_tail VSSA sg13_lv_nmos w=1u l=4u ng=1
-Xov_det ov_c ov_g OUT VDDA sg13_lv_pmos w=3u l=1u ng=3
-Xov_n ov_c fb_n fb_tail VSSA sg13_lv_nmos w=1u l=24u ng=1
-Xov_inv ov_on ov_c fb_tail VSSA sg13_lv_nmos w=0.3u l=1u ng=1
-Xov_up ov_on pb VDDA VDDA sg13_lv_pmos w=0.3u l=8u ng=1
-Xov_src ov_s pb VDDA VDDA sg13_lv_pmos w=0.4u l=2u ng=1
-Xov_sw IN ov_on ov_s VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1
 
 * WAKE FEEDBACK
 * While WAKE is high, ten more units make the feedback eleven times stronger, so OUT
 * reaches VREF_CSA within a few millivolts before the search and the normal feedback
 * only has the leakage's offset left to settle.
 Xfb_src_wsw fb_srcw_s wake_n VDDA VDDA sg13_lv_pmos w=0.6u l=1u ng=1
-Xfb_src_w IN fb_da fb_srcw_s VDDA sg13_lv_pmos w=4u l=2u ng=1      ; ten units
+Xfb_src_w IN fb_da fb_srcw_s VDDA sg13_lv_pmos w=6u l=12u ng=1      ; ten units
 Xfb_snk_wsw fb_snkw_s wake_n VDDA VDDA sg13_lv_pmos w=0.6u l=1u ng=1
-Xfb_snk_pw fb_nc fb_dq fb_snkw_s VDDA sg13_lv_pmos w=4u l=2u ng=1   ; ten units
+Xfb_snk_pw fb_nc fb_db fb_snkw_s VDDA sg13_lv_pmos w=6u l=12u ng=1   ; ten units
 
 * WAKE PATH
 * The wake diode conducts from OUT into IN only while OUT is above IN. It charges the
