@@ -38,3 +38,10 @@ The target is the share of FAST - VREF_F that VREF_F's own movement leaves at a 
 Attempt 0's figure is FAST - VREF_F less the fixed-return copy, from the first version of the deck, so it holds the comparator's part too (0.008 mV in attempt 5 at tt). Attempt 1 cut the tail sevenfold, but the follower's 1/gm (3.4 kOhm) is a resistance in series with Rd, and it still lengthened the slow pole from about 120 to 137 ns (see Design failures). A linear model of the network, driven by the deck's SLOW, reproduced attempt 3's +0.030 mV within 0.001 mV and showed the tail at 1.5 us growing with R Cd - L/Rd, where R and L are the return's resistance and inductance. Attempt 2's follower measured 2.2 to 3.2 kOhm and 0.36 mH (an AC current into VREF_F with the differentiator removed), so its inductance overshot. Attempt 3 raised gm2 and the bandwidth, which brought L to 70 uH, and attempts 4 and 5 lowered the series resistor to balance R Cd against L/Rd at the slow corners, where the tail is largest.
 
 After a 500 fC event the share 5 us later is 0.0003 mV at tt (attempt 5, overload version of the deck). In the same run the 5 fC event's ZC came 256 ns early, from the charge amplifier's overload, which is not part of this return.
+
+## Pile-up and overload (events bench, own rows)
+
+The starting point and the budget are in the design notes (Event streams). Every figure here is from `signoff sim` of the events bench, schematic with the comparator extracted.
+
+- Attempt 1 drives VREF_F from a two-stage follower through 300 Ohm (VREF_F follower section above). On commit e1ed095 the worse pile-up shift is -0.40, -4.61, -0.37 and -0.36 ns at tt, slow_cold, slow_hot and fast_hot, and after two 50 fC events -2.42, -5.04, -3.55 and -0.40 ns. The 5 fC event after 500 fC is still lost at tt and the slow corners. This is the circuit on main.
+- Attempt 2 gave the charge amplifier a degenerated pair at 3.5 uA a side with its standing current taken off the source diode, a constant 20 nA sink, an overload source that a detector on OUT switches on about 325 mV above VREF_CSA, and the same in four units in the shaper's replica (branch `feedback`, commit 894b3c3). With attempt 1 the events bench gave -0.40 to +1.04 ns of pile-up shift, -2.08 ns after two 50 fC events at slow_cold, and -0.85 to +0.15 ns after the overload at every corner. It was not taken: ENC at tt rose from 850 to 936 e against the 20 e allowed, because the output mirror's ratio fell from about 60 to about 23 and the element's own noise reaches IN less attenuated, and the typical bench stopped with "timestep too small" at 11.55 us at tt. The next attempt keeps the wide linear range with a larger mirror ratio.
