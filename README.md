@@ -13,11 +13,11 @@ giro-cross is the timing channel of an APD readout chip for a time-of-flight PET
 | block | what it is |
 |---|---|
 | bias | constant-gm and V/R currents, references and start-up, gated by EN |
-| csa | boosted folded-cascode charge amplifier, Cf 0.5 pF, wake path switched by WAKE |
+| csa | boosted folded-cascode charge amplifier, Cf 0.5 pF, wake path switched by WAKE, test-pulse input TP through 50 fF |
 | shaper | CR-RC of about 100 ns with pole-zero cancellation, output SLOW |
-| differentiator | Cd 4 pF and Rd 28.7 kOhm to VREF_F, output FAST, shorted while MUTE is high |
+| differentiator | Cd 4 pF and Rd 28.7 kOhm to VREF_F, which a two-stage follower in the bias drives, output FAST, shorted while MUTE is high |
 | comparator | four differential stages, a matched PMOS decision stage, an inverter, a 6-bit trim DAC and a half-LSB cell |
-| tac | V/R current into a 1 pF MIM from the first ZC edge after ARM to the next STOP edge |
+| tac | V/R current into a 1 pF MIM from the first ZC edge after ARM to the next STOP edge, drawn (`layout/tac.py`), source and reference 5:3 in equal units |
 | giro_cal | wake-up and trim logic in SystemVerilog, on the 10 MHz calibration clock |
 
 The specification names three resistively loaded stages and an inverter for the comparator. With that circuit the comparator's delay spread 2.45 ns between 5 and 50 fC at slow_hot, and the threshold followed VDDD at about 9 mV/V through the inverter's trip point. The fourth pair has a mirror load whose swing a resistor limits, and the decision stage trips where that pair balances, so the late stages recover at once and the trip follows VDDD. The design notes give the attempts and their figures.
@@ -60,6 +60,18 @@ The comparator core has zero DRC errors and an LVS match against `circuits/compa
 
 The four planted faults (a TAC hold capacitor typo, a shaper sink width typo, a slip in the logic's CAL_ERR compare and a missing via in the comparator's layout) were each caught in the same run. Every row that is not met and every part not built yet is listed in `signoff/pending`, which CI prints. The TAC's gain spans about 10.9 to 18.7 mV/ns over the corners (tac bench), inside the 30 % window that the channel benches check.
 
+## Test pulse and event streams
+
+| pin | level | function |
+|---|---|---|
+| TP | idles at the test step's height (0.3 V for 15 fC, at most VDDA), either rail in power-down | a fall of dV injects -dV x 50 fF into IN, 20 mV a fC; return by a ramp of at least 5 us outside every ARM window, and hold still from EN's rise to READY |
+
+The events bench runs the whole channel through pile-up (5 fC events 1.5 and 2.5 us after 50 fC, and after two 50 fC events), an overload (5 fC 5 us after 500 fC) and a 15 fC test pulse against a 15 fC detector charge. On the first circuit a 5 fC event after 50 fC fired up to 21.7 ns early at slow_cold and the event after the overload was lost. With the VREF_F follower (events bench on commit e1ed095, schematic with the comparator extracted) the pile-up shift is met at tt, slow_hot and fast_hot (-0.36 to -0.40 ns) and is -4.61 ns at slow_cold, the test pulse lies within 0.054 ns of the detector charge at every corner, and the overload is still lost at three corners. These rows are on the pending list, with the charge amplifier's feedback as the open part (design notes, Event streams). `make tpwalk` measures walk with test pulses at the four corners outside CI.
+
+The TAC is drawn, 185.8 um x 39.8 um, DRC clean and LVS matched (`signoff run signoff/tac.toml` on commit a7cd7e8, SIGNOFF PASS, tac_core INL 0.027 to 0.257 % FS extracted), and every bench that holds it runs on its extraction.
+
+![The TAC as drawn by layout/tac.py](doc/tac_layout.png)
+
 ## Calibration logic
 
 `rtl/giro_cal.sv` wakes the channel and trims the comparator by successive approximation each time EN rises. It runs from the 10 MHz calibration clock through an AND and a latch clock gate, so the clock tree stands still in power-down, and it holds every output at its reset state while EN is low. Each trim bit is decided by a majority of five COMP samples with MUTE high, which holds FAST at VREF_F and lowers the threshold by half an LSB.
@@ -96,7 +108,7 @@ make typical     # the whole channel at tt: wake-up, trim, one -15 fC event
 make test        # everything from source, the measurement tests, then signoff on each configuration
 ```
 
-`make corners` runs every bench at every corner. `make mismatch` runs the threshold bench with 30 samples a corner (table in `doc/mismatch_table.md`: -0.13 to +0.20 mV after calibration over the 120 samples, none outside +-0.5 mV) and the offset bench with 300 samples at each corner (table in `doc/offset_table.md`). `make core` draws the comparator and signs it off, `make crossings` runs each block's shortest bench at the corners that CI does not run (`doc/crossings.md`), and `make datasheet RUN="..."` writes `doc/datasheet.md` and its plots from the last whole signoff run and the records of `make model`, naming the run as RUN gives it. CI took 57 minutes on 8 cores in a fresh clone of commit 3639bdb, 46.6 of them in the channel configuration's spec check and 8.7 in its planted faults. That is more than the 30 minutes that CI aims at; `doc/design.md` gives the time of each bench and why.
+`make corners` runs every bench at every corner. `make tac-core` signs the drawn TAC off, `make tac-compare` runs the tac bench on the TAC's schematic for the datasheet, and `make tpwalk` measures walk with test pulses. `make mismatch` runs the threshold bench with 30 samples a corner (table in `doc/mismatch_table.md`: -0.13 to +0.20 mV after calibration over the 120 samples, none outside +-0.5 mV) and the offset bench with 300 samples at each corner (table in `doc/offset_table.md`). `make core` draws the comparator and signs it off, `make crossings` runs each block's shortest bench at the corners that CI does not run (`doc/crossings.md`), and `make datasheet RUN="..."` writes `doc/datasheet.md` and its plots from the last whole signoff run and the records of `make model`, naming the run as RUN gives it. CI took 57 minutes on 8 cores in a fresh clone of commit 3639bdb, 46.6 of them in the channel configuration's spec check and 8.7 in its planted faults. That is more than the 30 minutes that CI aims at; `doc/design.md` gives the time of each bench and why.
 
 The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys, OpenROAD with OpenSTA and the OpenROAD flow scripts under `$FLOW_HOME`, KLayout's Python module, Python 3 with NumPy and Matplotlib, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff run` judges every bench against the rows of `signoff/giro-cross.limits.toml` at every corner, and the drawn core against `signoff/comparator.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -105,7 +117,7 @@ The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys, OpenRO
 | folder | contents |
 |---|---|
 | `circuits/` | one subcircuit a block: `bias`, `csa`, `shaper`, `differentiator`, `comparator`, `tac`, and `channel` above them |
-| `layout/` | `comparator.py`, the KLayout script that draws the comparator and its trim DAC from the kit's PCells and standard cells, and `picture.py`, which renders `doc/comparator_layout.png` |
+| `layout/` | `comparator.py` and `tac.py`, the KLayout scripts that draw the comparator with its trim DAC and the TAC from the kit's PCells and standard cells with the shared `drawing.py`, and `picture.py`, which renders the layout pictures |
 | `model/` | the real-number model of the channel in SystemVerilog, its bench and the script that writes its long records |
 | `flow/` | the OpenROAD configuration, constraints and script for the calibration logic |
 | `rtl/` | `giro_cal.sv`, the wake-up and trim logic, with its build for d_cosim and its gate-level netlist |
