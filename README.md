@@ -15,7 +15,7 @@ giro-cross is the timing channel of an APD readout chip for a time-of-flight PET
 | bias | constant-gm and V/R currents, references and start-up, gated by EN |
 | csa | boosted folded-cascode charge amplifier, Cf 0.5 pF, wake path switched by WAKE, test-pulse input TP through 50 fF |
 | shaper | CR-RC of about 100 ns with pole-zero cancellation, output SLOW |
-| differentiator | Cd 4 pF and Rd 28.7 kOhm to VREF_F, which a two-stage follower in the bias drives, output FAST, shorted while MUTE is high |
+| differentiator | Cd 4 pF and Rd 28.7 kOhm to VREF_F, output FAST, shorted while MUTE is high |
 | comparator | four differential stages, a matched PMOS decision stage, an inverter, a 6-bit trim DAC and a half-LSB cell |
 | tac | V/R current into a 1 pF MIM from the first ZC edge after ARM to the next STOP edge, drawn (`layout/tac.py`), source and reference 5:3 in equal units |
 | giro_cal | wake-up and trim logic in SystemVerilog, on the 10 MHz calibration clock |
@@ -66,7 +66,7 @@ The four planted faults (a TAC hold capacitor typo, a shaper sink width typo, a 
 |---|---|---|
 | TP | idles at the test step's height (0.3 V for 15 fC, at most VDDA), either rail in power-down | a fall of dV injects -dV x 50 fF into IN, 20 mV a fC; return by a ramp of at least 5 us outside every ARM window, and hold still from EN's rise to READY |
 
-The events bench runs the whole channel through pile-up (5 fC events 1.5 and 2.5 us after 50 fC, and after two 50 fC events), an overload (5 fC 5 us after 500 fC) and a 15 fC test pulse against a 15 fC detector charge. On the first circuit a 5 fC event after 50 fC fired up to 21.7 ns early at slow_cold and the event after the overload was lost. With the VREF_F follower (events bench on commit e1ed095, schematic with the comparator extracted) the pile-up shift is met at tt, slow_hot and fast_hot (-0.36 to -0.40 ns) and is -4.61 ns at slow_cold, the test pulse lies within 0.054 ns of the detector charge at every corner, and the overload is still lost at three corners. These rows are on the pending list, with the charge amplifier's feedback as the open part (design notes, Event streams). `make tpwalk` measures walk with test pulses at the four corners outside CI.
+The events bench runs the whole channel through pile-up (5 fC events 1.5 and 2.5 us after 50 fC, and after two 50 fC events), an overload (5 fC 5 us after 500 fC) and a 15 fC test pulse against a 15 fC detector charge. On the circuit on main a 5 fC event after 50 fC fires up to 21.7 ns early at slow_cold and the event after the overload is lost at three corners (design notes, Event streams). A VREF_F follower met the pile-up shift at tt, slow_hot and fast_hot and left -4.61 ns at slow_cold (events bench on commit e1ed095, schematic with the comparator extracted), and the test pulse lay within 0.054 ns of the detector charge at every corner, but the follower was taken out again until the channel and typical benches' STOP phase moves (attempts on unmet rows). These rows are on the pending list. `make tpwalk` measures walk with test pulses at the four corners outside CI.
 
 The TAC is drawn, 185.8 um x 39.8 um, DRC clean and LVS matched (`signoff run signoff/tac.toml` on commit a7cd7e8, SIGNOFF PASS, tac_core INL 0.027 to 0.257 % FS extracted), and every bench that holds it runs on its extraction.
 
