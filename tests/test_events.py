@@ -15,6 +15,14 @@ ZC_NS = 266.0
 SPACING = 1e-6
 
 
+def add_conversion(wave, stops, start, begin):
+    """The TAC's charge from begin to the next STOP edge at 15 mV/ns, held until ARM closes 600 ns after start."""
+    time = wave["time"]
+    stop = min(t for t in stops if t > begin)
+    ramp = numpy.clip((time - begin) * 1e9 * 15.0e-3, 0, (stop - begin) * 1e9 * 15.0e-3)
+    wave["tac_out"] += numpy.where((time > start + 60e-9) & (time < start + 600e-9), ramp, 0.0)
+
+
 def events_wave(shifts=None, tac_runs=None, lost=(), charges=None, tp_level=0.3):
     """Waveforms of the events bench, one arrival a microsecond in the bench's order. shifts moves a role's ZC
     from 266 ns after its reference, which is the onset for an exponential charge and the midpoint for the
@@ -59,9 +67,7 @@ def events_wave(shifts=None, tac_runs=None, lost=(), charges=None, tp_level=0.3)
         zc_edges += [cross, start + 650e-9]
         begins = [cross] + [cross + 60e-9 * run for run in range(1, tac_runs.get(role, 1))]
         for begin in begins:
-            stop = min(t for t in stops if t > begin)
-            ramp = numpy.clip((time - begin) * 1e9 * 15.0e-3, 0, (stop - begin) * 1e9 * 15.0e-3)
-            wave["tac_out"] += numpy.where((time > start + 60e-9) & (time < start + 600e-9), ramp, 0.0)
+            add_conversion(wave, stops, start, begin)
     wave["arm"] = step(time, sorted(arm_edges))
     wave["zc"] = step(time, sorted(zc_edges))
     return wave
@@ -178,9 +184,7 @@ def tp_walk_wave(pulses):
         wave["fast"][lobe] -= 0.24 * drop * numpy.sin(numpy.pi * (time[lobe] - start) / (cross - start))
         arm_edges += [start + 60e-9, start + 600e-9]
         zc_edges += [cross, start + 650e-9]
-        stop = min(t for t in stops if t > cross)
-        ramp = numpy.clip((time - cross) * 1e9 * 15.0e-3, 0, (stop - cross) * 1e9 * 15.0e-3)
-        wave["tac_out"] += numpy.where((time > start + 60e-9) & (time < start + 600e-9), ramp, 0.0)
+        add_conversion(wave, stops, start, cross)
     wave["arm"] = step(time, sorted(arm_edges))
     wave["zc"] = step(time, sorted(zc_edges))
     return wave

@@ -39,6 +39,8 @@ Attempt 0's figure is FAST - VREF_F less the fixed-return copy, from the first v
 
 After a 500 fC event the share 5 us later is 0.0003 mV at tt (attempt 5, overload version of the deck). In the same run the 5 fC event's ZC came 256 ns early, from the charge amplifier's overload, which is not part of this return.
 
+Attempt 5 was merged and then taken out again (commit f125939), for the reason given under Pile-up and overload below, so the circuit on main keeps the divider of attempt 0.
+
 ## Pile-up and overload (events bench, own rows)
 
 The starting point and the budget are in the design notes (Event streams). Every figure here is from `signoff sim` of the events bench, schematic with the comparator extracted.
