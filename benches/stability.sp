@@ -45,7 +45,9 @@ Cw_slow SLOW 0 10f
 * crossover. The shaper (R_sh beside C_sh) and the boost loop have no single series branch,
 * so a test current is driven beside their gain device and the return ratio is found from
 * that device's transadmittance, measured on a replica held at the same terminal voltages.
-* The replicas must keep the sizes of Xin_a in the shaper and Xboost in the CSA.
+* The VREF_F follower is probed the same way at its feedback device XMba.
+* The replicas must keep the sizes of Xin_a in the shaper, Xboost in the CSA
+* and XMba in the bias.
 Vprobe_csa xcsa.xcf.1 OUT dc 0 ac 0
 Iprobe_csa 0 xcsa.xcf.1 dc 0 ac 0
 Iprobe_sh xsh.d1 xsh.tail dc 0 ac 0
@@ -58,6 +60,11 @@ Xreplica_boost replica_boost_d replica_boost_g replica_boost_s 0 sg13_lv_nmos w=
 Vreplica_boost_d replica_boost_d 0 dc 0
 Vreplica_boost_g replica_boost_g 0 dc 0 ac 0
 Vreplica_boost_s replica_boost_s 0 dc 0
+Iprobe_follower xbias.bd xbias.bt dc 0 ac 0
+Xreplica_follower replica_follower_d replica_follower_g replica_follower_s 0 sg13_lv_nmos w=20u l=1u ng=4
+Vreplica_follower_d replica_follower_d 0 dc 0
+Vreplica_follower_g replica_follower_g 0 dc 0 ac 0
+Vreplica_follower_s replica_follower_s 0 dc 0
 
 .control
 set num_threads=1
@@ -161,5 +168,59 @@ let shaper_pm_deg = $shaper_pm
 print csa_pm_deg
 print boost_pm_deg
 print shaper_pm_deg
+
+* VREF_F FOLLOWER, MUTE LOW
+alter iprobe_csa acmag=0
+alter vwake dc = 0
+op
+let bias_value = v(xbias.bd)
+alter vreplica_follower_d dc = $&bias_value
+let bias_value = v(xbias.vo)
+alter vreplica_follower_g dc = $&bias_value
+let bias_value = v(xbias.bt)
+alter vreplica_follower_s dc = $&bias_value
+alter vreplica_follower_g acmag=1
+alter iprobe_follower acmag=1
+ac dec 40 10k 2g
+let y_device = -i(vreplica_follower_d)
+let z_closed = v(xbias.vo) - v(xbias.bt)
+let loop = -y_device*z_closed/(1 + y_device*z_closed)
+let loop_mag = abs(loop)
+let loop_ph = 180/pi*cph(loop)
+meas ac f_follower when loop_mag=1 cross=last
+meas ac ph_follower find loop_ph at=f_follower
+let follower_pm = 180 - abs(ph_follower - 360*floor(ph_follower/360 + 0.5))
+set follower_pm = "$&follower_pm"
+echo VREF_F follower with MUTE low: crossover $&f_follower Hz, margin $&follower_pm deg
+
+* VREF_F FOLLOWER, MUTE HIGH
+* The MUTE gate then hangs Cd from the low-impedance SLOW on VREF_F, the
+* follower's heaviest load.
+alter vmute dc = $vdd_value
+op
+let bias_value = v(xbias.bd)
+alter vreplica_follower_d dc = $&bias_value
+let bias_value = v(xbias.vo)
+alter vreplica_follower_g dc = $&bias_value
+let bias_value = v(xbias.bt)
+alter vreplica_follower_s dc = $&bias_value
+alter vreplica_follower_g acmag=1
+alter iprobe_follower acmag=1
+ac dec 40 10k 2g
+let y_device = -i(vreplica_follower_d)
+let z_closed = v(xbias.vo) - v(xbias.bt)
+let loop = -y_device*z_closed/(1 + y_device*z_closed)
+let loop_mag = abs(loop)
+let loop_ph = 180/pi*cph(loop)
+meas ac f_follower_mute when loop_mag=1 cross=last
+meas ac ph_follower_mute find loop_ph at=f_follower_mute
+let pm_follower_mute = 180 - abs(ph_follower_mute - 360*floor(ph_follower_mute/360 + 0.5))
+echo VREF_F follower with MUTE high: crossover $&f_follower_mute Hz, margin $&pm_follower_mute deg
+
+let follower_pm_deg = $follower_pm
+if pm_follower_mute < follower_pm_deg
+  let follower_pm_deg = pm_follower_mute
+end
+print follower_pm_deg
 .endc
 .end

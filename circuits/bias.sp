@@ -102,16 +102,34 @@ XMrc VREF_CSA ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1   ; references to V
 XMrs VREF_SH ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * VREF_F
-* Rd returns FAST's current to VREF_F, so VREF_F needs several times Cd to
-* hold the comparator's common mode. Its own 20 uA divider charges the 20 pF
-* before the search and leaves VDIV undisturbed. FAST follows VREF_F through Rd,
-* so the divider's 15 kOhm must let VREF_F recover from a 50 fC event well
-* before the next one, or FAST's quiet level moves with the last charge.
+* Rd returns FAST's current here, about 1.6 pC out and back at 50 fC, and
+* FAST - VREF_F keeps a tail into the next event unless the return leaves the
+* differentiator's slow pole where Cd Rd puts it. A resistance in the return
+* lengthens that pole by R Cd, and the follower's output, inductive within its
+* bandwidth (L = Cc / (gm1 gm2), 50 to 100 uH over the corners), shortens it by
+* L / Rd. RS_F balances the two.
 XMft F2 ENB VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1
 XMfb F0 EN VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=1
-XRf1 F2 VREF_F VSSA rhigh w=2u l=42.6u b=0                   ; 30 kOhm
-XRf2 VREF_F F0 VSSA rhigh w=2u l=42.6u b=0                   ; 30 kOhm
-XCf VREF_F VSSA cap_cmim w=115u l=115u                       ; 20 pF
+XRf1 F2 VDIV_F VSSA rhigh w=1u l=83.5u b=0                   ; 120 kOhm, 5 uA
+XRf2 VDIV_F F0 VSSA rhigh w=1u l=83.5u b=0
+XCfd VDIV_F VSSA cap_cmim w=57.7u l=57.7u                    ; 5 pF, divider noise below 0.5 MHz
+XMrfd VDIV_F ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* VREF_F FOLLOWER
+XMbt BT NB BS VSSA sg13_lv_nmos w=2u l=2u ng=1               ; as M1, 5 uA
+XMbs BS EN VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1          ; power-down switch
+XMba BD VO BT VSSA sg13_lv_nmos w=20u l=1u ng=4              ; weak inversion for gm1
+XMbb BO VDIV_F BT VSSA sg13_lv_nmos w=20u l=1u ng=4
+XMbla BD BD VDDA VDDA sg13_lv_pmos w=2u l=2u ng=1
+XMblb BO BD VDDA VDDA sg13_lv_pmos w=2u l=2u ng=1
+XMbo VO BO VDDA VDDA sg13_lv_pmos w=24u l=0.5u ng=12         ; weak inversion for gm2
+XMbk VO NB BK VSSA sg13_lv_nmos w=8u l=2u ng=4               ; 4x M1, 20 uA
+XMbks BK EN VSSA VSSA sg13_lv_nmos w=8u l=0.13u ng=2         ; power-down switch
+XMboff BO EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1      ; holds the output device off in power-down
+XRzf BO BZ VSSA rppd w=1u l=7.7u b=0                         ; 2 kOhm, about 1/gm2
+XCcf BZ VO cap_cmim w=30.5u l=30.5u                          ; 1.4 pF
+XRs_f VO VREF_F VSSA rppd w=2u l=2.1u b=0                    ; RS_F, 300 Ohm
+XCf VREF_F VSSA cap_cmim w=36.5u l=36.5u                     ; 2 pF, holds the comparator's kickback
 XMrf VREF_F ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 .ends bias

@@ -2,13 +2,13 @@
 
 * TAU_D = 100 NS
 XCd SLOW FAST cap_cmim w=51.6u l=51.6u                       ; 4 pF, so the comparator's nonlinear input moves the crossing little
-XRd FAST VREF_F VSSA rhigh w=0.5u l=9.0u b=0                 ; 28.7 kOhm, with Cd in series with VREF_F's 20 pF
+XRd FAST VREF_F VSSA rhigh w=0.5u l=9.0u b=0                 ; 28.7 kOhm
 
 * MUTE SWITCH
 * The transmission gate is wide, so its resistance is small against Rd and FAST stays at
 * VREF_F while SLOW still settles during the search. The charge that it injects when MUTE
-* falls, a few tenths of a millivolt, decays through Rd and VREF_F's divider within about
-* 1 us, before READY.
+* falls, a few tenths of a millivolt, decays through Rd into the VREF_F follower within a
+* few hundred ns, before READY.
 XMi_p MUTEB MUTE VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 XMi_n MUTEB MUTE VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 XMsw_n FAST MUTE VREF_F VSSA sg13_lv_nmos w=8u l=0.13u ng=2

@@ -6,6 +6,8 @@ These notes describe the channel as it stands in `circuits/` and `rtl/`. Every b
 
 Negative charge from the APD (20 pF, 5 nA leakage) makes the charge amplifier's output OUT rise by Q/0.5 pF. The shaper inverts and shapes it into SLOW, a CR-RC pulse with about 100 ns shaping that falls from VREF_SH. The differentiator turns SLOW into FAST, which swings below VREF_F first and crosses upwards at SLOW's minimum. The comparator raises COMP there, and ZC = ARM and COMP starts the TAC, which the next STOP edge ends.
 
+FAST rests on VREF_F through Rd, and the comparator takes VREF_F as its reference, so the comparator sees the differentiator's own output. Rd returns FAST's current into VREF_F, and VREF_F must take that current without keeping any of it, or FAST - VREF_F carries a tail into the next event. VREF_F is therefore driven by a follower with a low output impedance (see VREF_F below). The MUTE gate shorts FAST to VREF_F, the level that FAST rests on, so the follower's offset moves both comparator inputs together and needs no trim.
+
 | node | quiet level (tt) | at -15 fC |
 |---|---|---|
 | OUT | VREF_CSA, 0.70 V | steps up about 27 mV |
@@ -16,7 +18,7 @@ Negative charge from the APD (20 pF, 5 nA leakage) makes the charge amplifier's 
 
 | block | what it is | current (tt) |
 |---|---|---|
-| bias | Constant-gm beta multiplier on rppd (10 uA outputs to the amplifier and shaper), a V/R source that forces VDDA/6 across 40 kOhm of rppd (10 uA outputs to the comparator and TAC), a start-up that is off once NB rises, a 24-unit rhigh divider for VDIV, VREF_CSA and VREF_SH, and a separate divider with 20 pF for VREF_F | about 40 uA of its own |
+| bias | Constant-gm beta multiplier on rppd (10 uA outputs to the amplifier and shaper), a V/R source that forces VDDA/6 across 40 kOhm of rppd (10 uA outputs to the comparator and TAC), a start-up that is off once NB rises, a 24-unit rhigh divider for VDIV, VREF_CSA and VREF_SH, and for VREF_F a 5 uA rhigh divider with 5 pF, copied by a two-stage follower (5 uA pair, 20 uA output stage) through 300 Ohm of rppd | about 50 uA of its own |
 | csa | PMOS-input folded cascode (2000 um input device with its own cascode, a wide degenerated sink) with a one-transistor cascode booster referred to the sink's source, Cf of 0.5 pF, and a degenerated transconductor whose output is scaled down into IN (R_eff about 3.3 MOhm). WAKE switches in a PMOS diode from OUT to IN. EN low clamps IN to VSSA. | about 390 uA |
 | shaper | Two-stage Miller amplifier with R_s in series with C_pz (2 pF) at the input, C_pz shunted by a five-unit replica of the amplifier's feedback element, and R_sh with C_sh in feedback | about 120 uA |
 | differentiator | Cd of 4 pF from SLOW to FAST and Rd of 28.7 kOhm to VREF_F, and a transmission gate that shorts FAST to VREF_F while MUTE is high | none |
@@ -107,6 +109,33 @@ FAST slopes 0.090 mV/ns at 5 fC at slow_hot, the least of the four corners, so e
 | comparator after 240 mV of overdrive | 0.01 mV |
 | total, against 0.1 mV (1.1 ns) | 0.09 mV |
 
+### VREF_F
+
+FAST's first lobe draws about 1.6 pC through Rd out of VREF_F at 50 fC, and the second lobe returns most of it. Whatever impedance VREF_F shows to that current moves the differentiator's slow pole away from Cd Rd, and the tail that FAST - VREF_F keeps at the next event grows about 0.005 mV for each ns of that shift at tt, more at the slow corners. The old 30k/30k divider with 20 pF left 1.5 mV 1.5 us after 50 fC. A resistance R in the return lengthens the pole by R Cd, and an inductance L shortens it by L / Rd.
+
+VREF_F is now driven by a two-stage follower from a 5 uA rhigh divider (VDIV_F, 5 pF), which carries no signal current. The NMOS pair runs at 5 uA in weak inversion with a PMOS mirror, and a PMOS common-source stage at 20 uA drives the output node VO against a sink mirrored from NB. A 1.4 pF Miller capacitor with 2 kOhm sets a loop crossover of 7 to 13 MHz. Within that bandwidth the follower's output looks like an inductance, L = Cc / (gm1 gm2), and RS_F (300 Ohm of rppd) from VO to VREF_F adds the resistance that balances it. A 2 pF MIM on VREF_F holds the comparator's kickback. The follower's offset (VREF_F is 0.605 V against 0.600 V at the tap at tt) moves FAST and the comparator's reference together, since FAST rests on VREF_F and the MUTE gate shorts FAST to it. In power-down the tail and the sink open their short-channel switches, the output device's gate is pulled to VDDA, and VDIV_F and VREF_F go to VSSA.
+
+The figures below come from a pile-up deck kept in the run folder (attempts on unmet rows, VREF_F section), run through `signoff sim` on commit e1ed095 for tt and b7efc2b for the other corners (schematic, comparator extracted), and from the stability bench on commit e1ed095. The share is the part of FAST - VREF_F at the 5 fC arrival that VREF_F's own movement leaves, against the lone event. The output resistance and inductance at 1 MHz come from an AC current into VREF_F with the differentiator removed, on commit fa1ef92 with 450 Ohm in place of today's 300 Ohm.
+
+| corner | share 1.5 us after 50 fC (mV) | 2.5 us after (mV) | R at 1 MHz with 450 Ohm (kOhm) | L (uH) | phase margin, MUTE low, high (deg) |
+|---|---|---|---|---|---|
+| budget | 0.03 | 0.03 | | | |
+| tt | -0.0068 | -0.00004 | 0.64 | 70 | 93, 79 |
+| slow_cold | +0.0048 | +0.0004 | 0.72 | 103 | |
+| slow_hot | -0.0122 | +0.0001 | 0.77 | 101 | |
+| fast_hot | +0.0001 | +0.00005 | 0.56 | 47 | |
+
+The events bench on commit e1ed095 (`signoff sim` at each corner, schematic with the comparator extracted) gave the following, against the starting point above. The quiet level is the bench's, FAST against VREF_F over the 250 ns before the 5 fC event 1.5 us after 50 fC. What remains there at the slow corners is the charge amplifier's discharge, which the fixed-return copy in the pile-up deck carries in full (2.07 mV at the arrival at slow_cold), not VREF_F.
+
+| corner | 1.5 or 2.5 us after 50 fC, worse (ns) | quiet level 1.5 us after (mV) | 2.5 us after (mV) | after two 50 fC (ns) | 5 us after 500 fC (ns) | test pulse (ns) | runs in a window |
+|---|---|---|---|---|---|---|---|
+| tt | -0.40 | +0.114 | +0.013 | -2.42 | -256.4 | +0.013 | failed |
+| slow_cold | -4.61 | +4.97 | +0.157 | -5.04 | -330.8 | -0.042 | failed |
+| slow_hot | -0.37 | +2.12 | +0.054 | -3.55 | -317.7 | -0.034 | failed |
+| fast_hot | -0.36 | +0.068 | +0.031 | -0.40 | -21.9 | +0.054 | met |
+
+The follower adds 11 uA at tt against the old divider (the deck's VDDA current before the first event, 637.7 against 626.6 uA). After a 500 fC event the share is 0.0003 mV 5 us later at tt.
+
 ### Events during the search
 
 The calibration assumes a quiet input, as the specification has it. A 50 fC event during the search drives about 19 uA through the MUTE gate, about 4 mV at the comparator, which can flip a decision, and a wrong MSB costs up to 32 LSB without raising CAL_ERR. No bench covers this, and the channel has no guard against it. It is a known limit, planned as a later mode (for example a search that repeats a decision whose five samples disagree, or that restarts when FAST leaves VREF_F).
@@ -114,7 +143,7 @@ The calibration assumes a quiet input, as the specification has it. A 50 fC even
 ## Choices that differ from the plan
 
 - The comparator has four differential stages and a decision stage, where the specification names three resistively loaded stages and an inverter. The first three pairs keep their rppd loads. The fourth pair has a PMOS mirror load, whose swing a 50 kOhm rppd limits to about 0.3 V, and a PMOS decision stage matched to that mirror at 30 uA drives the inverter. With three stages into an inverter, the comparator's delay spread 2.45 ns between 5 and 50 fC at slow_hot (review case T3), and the threshold followed VDDD at about 9 mV/V referred to FAST, because the inverter's trip moved against the third stage's output (review case T5). A mirror load alone did not help, and a decision stage behind an unlimited mirror was slower still (attempts 3 and 4 in the walk section of the attempts on unmet rows). Limiting the swing, adding the resistive stage ahead of the mirror and running the decision stage at 30 uA brought the core bench's spread to 0.61, 0.72, 0.83 and 0.54 ns at tt, slow_cold, slow_hot and fast_hot (attempt 7, schematic). CI's run on the extracted core gave 0.55 to 0.73 ns, and 0.008 mV for a 20 mV step of VDDD at slow_hot.
-- The differentiator's Cd is 4 pF, not 1 pF. The comparator's input capacitance is nonlinear, and with 1 pF it took a third of the 5 fC slope and moved FAST's crossing with amplitude. VREF_F therefore needs 20 pF and its own divider. See `doc/failures.md`.
+- The differentiator's Cd is 4 pF, not 1 pF. The comparator's input capacitance is nonlinear, and with 1 pF it took a third of the 5 fC slope and moved FAST's crossing with amplitude. Rd is 28.7 kOhm for 100 ns with it, and the 1.6 pC that FAST's first lobe draws through Rd at 50 fC is returned by the VREF_F follower. See `doc/failures.md`.
 - The comparator's first pair is 50 um^2. `make mismatch` runs the offset bench with 300 mismatch samples at each corner on the merged comparator's extraction (capacitance, 2026-12-22; table in doc/offset_table.md): sigma 0.85 to 0.91 mV and a mean within 0.13 mV of zero. The trim range covers the mean plus and minus 4.5 sigma at every corner, even on the worst sample; the tightest margin is at slow_cold, +4.50 mV against +3.82 mV.
 - The trim's LSB is the DAC unit's current over the first pair's gm in weak inversion, so it grows with temperature: 0.149 mV at slow_cold to 0.198 mV at fast_hot (offset bench in CI, extracted comparator), above the plan's 0.08 to 0.15 mV. Covering 4.5 sigma with six bits at slow_cold forces that. Without noise the half-LSB correction leaves at most half an LSB, about 0.1 mV. CI's threshold bench, with seeded comparator noise, gave -0.13 to +0.20 mV over its 40 samples, so up to one LSB at fast_hot (sample 4). The comparator's noise causes it (see below). The limit is +-0.5 mV.
 - The TAC's gain spans about 10.9 to 18.7 mV/ns over the corners (tac bench, extracted TAC: see The drawn TAC), about -27 % to +24 % of 15 mV/ns rather than +-22 %. A V/R current into a MIM follows both the resistor and the capacitor corners, and these add up to about that spread.

@@ -113,3 +113,23 @@ The model bench's front-end deck holds its step under 2 ns only in a window afte
 ## The hold-capacitor fault no longer reaches the channel's tac bench
 
 `tests/faults/tac_hold_cap_typo.patch` types the hold MIM's length as 2.58u in `circuits/tac.sp`. Once the channel's configuration gives the TAC its layout key, the tac bench simulates the extraction of `build/layout/tac.gds`, and the `[[fault]]` entry in `signoff/giro-cross.toml` has no build step, so the copy keeps the 1 pF drawing: `signoff sim` of the tac bench at tt on a patched copy of commit 1f48d21 gave 14.00 mV/ns and 0.052 % FS, the clean figures, and the entry would no longer catch. `layout/tac.py` reads the MIM's size from the schematic, so with `make layout` after the patch the same run gave 36.97 % FS. The TAC's own configuration plants the slip with `build = "make layout"` against tac_core_inl, which caught it at 28 to 46 % FS. The channel configuration's entry has the same `build = "make layout"` line now.
+
+## A single-stage VREF_F follower still left a tail
+
+A five-transistor follower at 20 uA with 15 pF on VREF_F put VREF_F's own pole near 50 ns, but FAST - VREF_F kept 0.23 mV 1.5 us after 50 fC at tt (pile-up deck). Its closed-loop output is 1/gm, about 3.4 kOhm, which sits in series with Rd and moved the differentiator's slow pole from about 120 to 137 ns, and the tail at 1.5 us grows by about 0.005 mV for each ns of that shift. The fix was a two-stage follower, whose output is a small resistance and an inductance, with a series resistor that balances the two.
+
+## The stability bench lost its WAKE-high figure
+
+The follower's first loop-gain analyses went in ahead of the charge amplifier's WAKE-high run, whose expressions name their AC plot (ac5), so that run read the follower's plot and found no crossover. The `let` figures of a plot are also gone once a later analysis runs. The follower's analyses now come after the bench's other figures are printed.
+
+## A new capacitor in the bias clashed with the V/R amplifier's
+
+The follower's Miller capacitor was first named `XCc`, the name of the V/R amplifier's compensation capacitor in the same subcircuit, and ngspice stopped with "device already exists". It is `XCcf` now.
+
+## A 450 Ohm series resistor left the VREF_F tail at slow_cold
+
+With 450 Ohm between the follower and VREF_F, the share at 1.5 us after 50 fC was 0.037 mV at slow_cold, over the 0.03 mV budget, while tt gave -0.004 mV. At slow_cold Rd is larger and the front end's tail longer, so the same resistance weighs more. The resistor is 300 Ohm now, which gives +0.005 mV at slow_cold and -0.012 mV at slow_hot.
+
+## The events transient stopped at the comparator's trip
+
+With VREF_F held only by the follower through 300 Ohm and the comparator's own gate, the events bench stopped at tt with "timestep too small" (trouble with node vdda) 4 ns after FAST crossed VREF_F after the 50 fC event at 23 us, as the comparator was about to trip. The old VREF_F had 20 pF on it, and the same deck on the old circuit ran through. A 2 pF MIM on VREF_F now takes the comparator's kickback, and the shortened deck (the events bench up to 23.6 us) runs through. It moved the share of the pile-up tail at tt by less than 0.0001 mV and the follower's phase margin with MUTE high from 87 to 79 degrees.
