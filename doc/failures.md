@@ -133,3 +133,7 @@ With 450 Ohm between the follower and VREF_F, the share at 1.5 us after 50 fC wa
 ## The events transient stopped at the comparator's trip
 
 With VREF_F held only by the follower through 300 Ohm and the comparator's own gate, the events bench stopped at tt with "timestep too small" (trouble with node vdda) 4 ns after FAST crossed VREF_F after the 50 fC event at 23 us, as the comparator was about to trip. The old VREF_F had 20 pF on it, and the same deck on the old circuit ran through. A 2 pF MIM on VREF_F now takes the comparator's kickback, and the shortened deck (the events bench up to 23.6 us) runs through. It moved the share of the pile-up tail at tt by less than 0.0001 mV and the follower's phase margin with MUTE high from 87 to 79 degrees.
+
+## The pile-up deck stopped at fast_hot with the 2 pF on VREF_F
+
+After the 2 pF MIM went on VREF_F (commit e1ed095), the pile-up deck in the run folder stopped at fast_hot with "timestep too small" (trouble with node vdda) at 19.34 us, 0.34 us after the 5 fC event that follows 50 fC by 2.5 us, at the comparator's trip. The events bench ran through at all four corners on the same commit, and the cause is not traced yet. The fast_hot share in the VREF_F table is from commit b7efc2b, without the 2 pF.
