@@ -226,15 +226,22 @@ def write_parameters(path, values, comment):
             stream.write(f"{name} {value:.6e}\n")
 
 
-def run_name(corner, bench):
+def tree_name():
+    """The commit that the tree holds, and whether it held uncommitted changes."""
     try:
         commit = subprocess.run(["git", "-C", ROOT, "describe", "--always", "--dirty"], capture_output=True,
                                 text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
-        commit = "outside git"
+        return "a tree outside git"
+    if commit.endswith("-dirty"):
+        return f"commit {commit.removesuffix('-dirty')} with uncommitted changes in the tree"
+    return f"commit {commit} on a clean tree"
+
+
+def run_name(corner, bench):
     today = datetime.date.today().isoformat()
     return [f"Written by benches/model.py from the block runs of signoff sim ... {bench} at corner {corner},",
-            f"{today}, commit {commit}."]
+            f"{today}, {tree_name()}."]
 
 
 # MODEL IN ICARUS

@@ -3,7 +3,6 @@ import datetime
 import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
 
@@ -121,9 +120,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     spread = offset_spread(args.offsets)
-    commit = subprocess.run(["git", "-C", ROOT, "describe", "--always", "--dirty"], capture_output=True,
-                            text=True).stdout.strip() or "outside git"
-    run_label = f"make model {datetime.date.today().isoformat()} {commit}"
+    run_label = f"make model {datetime.date.today().isoformat()} {model.tree_name()}"
     walk_rows, tac_rows, phase_rows, histogram_rows, summary = [], [], [], [], []
     with tempfile.TemporaryDirectory() as folder:
         program = model.compile_model(folder)

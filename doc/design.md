@@ -143,7 +143,7 @@ The calibration assumes a quiet input, as the specification has it. A 50 fC even
 ## Choices that differ from the plan
 
 - The comparator has four differential stages and a decision stage, where the specification names three resistively loaded stages and an inverter. The first three pairs keep their rppd loads. The fourth pair has a PMOS mirror load, whose swing a 50 kOhm rppd limits to about 0.3 V, and a PMOS decision stage matched to that mirror at 30 uA drives the inverter. With three stages into an inverter, the comparator's delay spread 2.45 ns between 5 and 50 fC at slow_hot (review case T3), and the threshold followed VDDD at about 9 mV/V referred to FAST, because the inverter's trip moved against the third stage's output (review case T5). A mirror load alone did not help, and a decision stage behind an unlimited mirror was slower still (attempts 3 and 4 in the walk section of the attempts on unmet rows). Limiting the swing, adding the resistive stage ahead of the mirror and running the decision stage at 30 uA brought the core bench's spread to 0.61, 0.72, 0.83 and 0.54 ns at tt, slow_cold, slow_hot and fast_hot (attempt 7, schematic). CI's run on the extracted core gave 0.55 to 0.73 ns, and 0.008 mV for a 20 mV step of VDDD at slow_hot.
-- The differentiator's Cd is 4 pF, not 1 pF. The comparator's input capacitance is nonlinear, and with 1 pF it took a third of the 5 fC slope and moved FAST's crossing with amplitude. Rd is 28.7 kOhm for 100 ns with it, and the 1.6 pC that FAST's first lobe draws through Rd at 50 fC is returned by the VREF_F follower. See `doc/failures.md`.
+- The differentiator's Cd is 4 pF, not 1 pF. The comparator's input capacitance is nonlinear, and with 1 pF it took a third of the 5 fC slope and moved FAST's crossing with amplitude. Rd is 28.7 kOhm for 100 ns with it, and the 1.6 pC that FAST's first lobe draws through Rd at 50 fC is returned by the VREF_F follower. The design failures give the history (FAST's reference could not absorb the differentiator's current).
 - The comparator's first pair is 50 um^2. `make mismatch` runs the offset bench with 300 mismatch samples at each corner on the merged comparator's extraction (capacitance, 2026-12-22; table in doc/offset_table.md): sigma 0.85 to 0.91 mV and a mean within 0.13 mV of zero. The trim range covers the mean plus and minus 4.5 sigma at every corner, even on the worst sample; the tightest margin is at slow_cold, +4.50 mV against +3.82 mV.
 - The trim's LSB is the DAC unit's current over the first pair's gm in weak inversion, so it grows with temperature: 0.149 mV at slow_cold to 0.198 mV at fast_hot (offset bench in CI, extracted comparator), above the plan's 0.08 to 0.15 mV. Covering 4.5 sigma with six bits at slow_cold forces that. Without noise the half-LSB correction leaves at most half an LSB, about 0.1 mV. CI's threshold bench, with seeded comparator noise, gave -0.13 to +0.20 mV over its 40 samples, so up to one LSB at fast_hot (sample 4). The comparator's noise causes it (see below). The limit is +-0.5 mV.
 - The TAC's gain spans about 10.9 to 18.7 mV/ns over the corners (tac bench, extracted TAC: see The drawn TAC), about -27 % to +24 % of 15 mV/ns rather than +-22 %. A V/R current into a MIM follows both the resistor and the capacitor corners, and these add up to about that spread.
