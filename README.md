@@ -66,7 +66,16 @@ The four planted faults (a TAC hold capacitor typo, a shaper sink width typo, a 
 |---|---|---|
 | TP | idles at the test step's height (0.3 V for 15 fC, at most VDDA), either rail in power-down | a fall of dV injects -dV x 50 fF into IN, 20 mV a fC; return by a ramp of at least 5 us outside every ARM window, and hold still from EN's rise to READY |
 
-The events bench runs the whole channel through pile-up (5 fC events 1.5 and 2.5 us after 50 fC, and after two 50 fC events), an overload (5 fC 5 us after 500 fC) and a 15 fC test pulse against a 15 fC detector charge. On the circuit on main a 5 fC event after 50 fC fires up to 21.7 ns early at slow_cold and the event after the overload is lost at three corners (design notes, Event streams). A VREF_F follower met the pile-up shift at tt, slow_hot and fast_hot and left -4.61 ns at slow_cold (events bench on commit e1ed095, schematic with the comparator extracted), and the test pulse lay within 0.054 ns of the detector charge at every corner, but the follower was taken out again until the channel and typical benches' STOP phase moves (attempts on unmet rows). These rows are on the pending list. `make tpwalk` measures walk with test pulses at the four corners outside CI.
+The events bench runs the whole channel through pile-up (5 fC events 1.5 and 2.5 us after 50 fC, and after two 50 fC events), an overload (5 fC 5 us after 500 fC) and a 15 fC test pulse against a 15 fC detector charge. VREF_F is driven by a follower, which took most of FAST's tail away. The table gives `signoff sim` of the events bench at each corner on commit 7eb10f8 (schematic, comparator and TAC extracted), against limits of +-1 ns and one start per event. The first circuit's figures are in the design notes (Event streams).
+
+| corner | pile-up shift | after two 50 fC | after 500 fC | one start per event | test pulse against detector |
+|---|---|---|---|---|---|
+| tt | -0.41 ns | -2.43 ns | -256 ns | no | -0.002 ns |
+| slow_cold | -4.58 ns | -5.02 ns | -331 ns | no | -0.044 ns |
+| slow_hot | -0.36 ns | -3.54 ns | -318 ns | no | -0.035 ns |
+| fast_hot | -0.36 ns | -0.39 ns | -21.9 ns | yes | +0.051 ns |
+
+The rest of the tail and the overload belong to the charge amplifier's feedback, which takes about 25 us to remove 500 fC. The rows that are missed are on the pending list with the attempts made so far. `make tpwalk` measures walk with test pulses at the four corners outside CI.
 
 The TAC is drawn, 185.8 um x 39.8 um, DRC clean and LVS matched (`signoff run signoff/tac.toml` on commit a7cd7e8, SIGNOFF PASS, tac_core INL 0.027 to 0.257 % FS extracted), and every bench that holds it runs on its extraction.
 

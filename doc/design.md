@@ -134,6 +134,8 @@ The events bench on commit e1ed095 (`signoff sim` at each corner, schematic with
 | slow_hot | -0.37 | +2.12 | +0.054 | -3.55 | -317.7 | -0.034 | failed |
 | fast_hot | -0.36 | +0.068 | +0.031 | -0.40 | -21.9 | +0.054 | met |
 
+The follower moves FAST's crossing about 9 ns later at tt, which put ZC 2 ns ahead of the benches' first STOP edge, 80 ns after the charge, so the follower was taken out once and every bench's STOP burst now starts 85 ns after its charge. On commit 7eb10f8, with the follower and the moved bursts, the events bench gave the same figures to within 0.05 ns (-0.41, -4.58, -0.36 and -0.36 ns of worse pile-up shift, -2.43, -5.02, -3.54 and -0.39 ns after two 50 fC events), and the channel and typical benches met every row at every corner with a walk of 0.98 to 3.32 ns (`signoff sim` at each corner, schematic with the comparator and TAC extracted).
+
 The follower adds 11 uA at tt against the old divider (the deck's VDDA current before the first event, 637.7 against 626.6 uA). After a 500 fC event the share is 0.0003 mV 5 us later at tt.
 
 ### Events during the search
