@@ -104,8 +104,8 @@ Cstep_c STEP_CL 0 1p
 set num_threads=1
 * At fast_hot the comparator hunts on FAST's tail 2.7 us after the 50 fC
 * event, with ARM low, and the run stopped there with "timestep too small".
-* A 1 TOhm shunt on every node lets it through and moves no ZC time by more
-* than 0.1 ns.
+* A 1 TOhm shunt on every node lets it through, with every ZC time within
+* 0.1 ns of runs at a 10 or 5 ns maximum step.
 option rshunt=1e12
 save v(fast) v(vref_f) v(comp) v(zc)
 * The run ends 1.1 us after the last charge, so the datasheet's FAST plot has

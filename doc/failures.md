@@ -137,3 +137,7 @@ With VREF_F held only by the follower through 300 Ohm and the comparator's own g
 ## The pile-up deck stopped at fast_hot with the 2 pF on VREF_F
 
 After the 2 pF MIM went on VREF_F (commit e1ed095), the pile-up deck in the run folder stopped at fast_hot with "timestep too small" (trouble with node vdda) at 19.34 us, 0.34 us after the 5 fC event that follows 50 fC by 2.5 us, at the comparator's trip. The events bench ran through at all four corners on the same commit, and the cause is not traced yet. The fast_hot share in the VREF_F table is from commit b7efc2b, without the 2 pF.
+
+## The model bench stopped at fast_hot with the VREF_F follower
+
+`make model` on commit 0f3e60b stopped at fast_hot with "timestep too small" (trouble with node vdda) at 27.24 us of the front-end deck, 2.74 us after the 50 fC event, with ARM low. FAST's tail was then within 0.05 mV of VREF_F and the comparator was hunting around its trip point, taking steps down to 2.5e-20 s. The same deck on the divider had a larger tail there and ran through. The deck now sets a 1 TOhm shunt on every node (ngspice's rshunt), and runs through. Its five ZC times agree to within 0.1 ns with hand runs of the old deck at a 10 ns and a 5 ns maximum step, which also ran through but with 15 % and 46 % more time points.
