@@ -153,7 +153,7 @@ The calibration assumes a quiet input, as the specification has it. A 50 fC even
 
 ## Real-number model
 
-`model/giro_cross_model.sv` models the channel for the logic's bench and for the walk and TAC records. Its parameters come from block runs at each corner (`benches/model.py`): the comparator's offset v_os and trim LSB from the offset bench's deck, sigma_c from the comparator's .noise, the TAC from twelve conversions of 1.1 to 45.1 ns, and FAST with the comparator as its load from events of 5, 10, 20, 50 and 15 fC with trim at mid-code and the logic's wake sequence, driven through the logic's sg13g2_buf_1 output buffers as in the channel. The fits leave out 15 fC, so the model predicts the main figure. FAST's quiet level is kept as five points against the time since MUTE fell, one before each event of that run. The bench then runs the model with `rtl/giro_cal.sv` in Icarus (wake-up, noiseless search, one -15 fC event) and the whole channel on transistors with the typical bench's stimulus and no noise, ended 10 ns after the STOP edge at 440 ns. The bench stops if the logic's WAKE fall or MUTE rise or fall lies more than 1 ns from the front-end deck's.
+`model/giro_cross_model.sv` models the channel for the logic's bench and for the walk and TAC records. Its parameters come from block runs at each corner (`benches/model.py`): the comparator's offset v_os and trim LSB from the offset bench's deck, sigma_c from the comparator's .noise, the TAC from twelve conversions of 1.1 to 45.1 ns, and FAST with the comparator as its load from events of 5, 10, 20, 50 and 15 fC with trim at mid-code and the logic's wake sequence, driven through the logic's sg13g2_buf_1 output buffers as in the channel. The fits leave out 15 fC, so the model predicts the main figure. FAST's quiet level is kept as five points against the time since MUTE fell, one before each event of that run. The bench then runs the model with `rtl/giro_cal.sv` in Icarus (wake-up, noiseless search, one -15 fC event) and the whole channel on transistors with the typical bench's stimulus and no noise, ended 10 ns after the STOP edge at 445 ns. The bench stops if the logic's WAKE fall or MUTE rise or fall lies more than 1 ns from the front-end deck's.
 
 The ZC time of the model is
 
