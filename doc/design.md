@@ -163,25 +163,25 @@ with the delay timed from FAST crossing the comparator's threshold to ZC. A ZC c
 
 ### Error budget of model_agreement
 
-Figures from `make model` on commit 8afabdb (2026-12-23; its tree held only an uncommitted note in doc/failures.md, so the files name it 8afabdb-dirty), model bench at each corner, with the front-end deck's drive through the logic's buffers and its fine steps up to ARM's close, schematic with the comparator extracted (capacitance). The error is split into FAST's crossing and the comparator's delay, and each into the fit's miss at 15 fC (model against the front-end run's own 15 fC event) and the difference between the front-end run and the whole channel. Both searches ended on the same code at every corner, so the residual code costs nothing here, and the quiet levels agree within 0.0002 mV (under 0.001 ns).
+Figures from `make model` on commit b34e89c (2026-12-23, clean tree), model bench at each corner, with the VREF_F follower, the front-end deck's drive through the logic's buffers and its fine steps up to ARM's close, schematic with the comparator and TAC extracted (capacitance). The error is split into FAST's crossing and the comparator's delay, and each into the fit's miss at 15 fC (model against the front-end run's own 15 fC event) and the difference between the front-end run and the whole channel. Both searches ended on the same code at every corner, so the residual code costs nothing here, and the quiet levels agree within 0.0002 mV (under 0.001 ns).
 
 | corner | zc_error (ns) | model ZC (ns) | channel ZC (ns) | codes | crossing, fit (ns) | crossing, bench (ns) | delay, fit (ns) | delay, bench (ns) | TAC, model and channel (V) |
 |---|---|---|---|---|---|---|---|---|---|
 | limit | 1 | | | | | | | | |
-| tt | 0.30 | 309.12 | 309.42 | 32, 32 | 0.17 | 0.02 | 0.09 | 0.02 | 0.158, 0.154 |
-| slow_cold | 0.57 | 379.84 | 380.41 | 33, 33 | 0.31 | 0.01 | 0.20 | 0.06 | 0.221, 0.215 |
-| slow_hot | 0.29 | 368.45 | 368.74 | 32, 32 | 0.16 | 0.01 | 0.09 | 0.03 | 0.346, 0.343 |
-| fast_hot | 0.23 | 248.74 | 248.98 | 32, 32 | 0.18 | -0.03 | 0.07 | 0.02 | 0.590, 0.587 |
+| tt | 0.21 | 316.95 | 317.16 | 32, 32 | 0.06 | 0.01 | 0.12 | 0.02 | 0.111, 0.109 |
+| slow_cold | 0.34 | 391.75 | 392.09 | 33, 33 | -0.09 | 0.13 | 0.24 | 0.06 | 0.139, 0.136 |
+| slow_hot | 0.28 | 378.67 | 378.94 | 32, 32 | 0.01 | 0.14 | 0.09 | 0.04 | 0.282, 0.279 |
+| fast_hot | 0.19 | 252.75 | 252.94 | 32, 32 | 0.03 | 0.07 | 0.08 | 0.02 | 0.600, 0.598 |
 
-The model is early at every corner, and nearly all of it comes from the fits (the ln fit of the crossing leaves up to 0.22 ns at the fitted charges, and the delay fit up to 0.22 ns). The whole channel's crossing now lies within 0.03 ns of the front-end run's, against 0.13 to 0.19 ns later in `make model` on commit fd7c133, whose front-end deck drove WAKE, MUTE and TRIM from ideal sources and took a 2 ns step throughout. If the two searches end one code apart, a code costs LSB / s15, about 0.72 ns at slow_hot, which the row's margin at that corner (0.71 ns) would just not cover.
+The figures of `make model` on commit 8afabdb, before the follower, were 0.30, 0.57, 0.29 and 0.23 ns. With the follower the crossing's fit misses less (up to 0.09 ns against 0.31 ns at slow_cold), while the whole channel's crossing now lies 0.01 to 0.14 ns after the front-end run's. The model's testbench, its records and the model bench's channel run take STOP's first edge 85 ns after the charge, as every channel bench does, so the TAC voltages agree within 3.3 mV. On commit 8afabdb the model was early at every corner, and nearly all of it came from the fits (the ln fit of the crossing left up to 0.22 ns at the fitted charges, and the delay fit up to 0.22 ns). The whole channel's crossing now lies within 0.03 ns of the front-end run's, against 0.13 to 0.19 ns later in `make model` on commit fd7c133, whose front-end deck drove WAKE, MUTE and TRIM from ideal sources and took a 2 ns step throughout. If the two searches end one code apart, a code costs LSB / s15, about 0.72 ns at slow_hot, which the row's margin at that corner (0.71 ns) would just not cover.
 
 Zeroing w_x leaves zc_error_ns unchanged at -15 fC (309.12 ns at tt, run by hand on the tt parameter file of `make model` on commit 3d1f9a7), because 15 fC is the reference charge of the ln term and lies near the geometric mean of the fitted charges, so t_x0 from a fit without w_x moves by only 0.002 ns. The same change cuts the model's walk at tt from 1.27 to 0.12 ns, so w_x does reach the walk row. The check that 15 fC is predicted is the crossing's fit column above.
 
 ### Model walk and records
 
-`model_walk` runs ten charges from 5 to 50 fC, 4 us apart as in the channel bench, after the model's own noiseless calibration. `signoff sim` of `model_walk` on commit 8afabdb gave 1.21, 3.31, 0.61 and 1.24 ns at tt, slow_cold, slow_hot and fast_hot (1.27, 3.25, 0.61 and 1.18 ns on commit 3d1f9a7, whose fine steps ended before ZC at slow_cold), against 1.49, 3.25, 0.59 and 1.18 ns in CI's run on a fresh clone of commit 0654bd4, with the earlier front-end deck, and 1.24, 3.26, 0.78 and 1.16 ns from the channel bench in that CI run. The long records are in `doc/model_records.md` with their CSV files: the walk with each charge alone 1.35 us after MUTE falls is 1.20, 3.23, 0.56 and 1.24 ns at tt, slow_cold, slow_hot and fast_hot, against 1.24, 3.26, 0.78 and 1.16 ns from the channel bench. The 1000 seeded calibrations a corner, with offsets drawn from the 300-sample spread and the comparator's noise, leave a residual threshold within -0.24 to +0.23 mV, none beyond +-0.5 mV and none at a rail.
+`model_walk` runs ten charges from 5 to 50 fC, 4 us apart as in the channel bench, after the model's own noiseless calibration. `signoff sim` of `model_walk` on commit 8afabdb gave 1.21, 3.31, 0.61 and 1.24 ns at tt, slow_cold, slow_hot and fast_hot (1.27, 3.25, 0.61 and 1.18 ns on commit 3d1f9a7, whose fine steps ended before ZC at slow_cold), against 1.49, 3.25, 0.59 and 1.18 ns in CI's run on a fresh clone of commit 0654bd4, with the earlier front-end deck, and 1.24, 3.26, 0.78 and 1.16 ns from the channel bench in that CI run. The long records are in `doc/model_records.md` with their CSV files: the walk with each charge alone 1.35 us after MUTE falls is 1.20, 3.23, 0.56 and 1.24 ns at tt, slow_cold, slow_hot and fast_hot, against 1.24, 3.26, 0.78 and 1.16 ns from the channel bench. The 1000 seeded calibrations a corner, with offsets drawn from the 300-sample spread and the comparator's noise, leave a residual threshold within -0.24 to +0.23 mV, none beyond +-0.5 mV and none at a rail. With the VREF_F follower, `make model` on commit b34e89c gives a walk record of 1.46, 3.22, 1.04 and 1.24 ns, against 1.49, 3.32, 0.98 and 1.26 ns from the channel bench (`signoff sim` at each corner on commit 7eb10f8, schematic with the comparator and TAC extracted), `model_walk` gave 1.47 ns at tt on commit 7eb10f8, and the seeded calibrations leave -0.24 to +0.23 mV.
 
-In the walk plot the channel bench's 10 and 20 fC events at slow_cold sit about 0.6 and 0.75 ns above the model's line, while 5 and 50 fC agree. The cause is the fits' forms, not the quiet level or the earlier event's tail. We reran `model_walk` at slow_cold on commit 973ba46 (schematic, comparator extracted) and took each charge's miss, run minus fit, from its front-end run. FAST's own crossing misses the line in ln Q by -0.22, +0.20, +0.22 and -0.19 ns at 5, 10, 20 and 50 fC, and the comparator's delay misses d_0 + d_1/s by -0.09, +0.15, +0.16 and -0.21 ns. Both bow the same way, so against the 50 fC event the model reads 0.75 ns early at 10 fC, 0.78 ns at 20 fC and 0.09 ns at 5 fC, as the plot shows. The quiet levels before the channel bench's events (-0.011 to +0.031 mV) against the model record's single level move those points by under 0.05 ns, and the front-end run measures each crossing against its own quiet level, so an earlier event's tail does not enter the fits. The model bench now prints each charge's two misses (`fit_crossing_residual_10fc_ns` and the like), so every `make model` shows them.
+In the walk plot the channel bench's 10 and 20 fC events at slow_cold sit about 0.6 and 0.75 ns above the model's line, while 5 and 50 fC agree. The cause is the fits' forms, not the quiet level or the earlier event's tail. We reran `model_walk` at slow_cold on commit 973ba46 (schematic, comparator extracted) and took each charge's miss, run minus fit, from its front-end run. FAST's own crossing misses the line in ln Q by -0.22, +0.20, +0.22 and -0.19 ns at 5, 10, 20 and 50 fC, and the comparator's delay misses d_0 + d_1/s by -0.09, +0.15, +0.16 and -0.21 ns. Both bow the same way, so against the 50 fC event the model reads 0.75 ns early at 10 fC, 0.78 ns at 20 fC and 0.09 ns at 5 fC, as the plot shows. The quiet levels before the channel bench's events (-0.011 to +0.031 mV) against the model record's single level move those points by under 0.05 ns, and the front-end run measures each crossing against its own quiet level, so an earlier event's tail does not enter the fits. The model bench now prints each charge's two misses (`fit_crossing_residual_10fc_ns` and the like), so every `make model` shows them. With the follower the gap is smaller. Against the 50 fC event, the channel bench at slow_cold on commit 7eb10f8 lies 0.10, 0.34 and 0.42 ns above the walk record of `make model` on commit b34e89c at 5, 10 and 20 fC, because the crossing's misses at the fitted charges fell to under 0.06 ns there. What is left is mostly the delay fit's bow (+0.17 ns at 10 and 20 fC, -0.24 ns at 50 fC).
 
 The planted circuit fault for this row is the shaper's output sink drawn tenfold narrow. SLOW then slews on large charges, and `model_walk` on a patched copy gave 66.2 ns at tt and 27.5 ns at fast_hot in CI's run of commit 0654bd4, and 67.1 ns at tt on commit 3d1f9a7, against the 4 ns limit.
 
