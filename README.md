@@ -75,7 +75,7 @@ The events bench runs the whole channel through pile-up (5 fC events 1.5 and 2.5
 | slow_hot | -0.36 ns | -3.54 ns | -318 ns | no | -0.035 ns |
 | fast_hot | -0.36 ns | -0.39 ns | -21.9 ns | yes | +0.051 ns |
 
-The rest of the tail and the overload belong to the charge amplifier's feedback, which takes about 25 us to remove 500 fC. The rows that are missed are on the pending list with the attempts made so far. `make tpwalk` measures walk with test pulses at the four corners outside CI.
+The rest of the tail and the overload belong to the charge amplifier's feedback, which takes about 25 us to remove 500 fC. A class-AB feedback with an overload path (attempt 3, branch feedback3, not on main) met every event row at tt, slow_cold and fast_hot and missed two at slow_hot, but two front-end benches found no operating point with it at slow_cold. The rows that are missed are on the pending list with the attempts made so far. `make tpwalk` measures walk with test pulses at the four corners outside CI.
 
 The TAC is drawn, 185.8 um x 39.8 um, DRC clean and LVS matched (`signoff run signoff/tac.toml` on commit a7cd7e8, SIGNOFF PASS, tac_core INL 0.027 to 0.257 % FS extracted), and every bench that holds it runs on its extraction.
 

@@ -47,3 +47,48 @@ The starting point and the budget are in the design notes (Event streams). Every
 
 - Attempt 1 drives VREF_F from a two-stage follower through 300 Ohm (VREF_F follower section above). On commit e1ed095 the worse pile-up shift is -0.40, -4.61, -0.37 and -0.36 ns at tt, slow_cold, slow_hot and fast_hot, and after two 50 fC events -2.42, -5.04, -3.55 and -0.40 ns. The 5 fC event after 500 fC is still lost at tt and the slow corners. It was merged and then taken out again: it moves FAST's crossing about 9 ns later at tt, which put ZC 2 ns ahead of a STOP edge in the channel and typical benches, and their TAC-rate check failed at tt in the fresh-clone CI run of commit d4dbf3a (9.8 mV/ns read over a 2 ns conversion). The benches' STOP bursts now start 85 ns after each charge instead of 80 ns, which leaves at least 7 ns from ZC to the next edge at every corner, and the follower is back on main.
 - Attempt 2 gave the charge amplifier a degenerated pair at 3.5 uA a side with its standing current taken off the source diode, a constant 20 nA sink, an overload source that a detector on OUT switches on about 325 mV above VREF_CSA, and the same in four units in the shaper's replica (commit 894b3c3, merged and then reverted in ca540ac). With attempt 1 the events bench gave -0.40 to +1.04 ns of pile-up shift, -2.08 ns after two 50 fC events at slow_cold, and -0.85 to +0.15 ns after the overload at every corner. It was not taken: ENC at tt rose from 850 to 936 e against the 20 e allowed, because the output mirror's ratio fell from about 60 to about 23 and the element's own noise reaches IN less attenuated, and the typical bench stopped with "timestep too small" at 11.55 us at tt. The next attempt keeps the wide linear range with a larger mirror ratio.
+- Attempt 3 keeps the class-AB element of attempt 2, its overload path and its replica, and cuts the element's noise at IN (commit c703bee). We first ran .noise on the noise bench's netlist at tt and slow_cold and summed each device's share at SLOW (our own deck in the run folder, with the noise bench's peak per electron). Most of attempt 2's rise came from noise that reaches IN through the a side alone, so no common-mode path cancels it: the two-unit reference on 0.6 by 2 um fingers, copied 4:1 into the tails, the subtraction and tail units, and the three-device sink chain, each once in the amplifier and once more in the replica. The changes are listed below.
+  - The reference is eight units, copied 10:8 into the tails, on 0.6 by 4 um PMOS and 2 by 8 um NMOS fingers, with wider enable switches.
+  - The tails are ten units and the subtraction nine, on a ten-finger pair and 75 kOhm, and the output units are 1.8 um in place of 2.4 um. N rises from about 23 to 32 at about the same R_eff (3.35 MOhm at tt), and the standing current falls to about 15 nA.
+  - The sink's copy runs at ten units and the sink takes a tenth of it.
+
+  The summed device shares at tt, in electrons, were as follows. The kit's PSP model adds the induced gate noise without its correlation, so the shares do not add up to the total.
+
+  | element | main | attempt 2 | attempt 3 |
+  |---|---|---|---|
+  | feedback element in the charge amplifier | 334 | 459 | 291 |
+  | replica in the shaper | 178 | 318 | 182 |
+
+  The DC sweep of the element at tt (OUT forced against VREF_CSA, IN held) gives 3.35 MOhm, with the incremental current 95.3 % of the linear figure at +180 mV and 92.7 % at +270 mV (attempt 2: 95.4 % and 93.2 %). The benches gave the following (`signoff sim`, schematic with the comparator extracted, main measured on commit 7eb10f8 in the same way).
+
+  | bench | row | corner | main | attempt 3 |
+  |---|---|---|---|---|
+  | noise | ENC (e) | tt | 851.6 | 833.9 |
+  | noise | ENC (e) | slow_cold | 770.3 | 765.9 |
+  | typical | works, active power (mW) | tt | | 1, 1.108 |
+  | events | pileup_shift, pileup_double, overload_shift (ns) | tt | | +0.06, -0.01, +0.13 |
+  | events | events_works, tp_error (ns) | tt | | 1, -0.006 |
+  | events | pileup_shift, pileup_double, overload_shift (ns) | slow_cold | | stopped at 33.39 us |
+  | events | pileup_shift, pileup_double, overload_shift (ns) | slow_hot | | +2.24, +1.95, +0.09 |
+  | events | events_works, tp_error (ns) | slow_hot | | 1, -0.048 |
+  | events | pileup_shift, pileup_double, overload_shift (ns) | fast_hot | | -0.22, -0.25, +0.21 |
+  | events | events_works, tp_error (ns) | fast_hot | | 1, +0.064 |
+  | channel | function, walk (ns) | tt | | 1, 1.57 |
+
+  At slow_cold the events bench stopped at the comparator's trip for the 5 fC event after two 50 fC events (failures, "The events bench stopped at slow_cold with the third feedback attempt"). Read with the bench's own measuring code from the waves written up to the stop, the 5 fC events 1.5 us and 2.5 us after 50 fC moved by -0.27 and -0.02 ns, against -1.61 ns for attempt 2. That is not a bench figure, and the double-event and overload rows are not measured there.
+
+  Attempt 3 meets the ENC limit at tt and slow_cold with margin, runs the typical bench through at tt within the power limit, and meets every event row at tt and fast_hot. It misses at slow_hot, where the 5 fC event 1.5 us after 50 fC comes 2.24 ns late and the one after two 50 fC events 1.95 ns late, while the 2.5 us and overload rows are met. FAST's quiet level before those two events is +1.87 and +1.92 mV, against -0.03 mV before the event 2.5 us after 50 fC, and its cause at slow_hot is not traced yet. The noise bench was not run at slow_hot and fast_hot, and the typical and channel benches only at tt.
+
+  Further runs of attempt 3 were made with main merged in and the events bench given a 1 TOhm shunt on every node (commit cfa86ed on branch feedback3, `signoff sim`, schematic with the comparator and TAC extracted).
+
+  | bench | corner | figures |
+  |---|---|---|
+  | events | slow_cold | ran through, -0.27, -0.21 and +0.23 ns, events_works 1, tp_error -0.076 ns |
+  | typical | slow_cold, slow_hot, fast_hot | works at each, 0.767, 0.966 and 1.563 mW |
+  | channel | slow_cold, slow_hot, fast_hot | met, walk 3.13, 0.96 and 1.28 ns |
+  | noise | slow_hot, fast_hot | ENC 890.7 and 886.0 e |
+  | frontend, stability | tt, slow_hot, fast_hot | met, margins 145 mV and more, phase margins 81 deg and more |
+  | frontend, stability | slow_cold | no operating point (gmin and source stepping failed), rows not measured |
+  | startup | all four | met, 0.26 to 0.73 us |
+
+  With the events bench at slow_cold run through, every event row is met at tt, slow_cold and fast_hot, and only slow_hot misses (+2.24 and +1.95 ns). Attempt 3 is not taken, because the frontend and stability benches, which hold locked rows, find no operating point at slow_cold, and the model bench, the powerdown bench and the events bench at the other corners with the shunt were not run on it. Main keeps the charge amplifier of attempt 1. The three attempts are recorded, and the rows stay on the pending list with attempt 3's figures as the best.

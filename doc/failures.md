@@ -138,6 +138,22 @@ With VREF_F held only by the follower through 300 Ohm and the comparator's own g
 
 After the 2 pF MIM went on VREF_F (commit e1ed095), the pile-up deck in the run folder stopped at fast_hot with "timestep too small" (trouble with node vdda) at 19.34 us, 0.34 us after the 5 fC event that follows 50 fC by 2.5 us, at the comparator's trip. The events bench ran through at all four corners on the same commit, and the cause is not traced yet. The fast_hot share in the VREF_F table is from commit b7efc2b, without the 2 pF.
 
+## A filtered sink gate starved the wake-up
+
+The first cut of the third feedback attempt (commit 7a75c26) put the constant sink's gate behind 2 MOhm and 1 pF, bypassed while WAKE is high, to keep the sink copy's noise off IN. The diode that drives that node carries only the sink's standing current, about 20 nA, so the filter's capacitor and the ten wake units' gates charged at about 15 mV/us. The wake sink never reached its strength, OUT ended the wake-up about 200 mV below VREF_CSA and crept back over the next 20 us, and the events bench at tt gave -2.6 to -2.9 ns for every 5 fC event against the lone one, with events_works 0. The filter was taken out. The sink's copy now runs at ten units with the sink taking a tenth, which keeps most of the filter's noise gain and leaves the diode node fast.
+
+## A wide diode against narrow sinks
+
+The ten-unit sink copy was first drawn as one 10 um finger against the 1 um sink. In the .noise deck's operating point at slow_cold the sink carried 1.9 nA where the copy gave 8.3 nA per unit, because the narrow device's threshold is higher. Every ratio in the element and in the replica is now made of fingers of one width (the copy's diodes with ten 1 um fingers, the shaper's sink with four), and the sink's copy switch is ten times the source's, so both drop the same voltage.
+
+## The typical bench stopped at a clock edge at 11.55 us
+
+Attempt 2 of the feedback, and attempt 3 on commit b17992c, stopped the typical bench at tt with "timestep too small" at 11.55 us, a rising edge of the calibration clock 50 ns after the series noise source starts. On commit c703bee, whose only circuit change is a wider tail switch in the element and its replica (1 um to 4 um, for the ten-unit tails), the typical bench runs through at tt. The cause inside ngspice was not traced, so the typical bench must be watched for it.
+
+## The events bench stopped at slow_cold with the third feedback attempt
+
+On commit b17992c the events bench at slow_cold stopped at 3.19 us, during the wake-up, with "timestep too small" (trouble with node vdda). At that moment OUT was near VDDA and the replica's overload detector in the shaper was switching, with mid about 70 mV above VDDA. The wider tail switch of commit c703bee lets a copy of the deck run past that point, but the bench then stopped at 33.39 us, just after FAST crossed VREF_F for the 5 fC event after two 50 fC events, as the comparator was about to trip. This is the same place as the stop described under "The events transient stopped at the comparator's trip". The cause is not found, so the double-event and overload rows at slow_cold are not measured for attempt 3. With a 1 TOhm shunt on every node (ngspice's rshunt, as in the model bench's front-end deck), the events bench at slow_cold ran through on commit cfa86ed of branch feedback3. That shunt is not on main, whose events bench runs through at every corner without it.
+
 ## The model bench stopped at fast_hot with the VREF_F follower
 
 `make model` on commit 0f3e60b stopped at fast_hot with "timestep too small" (trouble with node vdda) at 27.24 us of the front-end deck, 2.74 us after the 50 fC event, with ARM low. FAST's tail was then within 0.05 mV of VREF_F and the comparator was hunting around its trip point, taking steps down to 2.5e-20 s. The same deck on the divider had a larger tail there and ran through. The deck now sets a 1 TOhm shunt on every node (ngspice's rshunt), and runs through. Its five ZC times agree to within 0.1 ns with hand runs of the old deck at a 10 ns and a 5 ns maximum step, which also ran through but with 15 % and 46 % more time points.
