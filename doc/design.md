@@ -20,7 +20,7 @@ FAST rests on VREF_F through Rd, and the comparator takes VREF_F as its referenc
 |---|---|---|
 | bias | Constant-gm beta multiplier on rppd (10 uA outputs to the amplifier and shaper), a V/R source that forces VDDA/6 across 40 kOhm of rppd (10 uA outputs to the comparator and TAC), a start-up that is off once NB rises, a 24-unit rhigh divider for VDIV, VREF_CSA and VREF_SH, and for VREF_F a 5 uA rhigh divider with 5 pF, copied by a two-stage follower (5 uA pair, 20 uA output stage) through 300 Ohm of rppd | about 50 uA of its own |
 | csa | PMOS-input folded cascode (2000 um input device with its own cascode, a wide degenerated sink) with a one-transistor cascode booster referred to the sink's source, Cf of 0.5 pF, and a degenerated transconductor whose output is scaled down into IN (R_eff about 3.3 MOhm). WAKE switches in a PMOS diode from OUT to IN. EN low clamps IN to VSSA. | about 390 uA |
-| shaper | Two-stage Miller amplifier with R_s in series with C_pz (2 pF) at the input, C_pz shunted by a five-unit replica of the amplifier's feedback element, and R_sh with C_sh in feedback | about 120 uA |
+| shaper | Two-stage Miller amplifier with R_s in series with C_pz (2 pF) at the input, C_pz shunted by a four-unit replica of the amplifier's feedback element, and R_sh with C_sh in feedback | about 120 uA |
 | differentiator | Cd of 4 pF from SLOW to FAST and Rd of 28.7 kOhm to VREF_F, and a transmission gate that shorts FAST to VREF_F while MUTE is high | none |
 | comparator | Three NMOS pairs with rppd loads, a fourth pair with a PMOS mirror load whose swing a 50 kOhm rppd limits, a PMOS decision stage matched to that mirror at 30 uA, an inverter and kit AND gates for COMP and ZC. A 6-bit DAC of 63 repeated units steers current between the first stage's loads, and a half-LSB unit is on while MUTE is high. | about 240 uA |
 | tac | Cascoded PMOS source of about 15 uA from the V/R current, steered by two PMOS switches into a 1 pF MIM, with kit flops for the start and stop latches | about 25 uA |
