@@ -86,11 +86,12 @@ test: rtl layout
 # RUN names the whole signoff run under build/signoff, for example
 # make datasheet RUN="CI's run on a fresh clone of commit 1a2b3c4 (2026-12-22)".
 # Without it the run is named by its report's time and the last commit before
-# it. The inputs are read before any plot is redrawn.
+# it. SIDE_RUN names where make tpwalk and make tac-compare ran, when that was
+# not the same build folder. The inputs are read before any plot is redrawn.
 datasheet:
-	python3 doc/datasheet.py --check --run "$(RUN)"
+	python3 doc/datasheet.py --check --run "$(RUN)" --side-run "$(SIDE_RUN)"
 	python3 doc/plots.py
-	python3 doc/datasheet.py --run "$(RUN)"
+	python3 doc/datasheet.py --run "$(RUN)" --side-run "$(SIDE_RUN)"
 
 clean:
 	rm -rf build

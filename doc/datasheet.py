@@ -308,12 +308,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Writes doc/datasheet.md from the last whole signoff run and make model's records.")
     parser.add_argument("--run", default="", help="the whole signoff run, as the datasheet names it; by default "
                                                   "named from its report's time and the commit")
+    parser.add_argument("--side-run", default="", help="where make tpwalk and make tac-compare ran, as the datasheet "
+                                                       "names them; by default the same build folder")
     parser.add_argument("--check", action="store_true", help="read every input and write nothing")
     parser.add_argument("--build", type=pathlib.Path, default=ROOT / "build" / "signoff")
     parser.add_argument("--records", type=pathlib.Path, default=ROOT / "doc")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc" / "datasheet.md")
     args = parser.parse_args(argv)
     run = args.run.strip() or default_run(args.build)
+    side_run = args.side_run.strip() or "in the same build folder"
     channel_verdict, channel, _ = table(CONFIGURATIONS[0][1], args.build / CONFIGURATIONS[0][0])
     core_verdict, core, checks = table(CONFIGURATIONS[1][1], args.build / CONFIGURATIONS[1][0])
     tac_verdict, tac, tac_checks = table(CONFIGURATIONS[2][1], args.build / CONFIGURATIONS[2][0])
@@ -358,15 +361,16 @@ def main(argv=None):
         "",
         *tac,
         "",
-        "The tac bench's gain and INL with the bias block, on the TAC's schematic (`make tac-compare`, outside CI) "
+        f"The tac bench's gain and INL with the bias block, on the TAC's schematic (`make tac-compare` {side_run}, "
+        "outside CI) "
         f"and on its extraction ({run}):",
         "",
         *comparison,
         "",
         "## Walk with test pulses",
         "",
-        "Test pulses of 5 to 50 fC on TP after calibration (`make tpwalk`, outside CI, schematic with both drawn "
-        f"blocks extracted), beside the channel bench's walk over detector charges from {run}:",
+        f"Test pulses of 5 to 50 fC on TP after calibration (`make tpwalk` {side_run}, outside CI, schematic with "
+        f"both drawn blocks extracted), beside the channel bench's walk over detector charges from {run}:",
         "",
         *pulses,
         "",
