@@ -45,7 +45,7 @@ Attempt 5 was merged, taken out again in commit f125939 for the reason given und
 
 The starting point and the budget are in the design notes (Event streams). Every figure here is from `signoff sim` of the events bench, schematic with the comparator extracted.
 
-- Attempt 1 drives VREF_F from a two-stage follower through 300 Ohm (VREF_F follower section above). On commit e1ed095 the worse pile-up shift is -0.40, -4.61, -0.37 and -0.36 ns at tt, slow_cold, slow_hot and fast_hot, and after two 50 fC events -2.42, -5.04, -3.55 and -0.40 ns. The 5 fC event after 500 fC is still lost at tt and the slow corners. It was merged and then taken out again: it moves FAST's crossing about 9 ns later at tt, which put ZC 2 ns ahead of a STOP edge in the channel and typical benches, and their TAC-rate check failed at tt in the fresh-clone CI run of commit d4dbf3a (9.8 mV/ns read over a 2 ns conversion). The benches' STOP bursts now start 85 ns after each charge instead of 80 ns, which leaves at least 7 ns from ZC to the next edge at every corner, and the follower is back on main.
+- Attempt 1 drives VREF_F from a two-stage follower through 300 Ohm (VREF_F follower section above). On commit e1ed095 the worse pile-up shift is -0.40, -4.61, -0.37 and -0.36 ns at tt, slow_cold, slow_hot and fast_hot, and after two 50 fC events -2.42, -5.04, -3.55 and -0.40 ns. The 5 fC event after 500 fC is still lost at tt and the slow corners. It was merged and then taken out again: it moves FAST's crossing about 9 ns later at tt, which put ZC 2 ns ahead of a STOP edge in the channel and typical benches, and their TAC-rate check failed at tt in the fresh-clone CI run of commit d4dbf3a (9.8 mV/ns read over a 2 ns conversion). The benches' STOP bursts now start 85 ns after each charge instead of 80 ns, which left at least 6 ns from ZC to the next edge in the channel and typical benches at every corner (`signoff sim` on commit 7eb10f8), and the follower is back on main.
 - Attempt 2 gave the charge amplifier a degenerated pair at 3.5 uA a side with its standing current taken off the source diode, a constant 20 nA sink, an overload source that a detector on OUT switches on about 325 mV above VREF_CSA, and the same in four units in the shaper's replica (commit 894b3c3, merged and then reverted in ca540ac). With attempt 1 the events bench gave -0.40 to +1.04 ns of pile-up shift, -2.08 ns after two 50 fC events at slow_cold, and -0.85 to +0.15 ns after the overload at every corner. It was not taken: ENC at tt rose from 850 to 936 e against the 20 e allowed, because the output mirror's ratio fell from about 60 to about 23 and the element's own noise reaches IN less attenuated, and the typical bench stopped with "timestep too small" at 11.55 us at tt. The next attempt keeps the wide linear range with a larger mirror ratio.
 - Attempt 3 keeps the class-AB element of attempt 2, its overload path and its replica, and cuts the element's noise at IN (commit c703bee). We first ran .noise on the noise bench's netlist at tt and slow_cold and summed each device's share at SLOW (our own deck in the run folder, with the noise bench's peak per electron). Most of attempt 2's rise came from noise that reaches IN through the a side alone, so no common-mode path cancels it: the two-unit reference on 0.6 by 2 um fingers, copied 4:1 into the tails, the subtraction and tail units, and the three-device sink chain, each once in the amplifier and once more in the replica. The changes are listed below.
   - The reference is eight units, copied 10:8 into the tails, on 0.6 by 4 um PMOS and 2 by 8 um NMOS fingers, with wider enable switches.
