@@ -191,26 +191,31 @@ In `make model` on commit 3d1f9a7 with three corners at once and other jobs' run
 
 ## CI time
 
-CI's run on a fresh clone of commit 3639bdb (2026-12-23, empty HOME, 8 cores, nothing else running) took 57 minutes: 46.6 in the channel configuration's spec check, 8.7 in its three planted faults, and under 2 in the comparator's configuration, the unit tests and the builds. The run on commit 0654bd4 (2026-12-22) took 70 minutes, 57 of them in the spec check and 10.5 in the faults. The table gives each bench's runs, read off the run folders' file times, so each time is the wall time of one run while seven others ran beside it.
+The fresh-clone `.ci/run` of commit e161ba5 (2026-12-23, empty HOME, 8 cores, nothing else running) took 42 minutes: 34.1 in the channel configuration's spec check, 4.6 in its three planted faults, 2 in the comparator's configuration, 1.3 in the TAC's, and the rest in the unit tests and the builds. The table gives each bench's runs in that spec check, read off the run folders' file times, so each time is the wall time of one run while seven others ran beside it. The last column is CI's run of commit 3639bdb (57 minutes, 46.6 in the spec check), before the events bench, the VREF_F follower and the drawn TAC.
 
-| bench | runs | minutes, all runs | minutes, longest run | minutes, all runs on 0654bd4 |
+| bench | runs | minutes, all runs | minutes, longest run | minutes, all runs on 3639bdb |
 |---|---|---|---|---|
-| threshold | 40 | 137 | 7.2 | 216 |
-| channel | 4 | 53 | 14.9 | 52 |
-| typical | 4 | 40 | 10.4 | 32 |
-| powerdown | 4 | 38 | 10.0 | 31 |
-| model | 4 | 35 | 10.0 | 43 |
-| model_walk | 4 | 13 | 4.8 | 21 |
-| core | 4 | 11 | 3.1 | 7 |
-| noise | 4 | 7 | 2.0 | 21 |
-| tac | 4 | 6 | 1.6 | 6 |
-| flow | 1 | 3 | 3.0 | 2.5 |
-| frontend, stability, startup, offset, supply, logic | 18 | 8 | 0.7 | 6 |
-| all | 91 | 351 | | 437 |
+| threshold | 40 | 92 | 4.0 | 137 |
+| channel | 4 | 48 | 12.6 | 53 |
+| events | 4 | 27 | 8.1 | |
+| typical | 4 | 23 | 7.1 | 40 |
+| model | 4 | 21 | 5.9 | 35 |
+| powerdown | 4 | 19 | 5.6 | 38 |
+| model_walk | 4 | 7 | 2.4 | 13 |
+| noise | 4 | 5 | 1.4 | 7 |
+| core | 4 | 4 | 1.1 | 11 |
+| tac | 4 | 4 | 0.9 | 6 |
+| flow | 1 | 2 | 1.7 | 3 |
+| stability, frontend, startup, offset, supply, logic | 18 | 6 | 0.8 | 8 |
+| all | 95 | 258 | | 351 |
 
-The typical, powerdown and core decks did not change between the two runs, so their spread (up to 60 % on core) shows how much a run's time depends on its neighbours. The spec check cannot take less than its run-minutes over the 8 cores, 44 minutes here, and took 46.6.
+The events bench adds 27 run-minutes, inside the 40 that the plan gave it, and the TAC's configuration 1.3 minutes. The same decks took about a quarter less time in this run than in the run of 3639bdb (threshold 92 against 137 run-minutes with the same deck), so the spread between runs on this machine is as large as any cut made below. The earlier runs follow.
 
-The 30 minutes that CI aims at are out of reach on this machine without changing what the rows measure. The earlier figure of 26 minutes came from the fresh-clone run of commit c2564b9 on a machine where each run took about half as long (a threshold run about 140 s against 5.4 minutes in the run of 0654bd4), and before the model, model_walk and flow benches and two of the faults existed. Here the locked rows alone fix 40 threshold runs of a 21.2 us transient with the comparator's noise, and four channel runs of a 29.6 us wake-up with five events at a converged step, which take about 190 run-minutes, 24 minutes of the 8 cores, before the model, typical, powerdown and noise benches that the other rows need and the faults' reruns. Counting only the runs that a locked row needs (threshold, channel, model and noise at every corner, typical at tt, powerdown at fast_hot, tac, stability, startup, the flow and the logic bench), the run of 3639bdb spent 263 run-minutes, 33 minutes of the 8 cores, and the planted faults 8.7 minutes more. The powerdown bench averages over 2 us in place of 4 us, first in the run of 0654bd4, which took about 40 % off its runs and reads about 3 % high at fast_hot (1.59 uA against 1.55 uA), since the current still falls slowly through the window. We made three rounds of cuts, each recorded with its CI run or hand runs below and in the model bench's section: the powerdown window (0654bd4, 70 minutes), then the threshold bench's clock, the noise bench's transient and the model bench's step window (3639bdb, 57 minutes), and the channel bench's clock and step, which were tried and not taken. The `ci_time` item stays on the pending list with the best figure, 57 minutes. What is left to cut would take samples, events or accuracy away from a row.
+CI's run on a fresh clone of commit 3639bdb (2026-12-23, empty HOME, 8 cores, nothing else running) took 57 minutes: 46.6 in the channel configuration's spec check, 8.7 in its three planted faults, and under 2 in the comparator's configuration, the unit tests and the builds. The run on commit 0654bd4 (2026-12-22) took 70 minutes, 57 of them in the spec check and 10.5 in the faults.
+
+The typical, powerdown and core decks did not change between those two runs, so their spread (up to 60 % on core) shows how much a run's time depends on its neighbours. The spec check cannot take less than its run-minutes over the 8 cores, 44 minutes here, and took 46.6.
+
+The 30 minutes that CI aims at are out of reach on this machine without changing what the rows measure. The earlier figure of 26 minutes came from the fresh-clone run of commit c2564b9 on a machine where each run took about half as long (a threshold run about 140 s against 5.4 minutes in the run of 0654bd4), and before the model, model_walk and flow benches and two of the faults existed. Here the locked rows alone fix 40 threshold runs of a 21.2 us transient with the comparator's noise, and four channel runs of a 29.6 us wake-up with five events at a converged step, which take about 190 run-minutes, 24 minutes of the 8 cores, before the model, typical, powerdown and noise benches that the other rows need and the faults' reruns. Counting only the runs that a locked row needs (threshold, channel, model and noise at every corner, typical at tt, powerdown at fast_hot, tac, stability, startup, the flow and the logic bench), the run of 3639bdb spent 263 run-minutes, 33 minutes of the 8 cores, and the planted faults 8.7 minutes more. The powerdown bench averages over 2 us in place of 4 us, first in the run of 0654bd4, which took about 40 % off its runs and reads about 3 % high at fast_hot (1.59 uA against 1.55 uA), since the current still falls slowly through the window. We made three rounds of cuts, each recorded with its CI run or hand runs below and in the model bench's section: the powerdown window (0654bd4, 70 minutes), then the threshold bench's clock, the noise bench's transient and the model bench's step window (3639bdb, 57 minutes), and the channel bench's clock and step, which were tried and not taken. The `ci_time` item stays on the pending list with the best figure, 42 minutes in the run of e161ba5. What is left to cut would take samples, events or accuracy away from a row.
 
 ### Threshold and noise benches
 
