@@ -157,3 +157,11 @@ On commit b17992c the events bench at slow_cold stopped at 3.19 us, during the w
 ## The model bench stopped at fast_hot with the VREF_F follower
 
 `make model` on commit 0f3e60b stopped at fast_hot with "timestep too small" (trouble with node vdda) at 27.24 us of the front-end deck, 2.74 us after the 50 fC event, with ARM low. FAST's tail was then within 0.05 mV of VREF_F and the comparator was hunting around its trip point, taking steps down to 2.5e-20 s. The same deck on the divider had a larger tail there and ran through. The deck now sets a 1 TOhm shunt on every node (ngspice's rshunt), and runs through. Its five ZC times agree to within 0.1 ns with hand runs of the old deck at a 10 ns and a 5 ns maximum step, which also ran through but with 15 % and 46 % more time points.
+
+## The model benches lost the TAC's start flip-flop
+
+CI's run of commit 2adb06b stopped the model and model_walk benches at every corner in the offset deck with "unknown subckt ... sg13g2_dfrbp_1". The offset deck loads ZC with the TAC's start flip-flop, and the two benches list their cells. That cell used to come in with the TAC's schematic, and once the TAC ran on its extraction, whose flip-flops are flattened into transistors, nothing brought it in. Both benches now list sg13g2_dfrbp_1, and the fresh-clone `.ci/run` of commit e161ba5 ran them through at every corner.
+
+## An upper-case run folder hid the logic from d_cosim
+
+Three typical-bench runs of the third feedback attempt (`signoff sim` in a run folder named with a capital letter) reported READY never rising. ngspice had lower-cased the d_cosim model's path to the logic's build, so Icarus could not open it ("Unable to open input file") and the deck ran on without the logic. The runs were repeated in a folder with a lower-case name and worked. Run folders are named in lower case.
