@@ -137,6 +137,11 @@ Cstep_c STEP_CL 0 1p
 
 .control
 set num_threads=1
+* FAST's tail crosses VREF_F slowly about 1.7 us after each 50 fC event, with
+* ARM low, and the comparator hunts there. With the class-AB feedback the run
+* stopped at tt with "timestep too small" at that crossing. A 1 TOhm shunt on
+* every node, as in the model's front-end deck, lets it through.
+option rshunt=1e12
 save v(arm) v(zc) v(stop) v(tac_out) v(tp) v(xch.fast) v(xch.vref_f) v(xch.out) v(xch.slow) i(vq)
 tran 5n 54.2u 0 20n
 let arm = v(arm)

@@ -70,44 +70,77 @@ Xboost boost x sink_s VSSA sg13_lv_nmos w=5u l=1u ng=1
 Xboost_c boost VSSA cap_cmim w=12u l=12u                            ; 0.2 pF, boost loop margin
 
 * FEEDBACK TRANSCONDUCTOR
-* R_eff = N / Gm, with Gm set by Xfb_r and N by the output mirrors below (about 3 MOhm at tt).
+* R_eff = N / Gm, with Gm set by the pair and Xfb_r and N (about 32) by the output units
+* below, about 3.4 MOhm at tt. The pair runs at 3.75 uA a side on 75 kOhm, so it stays
+* linear well past the 180 mV that OUT reaches in range. Every current of the element is a
+* count of unit fingers of one reference: eight PMOS units from pb into the NMOS diode, ten
+* NMOS units in each tail, and nine PMOS units that Xfb_cp takes off the a side's diode. The
+* diode keeps about a tenth of its tail at rest, where the loop sets it to N times the
+* sink's and the leakage's current, and still follows the a side's signal up to the pair's
+* limit.
 Xvref_r VREF_CSA vref_quiet VSSA rppd w=0.5u l=960u                 ; 500 kOhm
 Xvref_c vref_quiet VSSA cap_cmim w=26u l=26u
 Xvref_bypass_n VREF_CSA wake_on vref_quiet VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 Xvref_bypass_p VREF_CSA wake_n vref_quiet VDDA sg13_lv_pmos w=2u l=0.13u ng=1
-Xfb_ref_p fb_n pb VDDA VDDA sg13_lv_pmos w=0.8u l=2u ng=1           ; 1 uA
-Xfb_ref fb_n fb_n fb_ref_s VSSA sg13_lv_nmos w=1u l=4u ng=1
-Xfb_ref_sw fb_ref_s EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
-Xfb_tail_a fb_sa fb_n fb_tail VSSA sg13_lv_nmos w=1u l=4u ng=1      ; 1 uA each
-Xfb_tail_b fb_sb fb_n fb_tail VSSA sg13_lv_nmos w=1u l=4u ng=1
-Xfb_tail_sw fb_tail EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
-Xfb_a fb_da OUT fb_sa VSSA sg13_lv_nmos w=4u l=1u ng=1
-Xfb_b fb_db vref_quiet fb_sb VSSA sg13_lv_nmos w=4u l=1u ng=1
-Xfb_r fb_sa fb_sb VSSA rppd w=0.5u l=57.5u                          ; 30 kOhm
-Xfb_load_a fb_da fb_da VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1
-Xfb_load_b fb_db fb_db VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1
+Xfb_ref_p fb_n pb VDDA VDDA sg13_lv_pmos w=4.8u l=4u ng=8           ; eight 0.6 um units, about 3 uA
+Xfb_ref fb_n fb_n fb_ref_s VSSA sg13_lv_nmos w=16u l=8u ng=8        ; eight 2 um units
+Xfb_ref_sw fb_ref_s EN VSSA VSSA sg13_lv_nmos w=3.2u l=0.13u ng=2   ; same density as the tail switch
+Xfb_tail_a fb_sa fb_n fb_tail VSSA sg13_lv_nmos w=20u l=8u ng=10    ; ten units, 3.75 uA
+Xfb_tail_b fb_sb fb_n fb_tail VSSA sg13_lv_nmos w=20u l=8u ng=10
+Xfb_tail_sw fb_tail EN VSSA VSSA sg13_lv_nmos w=12u l=0.13u ng=4    ; thirty tail units and the detector
+Xfb_a fb_da OUT fb_sa VSSA sg13_lv_nmos w=20u l=1u ng=10
+Xfb_b fb_db vref_quiet fb_sb VSSA sg13_lv_nmos w=20u l=1u ng=10
+Xfb_r fb_sa fb_sb VSSA rppd w=0.5u l=144u                           ; 75 kOhm, 280 mV of linear range
+Xfb_load_a fb_da fb_da VDDA VDDA sg13_lv_pmos w=6u l=1u ng=6
+Xfb_cp fb_da pb VDDA VDDA sg13_lv_pmos w=5.4u l=4u ng=9             ; nine 0.6 um units, 3.4 uA
+Xfb_load_b fb_db fb_db VDDA VDDA sg13_lv_pmos w=6u l=1u ng=6
+
+* STANDING COPY
+* A ten-unit copy of the a side at rest, on a diode fifteen times the a side's, sets the
+* sink. The sink takes a fifteenth of its current, about 7 nA, which does not follow the
+* signal, and its tail's noise reaches IN fifteen times weaker. The source then carries the
+* sink's current and the leakage's.
+Xfb_tail_q fb_sq fb_n fb_tail VSSA sg13_lv_nmos w=20u l=8u ng=10    ; ten units, 3.75 uA
+Xfb_q fb_dq vref_quiet fb_sq VSSA sg13_lv_nmos w=20u l=1u ng=10
+Xfb_load_q fb_dq fb_dq VDDA VDDA sg13_lv_pmos w=90u l=1u ng=90      ; fifteen a-side diodes, same 1 um fingers
 
 * SCALED OUTPUTS INTO IN
-* The standing current of these mirrors is shot noise at IN, so the tails run at 1 uA.
-* The sink mirror is cascoded because a plain weak-inversion NMOS mirror gains 40 % between
-* the diode's drain voltage and IN's.
+* The standing current of these mirrors is shot noise at IN, so they carry about 7 nA at
+* rest, and the source the leakage's current besides. The dummies give fb_da the same gate load as in the shaper's four-unit replica. The
+* sink mirror is cascoded because a plain weak-inversion NMOS mirror gains 40 % between the
+* diode's drain voltage and IN's.
 Xfb_src_sw fb_src_s enb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
-Xfb_src IN fb_da fb_src_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1       ; N about 50, 20 nA standing
+Xfb_src IN fb_da fb_src_s VDDA sg13_lv_pmos w=1.8u l=12u ng=1       ; one unit, N about 32
+Xfb_src_d1 VDDA fb_da VDDA VDDA sg13_lv_pmos w=1.8u l=12u ng=1
+Xfb_src_d2 VDDA fb_da VDDA VDDA sg13_lv_pmos w=1.8u l=12u ng=1
+Xfb_src_d3 VDDA fb_da VDDA VDDA sg13_lv_pmos w=1.8u l=12u ng=1
 Xfb_snk_sw fb_snk_s enb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
-Xfb_snk_p fb_nc fb_db fb_snk_s VDDA sg13_lv_pmos w=0.6u l=12u ng=1
+Xfb_snk_p fb_nc fb_dq fb_snk_s VDDA sg13_lv_pmos w=1.8u l=12u ng=1
 Xfb_nc fb_nc fb_nc fb_nm VSSA sg13_lv_nmos w=1u l=4u ng=1
 Xfb_nm fb_nm fb_nm VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1
 Xfb_snk_c IN fb_nc fb_snk_d VSSA sg13_lv_nmos w=1u l=4u ng=1
 Xfb_snk fb_snk_d fb_nm VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1
+
+* OVERLOAD PATH
+* Xov_det conducts from OUT once OUT is about 325 mV above VREF_CSA, past the pair's range.
+* Its current against Xov_n raises ov_c, which switches 0.5 uA from pb into IN.
+Xov_ref ov_g ov_g VDDA VDDA sg13_lv_pmos w=1u l=1u ng=1
+Xov_ref_n ov_g fb_n fb_tail VSSA sg13_lv_nmos w=1u l=4u ng=1
+Xov_det ov_c ov_g OUT VDDA sg13_lv_pmos w=3u l=1u ng=3
+Xov_n ov_c fb_n fb_tail VSSA sg13_lv_nmos w=1u l=24u ng=1
+Xov_inv ov_on ov_c fb_tail VSSA sg13_lv_nmos w=0.3u l=1u ng=1
+Xov_up ov_on pb VDDA VDDA sg13_lv_pmos w=0.3u l=8u ng=1
+Xov_src ov_s pb VDDA VDDA sg13_lv_pmos w=0.4u l=2u ng=1             ; 0.5 uA
+Xov_sw IN ov_on ov_s VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1
 
 * WAKE FEEDBACK
 * While WAKE is high, ten more units make the feedback eleven times stronger, so OUT
 * reaches VREF_CSA within a few millivolts before the search and the normal feedback
 * only has the leakage's offset left to settle.
 Xfb_src_wsw fb_srcw_s wake_n VDDA VDDA sg13_lv_pmos w=0.6u l=1u ng=1
-Xfb_src_w IN fb_da fb_srcw_s VDDA sg13_lv_pmos w=6u l=12u ng=1      ; ten units
+Xfb_src_w IN fb_da fb_srcw_s VDDA sg13_lv_pmos w=3u l=2u ng=1       ; ten units by W/L
 Xfb_snk_wsw fb_snkw_s wake_n VDDA VDDA sg13_lv_pmos w=0.6u l=1u ng=1
-Xfb_snk_pw fb_nc fb_db fb_snkw_s VDDA sg13_lv_pmos w=6u l=12u ng=1   ; ten units
+Xfb_snk_pw fb_nc fb_dq fb_snkw_s VDDA sg13_lv_pmos w=3u l=2u ng=1   ; ten units by W/L
 
 * WAKE PATH
 * The wake diode conducts from OUT into IN only while OUT is above IN. It charges the
