@@ -134,13 +134,16 @@ Xov_src ov_s pb VDDA VDDA sg13_lv_pmos w=0.4u l=2u ng=1             ; 0.5 uA
 Xov_sw IN ov_on ov_s VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1
 
 * WAKE FEEDBACK
-* While WAKE is high, ten more units make the feedback eleven times stronger, so OUT
-* reaches VREF_CSA within a few millivolts before the search and the normal feedback
-* only has the leakage's offset left to settle.
+* While WAKE is high, ten more source units and forty more sink units make the feedback
+* strong in both directions. The sink alone does not follow the signal, so without the
+* extra units OUT would climb back from the wake-up's undershoot at only the standing
+* sink's and the leakage's current, about 24 mV/us. With them OUT ends the wake-up a
+* few tens of millivolts above its resting level, from where the source brings it down
+* at the normal feedback's rate and the shaper's replica cancels that settling.
 Xfb_src_wsw fb_srcw_s wake_n VDDA VDDA sg13_lv_pmos w=0.6u l=1u ng=1
 Xfb_src_w IN fb_da fb_srcw_s VDDA sg13_lv_pmos w=3u l=2u ng=1       ; ten units by W/L
-Xfb_snk_wsw fb_snkw_s wake_n VDDA VDDA sg13_lv_pmos w=0.6u l=1u ng=1
-Xfb_snk_pw fb_nc fb_dq fb_snkw_s VDDA sg13_lv_pmos w=3u l=2u ng=1   ; ten units by W/L
+Xfb_snk_wsw fb_snkw_s wake_n VDDA VDDA sg13_lv_pmos w=2.4u l=1u ng=1
+Xfb_snk_pw fb_nc fb_dq fb_snkw_s VDDA sg13_lv_pmos w=12u l=2u ng=4  ; forty units by W/L
 
 * WAKE PATH
 * The wake diode conducts from OUT into IN only while OUT is above IN. It charges the
