@@ -60,6 +60,11 @@ Ctac_load TAC_OUT 0 50f
 
 .control
 set num_threads=1
+* With the fourth feedback attempt the run stopped at slow_cold with "timestep
+* too small" at 11.55 us, a rising clock edge just after the series noise
+* source starts, as attempts 2 and 3 once did at tt. A 1 TOhm shunt on every
+* node, as in the events bench and the model's front-end deck, lets it through.
+option rshunt=1e12
 save v(en) v(ready) v(arm) v(zc) v(stop) v(tac_out) v(xch.fast) v(xch.vref_f) i(vq) i(vdda) i(vddd)
 tran 5n 13.6u 0 2n
 let en = v(en)

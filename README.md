@@ -13,7 +13,7 @@ giro-cross is the timing channel of an APD readout chip for a time-of-flight PET
 | block | what it is |
 |---|---|
 | bias | constant-gm and V/R currents, references and start-up, gated by EN |
-| csa | boosted folded-cascode charge amplifier, Cf 0.5 pF, wake path switched by WAKE, test-pulse input TP through 50 fF |
+| csa | boosted folded-cascode charge amplifier, Cf 0.5 pF, feedback linear past 180 mV with an overload path, wake path switched by WAKE, test-pulse input TP through 50 fF |
 | shaper | CR-RC of about 100 ns with pole-zero cancellation, output SLOW |
 | differentiator | Cd 4 pF and Rd 28.7 kOhm to VREF_F, output FAST, shorted while MUTE is high |
 | comparator | four differential stages, a matched PMOS decision stage, an inverter, a 6-bit trim DAC and a half-LSB cell |
@@ -66,16 +66,16 @@ The four planted faults (a TAC hold capacitor typo, a shaper sink width typo, a 
 |---|---|---|
 | TP | idles at the test step's height (0.3 V for 15 fC, at most VDDA), either rail in power-down | a fall of dV injects -dV x 50 fF into IN, 20 mV a fC; return by a ramp of at least 5 us outside every ARM window, and hold still from EN's rise to READY |
 
-The events bench runs the whole channel through pile-up (5 fC events 1.5 and 2.5 us after 50 fC, and after two 50 fC events), an overload (5 fC 5 us after 500 fC) and a 15 fC test pulse against a 15 fC detector charge. VREF_F is driven by a follower, which took most of FAST's tail away. The table gives `signoff sim` of the events bench at each corner on commit 7eb10f8 (schematic, comparator and TAC extracted), against limits of +-1 ns and one start per event. The first circuit's figures are in the design notes (Event streams).
+The events bench runs the whole channel through pile-up (5 fC events 1.5 and 2.5 us after 50 fC, and after two 50 fC events), an overload (5 fC 5 us after 500 fC) and a 15 fC test pulse against a 15 fC detector charge. VREF_F is driven by a follower, and the charge amplifier's feedback is linear past the in-range bound and has an overload path, copied into the shaper's pole-zero replica. The table gives `signoff sim` of the events bench at each corner on commit ba59a3f (schematic, comparator and TAC extracted), against limits of +-1 ns and one start per event.
 
 | corner | pile-up shift | after two 50 fC | after 500 fC | one start per event | test pulse against detector |
 |---|---|---|---|---|---|
-| tt | -0.41 ns | -2.43 ns | -256 ns | no | -0.002 ns |
-| slow_cold | -4.58 ns | -5.02 ns | -331 ns | no | -0.044 ns |
-| slow_hot | -0.36 ns | -3.54 ns | -318 ns | no | -0.035 ns |
-| fast_hot | -0.36 ns | -0.39 ns | -21.9 ns | yes | +0.051 ns |
+| tt | -0.78 ns | -1.13 ns | -0.34 ns | yes | +0.003 ns |
+| slow_cold | -1.73 ns | -2.18 ns | -1.05 ns | yes | -0.059 ns |
+| slow_hot | +1.02 ns | +0.37 ns | -0.77 ns | yes | -0.015 ns |
+| fast_hot | -0.51 ns | -0.67 ns | +0.10 ns | yes | +0.061 ns |
 
-The rest of the tail and the overload belong to the charge amplifier's feedback, which takes about 25 us to remove 500 fC. A class-AB feedback with an overload path (attempt 3, branch feedback3, not on main) met every event row at tt, slow_cold and fast_hot and missed two at slow_hot, but two front-end benches found no operating point with it at slow_cold. The rows that are missed are on the pending list with the attempts made so far. `make tpwalk` measures walk with test pulses at the four corners outside CI.
+The earlier feedback took about 25 us to remove 500 fC, and the 5 fC event after the overload fired 22 to 331 ns early. What is left of the pile-up at the slow corners is the shaping chain's own tail 1.5 us after a 50 fC event, about 12 of its time constants at slow_cold, which no feedback change removes (design notes, Feedback and overload path). The rows that are missed are on the pending list with the attempts made so far. `make tpwalk` measures walk with test pulses at the four corners outside CI.
 
 The TAC is drawn, 185.8 um x 39.8 um, DRC clean and LVS matched (TAC configuration in the fresh-clone `.ci/run` of commit e161ba5, SIGNOFF PASS, area 7392 um^2, tac_core INL 0.027 to 0.257 % FS extracted), and every bench that holds it runs on its extraction.
 

@@ -19,8 +19,8 @@ FAST rests on VREF_F through Rd, and the comparator takes VREF_F as its referenc
 | block | what it is | current (tt) |
 |---|---|---|
 | bias | Constant-gm beta multiplier on rppd (10 uA outputs to the amplifier and shaper), a V/R source that forces VDDA/6 across 40 kOhm of rppd (10 uA outputs to the comparator and TAC), a start-up that is off once NB rises, a 24-unit rhigh divider for VDIV, VREF_CSA and VREF_SH, and for VREF_F a 5 uA rhigh divider with 5 pF, copied by a two-stage follower (5 uA pair, 20 uA output stage) through 300 Ohm of rppd | about 50 uA of its own |
-| csa | PMOS-input folded cascode (2000 um input device with its own cascode, a wide degenerated sink) with a one-transistor cascode booster referred to the sink's source, Cf of 0.5 pF, and a degenerated transconductor whose output is scaled down into IN (R_eff about 3.3 MOhm). WAKE switches in a PMOS diode from OUT to IN. EN low clamps IN to VSSA. | about 390 uA |
-| shaper | Two-stage Miller amplifier with R_s in series with C_pz (2 pF) at the input, C_pz shunted by a four-unit replica of the amplifier's feedback element, and R_sh with C_sh in feedback | about 120 uA |
+| csa | PMOS-input folded cascode (2000 um input device with its own cascode, a wide degenerated sink) with a one-transistor cascode booster referred to the sink's source, Cf of 0.5 pF, and a feedback element: an NMOS pair at 3.75 uA a side on 75 kOhm, linear to past +180 mV, whose a side drives a source into IN through a 1:31 mirror after nine of its ten tail units are taken off, with a constant sink from a standing copy (R_eff about 3.4 MOhm), and an overload path that switches 0.5 uA into IN once OUT is about 0.35 V up. WAKE switches in a PMOS diode from OUT to IN and ten source and forty sink units. EN low clamps IN to VSSA. | about 405 uA |
+| shaper | Two-stage Miller amplifier with R_s in series with C_pz (2 pF) at the input, C_pz shunted by a four-unit replica of the amplifier's feedback element and overload path, and R_sh with C_sh in feedback | about 135 uA |
 | differentiator | Cd of 4 pF from SLOW to FAST and Rd of 28.7 kOhm to VREF_F, and a transmission gate that shorts FAST to VREF_F while MUTE is high | none |
 | comparator | Three NMOS pairs with rppd loads, a fourth pair with a PMOS mirror load whose swing a 50 kOhm rppd limits, a PMOS decision stage matched to that mirror at 30 uA, an inverter and kit AND gates for COMP and ZC. A 6-bit DAC of 63 repeated units steers current between the first stage's loads, and a half-LSB unit is on while MUTE is high. | about 240 uA |
 | tac | Cascoded PMOS source of about 15 uA from the V/R current, steered by two PMOS switches into a 1 pF MIM, with kit flops for the start and stop latches | about 25 uA |
@@ -125,7 +125,7 @@ The figures below come from a pile-up deck kept in the run folder (attempts on u
 | slow_hot | -0.0122 | +0.0001 | 0.77 | 101 | |
 | fast_hot | +0.0001 | +0.00005 | 0.56 | 47 | |
 
-The events bench on commit e1ed095 (`signoff sim` at each corner, schematic with the comparator extracted) gave the following, against the starting point above. The quiet level is the bench's, FAST against VREF_F over the 250 ns before the 5 fC event 1.5 us after 50 fC. What remains there at the slow corners is the charge amplifier's discharge, which the fixed-return copy in the pile-up deck carries in full (2.07 mV at the arrival at slow_cold), not VREF_F.
+The events bench on commit e1ed095 (`signoff sim` at each corner, schematic with the comparator extracted) gave the following, against the starting point above. The quiet level is the bench's, FAST against VREF_F over the 250 ns before the 5 fC event 1.5 us after 50 fC. What remains there at the slow corners is not VREF_F: the fixed-return copy in the pile-up deck carries it in full (2.07 mV at the arrival at slow_cold). It was taken then for the charge amplifier's discharge. A later run with linear feedback elements showed it to be the shaping chain's own tail (Feedback and overload path, below).
 
 | corner | 1.5 or 2.5 us after 50 fC, worse (ns) | quiet level 1.5 us after (mV) | 2.5 us after (mV) | after two 50 fC (ns) | 5 us after 500 fC (ns) | test pulse (ns) | runs in a window |
 |---|---|---|---|---|---|---|---|
@@ -137,6 +137,25 @@ The events bench on commit e1ed095 (`signoff sim` at each corner, schematic with
 The follower moves FAST's crossing about 9 ns later at tt, which put ZC 2 ns ahead of the benches' first STOP edge, 80 ns after the charge, so the follower was taken out once and every bench's STOP burst now starts 85 ns after its charge. On commit 7eb10f8, with the follower and the moved bursts, the events bench gave the same figures to within 0.05 ns (-0.41, -4.58, -0.36 and -0.36 ns of worse pile-up shift, -2.43, -5.02, -3.54 and -0.39 ns after two 50 fC events), and the channel and typical benches met every row at every corner with a walk of 0.98 to 3.32 ns (`signoff sim` at each corner, schematic with the comparator and TAC extracted).
 
 The follower adds 11 uA at tt against the old divider (the deck's VDDA current before the first event, 637.7 against 626.6 uA). After a 500 fC event the share is 0.0003 mV 5 us later at tt.
+
+### Feedback and overload path
+
+The charge amplifier's feedback on main is the fourth attempt (attempts on unmet rows, pile-up and overload). The pair runs at 3.75 uA a side on 75 kOhm, so it is linear well past the +180 mV that OUT reaches in range (91.5 to 100.9 % of the linear current at +180 mV over the corners), and its a side feeds the source into IN. The sink is a constant fifteenth of a ten-unit standing copy of the a side, so it does not follow the signal, and the source carries the sink's and the leakage's current at rest. An overload path adds 0.5 uA into IN once OUT is past the pair's range, for the recovery from an overload (the overload row below), where the earlier feedback took about 25 us to remove 500 fC. The shaper's replica holds the same element and overload path in four units. The wake feedback has ten source and forty sink units, since a sink that does not follow the signal can pull OUT up only with its standing current.
+
+The events bench on commit ba59a3f (`signoff sim` at each corner, schematic with the comparator and TAC extracted) gave the following. The quiet level is FAST against VREF_F over the 250 ns before the 5 fC event 1.5 us after 50 fC.
+
+| corner | 1.5 or 2.5 us after 50 fC, worse (ns) | quiet level 1.5 us after (mV) | after two 50 fC (ns) | 5 us after 500 fC (ns) | test pulse (ns) | runs in a window |
+|---|---|---|---|---|---|---|
+| tt | -0.78 | -0.172 | -1.13 | -0.34 | +0.003 | met |
+| slow_cold | -1.73 | +4.56 | -2.18 | -1.05 | -0.059 | met |
+| slow_hot | +1.02 | +1.70 | +0.37 | -0.77 | -0.015 | met |
+| fast_hot | -0.51 | +0.001 | -0.67 | +0.10 | +0.061 | met |
+
+The one-start row is met at every corner, and the overload row at every corner but slow_cold, where it misses by 0.05 ns. The pile-up rows still miss at the slow corners, and what makes them is not the feedback. With both feedback elements replaced by linear transconductors in a copy of the bench's deck at slow_cold, FAST still stood +1.80 mV above VREF_F 1.5 us after the 50 fC event (+1.79 mV with the transistors). SLOW's two 100 ns poles and the differentiator's 115 ns pole leave terms of the kind t^n exp(-t/tau), and 1.5 us is only about 12 of those time constants at slow_cold, where the poly resistors and the MIM run slow and cold: the quiet level there is +4.56 mV, against +0.001 mV at fast_hot. The comparator sees FAST above its threshold when the 5 fC event arrives, and the event's crossing lands on the tail's slope. The rows need a shorter tail from the shaping chain itself, a change to its time constants or a baseline restorer on FAST, which moves ENC, jitter and walk, and which this issue did not take on. They stay on the pending list with these figures.
+
+The lone 5 fC event, the bench's reference, comes 1.35 us after MUTE falls, and its quiet level is -0.023 mV at slow_cold against +0.036 to +0.041 mV before the 5 fC events 2.5 us after 50 fC and 5 us after 500 fC, whose ZC times are 0.9 to 1.1 ns earlier than the lone event's. At slow_cold's 5 fC slope, about 0.1 mV/ns, that spread of quiet levels is worth about 0.6 ns of every row.
+
+The new element and its replica add about 30 uA at tt. The typical bench gave 1.119 mW of active power at tt (`signoff sim` on commit ba59a3f), against 1.08 mW before and the 1.12 mW that the plan allows.
 
 ### Events during the search
 

@@ -165,3 +165,15 @@ CI's run of commit 2adb06b stopped the model and model_walk benches at every cor
 ## An upper-case run folder hid the logic from d_cosim
 
 Three typical-bench runs of the third feedback attempt (`signoff sim` in a run folder named with a capital letter) reported READY never rising. ngspice had lower-cased the d_cosim model's path to the logic's build, so Icarus could not open it ("Unable to open input file") and the deck ran on without the logic. The runs were repeated in a folder with a lower-case name and worked. Run folders are named in lower case.
+
+## The wake-up left OUT 120 mV low with a sink that does not follow the signal
+
+The fourth feedback attempt (commit 7751a51) kept the constant sink of attempts 2 and 3 and the wake units of the first feedback, ten for the source and ten for the sink. In a copy of the events bench's deck at slow_cold that saved the charge amplifier's nodes, OUT undershot to 0.49 V at 4 us, after charging the detector, and ended the wake-up at 0.573 V, 120 mV below vref_quiet, with the a side's diode nearly off. When OUT is below its resting level the source turns off and only the standing sink and the leakage pull it back, about 12 nA, so OUT climbed at about 24 mV/us and was still 7 mV low at 12.4 us. The channel bench's first 5 fC event then came 0.9 ns late and its walk at slow_cold rose to 3.73 ns (a hand run of the bench's deck with a 1 TOhm shunt, see below). The wake feedback now has forty sink units (commit ba59a3f). OUT ends the wake-up 46 to 71 mV above its resting level, from where the source brings it down at the normal feedback's rate, and it is within 0.1 mV of that level by 11 us at slow_cold. The channel bench's walk at slow_cold went back to 3.39 ns.
+
+## The channel bench found no start at slow_cold with the first cut of attempt 4
+
+On commit 7751a51 the channel bench at slow_cold stopped at 0.05 ns with "timestep too small": gmin stepping failed for the operating point with every supply at zero, and source stepping ended on a solution with IN at -0.21 V, from which the transient could not start. A copy of the deck with a 1 TOhm shunt on every node started and ran through. On commit ba59a3f, with the forty wake units, the bench at slow_cold starts without a shunt (dynamic gmin stepping completes), so the channel bench is unchanged. The start with every supply at zero is fragile, and a new circuit that stops there should be checked the same way first.
+
+## The events bench stopped at FAST's tail crossing at tt
+
+With the fourth feedback attempt, the events bench at tt stopped with "timestep too small" (trouble with node vdda) at 18.32 us on the first cut and at 24.66 us after a change to the replica's reference filter. Both places are about 1.7 us after a 50 fC event, with ARM low, where FAST's positive tail crosses VREF_F slowly and the comparator hunts, as in the model bench's stop at fast_hot. The events bench now sets a 1 TOhm shunt on every node (ngspice's rshunt), as the model's front-end deck does, and runs through at every corner on commit ba59a3f.
