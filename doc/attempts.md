@@ -108,7 +108,9 @@ The starting point and the budget are in the design notes (Event streams). Every
   | events | tp_error (ns) | +0.003 | -0.059 | -0.015 | +0.061 |
   | noise | ENC (e), main in brackets | 837.8 (851.6) | 771.5 (770.3) | 896.0 (902.6) | 887.0 (917) |
   | channel | walk (ns) | 1.71 | 3.39 | 1.07 | 1.21 |
-  | typical | active power (mW) | 1.119 | TYPSC | TYPSH | TYPFH |
+  | typical, with the shunt (7dc704b) | works, active power (mW) | 1, 1.119 | 1, 0.772 | 1, 0.975 | 1, 1.578 |
+  | powerdown | supply current (uA) | 0.73 | 0.61 | 0.70 | 1.65 |
+  | model_walk | walk (ns) | 1.85 | 3.34 | 1.14 | 1.33 |
   | frontend | sink, cascode margin (mV) | 145, 203 | 226, 219 | 142, 141 | 76, 169 |
   | stability | CSA, boost, shaper phase margin (deg) | 81, 83, 105 | 80, 83, 105 | 81, 85, 109 | 82, 83, 105 |
   | startup | bias start (us) | | 0.73 | | |

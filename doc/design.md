@@ -155,7 +155,7 @@ The one-start row is met at every corner, and the overload row at every corner b
 
 The lone 5 fC event, the bench's reference, comes 1.35 us after MUTE falls, and its quiet level is -0.023 mV at slow_cold against +0.036 to +0.041 mV before the 5 fC events 2.5 us after 50 fC and 5 us after 500 fC, whose ZC times are 0.9 to 1.1 ns earlier than the lone event's. At slow_cold's 5 fC slope, about 0.1 mV/ns, that spread of quiet levels is worth about 0.6 ns of every row.
 
-The new element and its replica add about 30 uA at tt. The typical bench gave 1.119 mW of active power at tt (`signoff sim` on commit ba59a3f), against 1.08 mW before and the 1.12 mW that the plan allows.
+The new element and its replica add about 30 uA at tt. The typical bench gave 1.119 mW of active power at tt (`signoff sim` on commit 7dc704b, which adds the typical bench's shunt to ba59a3f), against 1.08 mW before and the 1.12 mW that the plan allows.
 
 ### Events during the search
 

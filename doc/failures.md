@@ -177,3 +177,7 @@ On commit 7751a51 the channel bench at slow_cold stopped at 0.05 ns with "timest
 ## The events bench stopped at FAST's tail crossing at tt
 
 With the fourth feedback attempt, the events bench at tt stopped with "timestep too small" (trouble with node vdda) at 18.32 us on the first cut and at 24.66 us after a change to the replica's reference filter. Both places are about 1.7 us after a 50 fC event, with ARM low, where FAST's positive tail crosses VREF_F slowly and the comparator hunts, as in the model bench's stop at fast_hot. The events bench now sets a 1 TOhm shunt on every node (ngspice's rshunt), as the model's front-end deck does, and runs through at every corner on commit ba59a3f.
+
+## The typical bench stopped at 11.55 us at slow_cold with attempt 4
+
+On commit ba59a3f the typical bench at slow_cold stopped with "timestep too small" (trouble with node xch.xbias.t7) at 11.55 us, the rising clock edge 50 ns after the series noise source starts, the place where attempts 2 and 3 once stopped it at tt (above). The same circuit without the forty wake units (commit 7751a51) had run through there. A hand run of the bench's generated deck from its run folder with a 1 TOhm shunt on every node ran through, and the typical bench now sets that shunt, as the events bench and the model's front-end deck do. The cause inside ngspice is still not traced.
