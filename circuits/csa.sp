@@ -70,14 +70,15 @@ Xboost boost x sink_s VSSA sg13_lv_nmos w=5u l=1u ng=1
 Xboost_c boost VSSA cap_cmim w=12u l=12u                            ; 0.2 pF, boost loop margin
 
 * FEEDBACK TRANSCONDUCTOR
-* R_eff = N / Gm, with Gm set by the pair and Xfb_r and N (about 32) by the output units
-* below, about 3.4 MOhm at tt. The pair runs at 3.75 uA a side on 75 kOhm, so it stays
-* linear well past the 180 mV that OUT reaches in range. Every current of the element is a
+* R_eff = N / Gm, with Gm set by the pair and Xfb_r and N (about 31) by the output units
+* below, about 3.4 MOhm at tt. The pair runs at 3.75 uA a side on 75 kOhm (3.2 to 7.1 uA
+* over the corners), so it stays linear well past the 180 mV that OUT reaches in range. Every current of the element is a
 * count of unit fingers of one reference: eight PMOS units from pb into the NMOS diode, ten
 * NMOS units in each tail, and nine PMOS units that Xfb_cp takes off the a side's diode. The
 * diode keeps about a tenth of its tail at rest, where the loop sets it to N times the
 * sink's and the leakage's current, and still follows the a side's signal up to the pair's
-* limit.
+* limit. The PMOS and NMOS units do not keep their ratio over the corners, so OUT rests 6
+* to 62 mV below VREF_CSA, well inside the pair's range.
 Xvref_r VREF_CSA vref_quiet VSSA rppd w=0.5u l=960u                 ; 500 kOhm
 Xvref_c vref_quiet VSSA cap_cmim w=26u l=26u
 Xvref_bypass_n VREF_CSA wake_on vref_quiet VSSA sg13_lv_nmos w=1u l=0.13u ng=1
@@ -106,11 +107,11 @@ Xfb_load_q fb_dq fb_dq VDDA VDDA sg13_lv_pmos w=90u l=1u ng=90      ; fifteen a-
 
 * SCALED OUTPUTS INTO IN
 * The standing current of these mirrors is shot noise at IN, so they carry about 7 nA at
-* rest, and the source the leakage's current besides. The dummies give fb_da the same gate load as in the shaper's four-unit replica. The
-* sink mirror is cascoded because a plain weak-inversion NMOS mirror gains 40 % between the
-* diode's drain voltage and IN's.
+* rest, and the source the leakage's current besides. The dummies give fb_da the same gate
+* load as in the shaper's four-unit replica. The sink mirror is cascoded because a plain
+* weak-inversion NMOS mirror gains 40 % between the diode's drain voltage and IN's.
 Xfb_src_sw fb_src_s enb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
-Xfb_src IN fb_da fb_src_s VDDA sg13_lv_pmos w=1.8u l=12u ng=1       ; one unit, N about 32
+Xfb_src IN fb_da fb_src_s VDDA sg13_lv_pmos w=1.8u l=12u ng=1       ; one unit, N about 31
 Xfb_src_d1 VDDA fb_da VDDA VDDA sg13_lv_pmos w=1.8u l=12u ng=1
 Xfb_src_d2 VDDA fb_da VDDA VDDA sg13_lv_pmos w=1.8u l=12u ng=1
 Xfb_src_d3 VDDA fb_da VDDA VDDA sg13_lv_pmos w=1.8u l=12u ng=1
@@ -122,7 +123,7 @@ Xfb_snk_c IN fb_nc fb_snk_d VSSA sg13_lv_nmos w=1u l=4u ng=1
 Xfb_snk fb_snk_d fb_nm VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1
 
 * OVERLOAD PATH
-* Xov_det conducts from OUT once OUT is about 325 mV above VREF_CSA, past the pair's range.
+* Xov_det conducts from OUT once OUT is 325 to 400 mV above VREF_CSA, past the pair's range.
 * Its current against Xov_n raises ov_c, which switches 0.5 uA from pb into IN.
 Xov_ref ov_g ov_g VDDA VDDA sg13_lv_pmos w=1u l=1u ng=1
 Xov_ref_n ov_g fb_n fb_tail VSSA sg13_lv_nmos w=1u l=4u ng=1

@@ -19,7 +19,7 @@ FAST rests on VREF_F through Rd, and the comparator takes VREF_F as its referenc
 | block | what it is | current (tt) |
 |---|---|---|
 | bias | Constant-gm beta multiplier on rppd (10 uA outputs to the amplifier and shaper), a V/R source that forces VDDA/6 across 40 kOhm of rppd (10 uA outputs to the comparator and TAC), a start-up that is off once NB rises, a 24-unit rhigh divider for VDIV, VREF_CSA and VREF_SH, and for VREF_F a 5 uA rhigh divider with 5 pF, copied by a two-stage follower (5 uA pair, 20 uA output stage) through 300 Ohm of rppd | about 50 uA of its own |
-| csa | PMOS-input folded cascode (2000 um input device with its own cascode, a wide degenerated sink) with a one-transistor cascode booster referred to the sink's source, Cf of 0.5 pF, and a feedback element: an NMOS pair at 3.75 uA a side on 75 kOhm, linear to past +180 mV, whose a side drives a source into IN through a 1:31 mirror after nine of its ten tail units are taken off, with a constant sink from a standing copy (R_eff about 3.4 MOhm), and an overload path that switches 0.5 uA into IN once OUT is about 0.35 V up. WAKE switches in a PMOS diode from OUT to IN and ten source and forty sink units. EN low clamps IN to VSSA. | about 405 uA |
+| csa | PMOS-input folded cascode (2000 um input device with its own cascode, a wide degenerated sink) with a one-transistor cascode booster referred to the sink's source, Cf of 0.5 pF, and a feedback element: an NMOS pair at 3.75 uA a side on 75 kOhm, linear to past +180 mV, whose a side drives a source into IN through a 1:31 mirror after nine of its ten tail units are taken off, with a constant sink from a standing copy (R_eff about 3.4 MOhm), and an overload path that switches 0.5 uA into IN once OUT is 0.33 to 0.4 V up. WAKE switches in a PMOS diode from OUT to IN and ten source and forty sink units. EN low clamps IN to VSSA. | about 405 uA |
 | shaper | Two-stage Miller amplifier with R_s in series with C_pz (2 pF) at the input, C_pz shunted by a four-unit replica of the amplifier's feedback element and overload path, and R_sh with C_sh in feedback | about 135 uA |
 | differentiator | Cd of 4 pF from SLOW to FAST and Rd of 28.7 kOhm to VREF_F, and a transmission gate that shorts FAST to VREF_F while MUTE is high | none |
 | comparator | Three NMOS pairs with rppd loads, a fourth pair with a PMOS mirror load whose swing a 50 kOhm rppd limits, a PMOS decision stage matched to that mirror at 30 uA, an inverter and kit AND gates for COMP and ZC. A 6-bit DAC of 63 repeated units steers current between the first stage's loads, and a half-LSB unit is on while MUTE is high. | about 240 uA |
