@@ -19,7 +19,7 @@ FAST rests on VREF_F through Rd, and the comparator takes VREF_F as its referenc
 | block | what it is | current (tt) |
 |---|---|---|
 | bias | Constant-gm beta multiplier on rppd (10 uA outputs to the amplifier and shaper), a V/R source that forces VDDA/6 across 40 kOhm of rppd (10 uA outputs to the comparator and TAC), a start-up that is off once NB rises, a 24-unit rhigh divider for VDIV, VREF_CSA and VREF_SH, and for VREF_F a 5 uA rhigh divider with 5 pF, copied by a two-stage follower (5 uA pair, 20 uA output stage) through 300 Ohm of rppd | about 50 uA of its own |
-| csa | PMOS-input folded cascode (2000 um input device with its own cascode, a wide degenerated sink) with a one-transistor cascode booster referred to the sink's source, Cf of 0.5 pF, and a feedback element: an NMOS pair at 3.75 uA a side on 75 kOhm, linear to past +180 mV, whose a side drives a source into IN through a 1:31 mirror after nine of its ten tail units are taken off, with a constant sink from a standing copy (R_eff about 3.4 MOhm), and an overload path that switches 0.5 uA into IN once OUT is about 0.35 V up. WAKE switches in a PMOS diode from OUT to IN and ten source and forty sink units. EN low clamps IN to VSSA. | about 405 uA |
+| csa | PMOS-input folded cascode (2000 um input device with its own cascode, a wide degenerated sink) with a one-transistor cascode booster referred to the sink's source, Cf of 0.5 pF, and a feedback element: an NMOS pair at 3.75 uA a side on 75 kOhm, linear to past +180 mV, whose a side drives a source into IN through a 1:31 mirror after nine of its ten tail units are taken off, with a constant sink from a standing copy (R_eff about 3.4 MOhm), and an overload path that switches 0.5 uA into IN once OUT is 0.33 to 0.4 V up. WAKE switches in a PMOS diode from OUT to IN and ten source and forty sink units. EN low clamps IN to VSSA. | about 405 uA |
 | shaper | Two-stage Miller amplifier with R_s in series with C_pz (2 pF) at the input, C_pz shunted by a four-unit replica of the amplifier's feedback element and overload path, and R_sh with C_sh in feedback | about 135 uA |
 | differentiator | Cd of 4 pF from SLOW to FAST and Rd of 28.7 kOhm to VREF_F, and a transmission gate that shorts FAST to VREF_F while MUTE is high | none |
 | comparator | Three NMOS pairs with rppd loads, a fourth pair with a PMOS mirror load whose swing a 50 kOhm rppd limits, a PMOS decision stage matched to that mirror at 30 uA, an inverter and kit AND gates for COMP and ZC. A 6-bit DAC of 63 repeated units steers current between the first stage's loads, and a half-LSB unit is on while MUTE is high. | about 240 uA |
@@ -191,6 +191,8 @@ Figures from `make model` on commit b34e89c (2026-12-23, clean tree), model benc
 | slow_cold | 0.34 | 391.75 | 392.09 | 33, 33 | -0.09 | 0.13 | 0.24 | 0.06 | 0.139, 0.136 |
 | slow_hot | 0.28 | 378.67 | 378.94 | 32, 32 | 0.01 | 0.14 | 0.09 | 0.04 | 0.282, 0.279 |
 | fast_hot | 0.19 | 252.75 | 252.94 | 32, 32 | 0.03 | 0.07 | 0.08 | 0.02 | 0.600, 0.598 |
+
+`make model` on commit 90d26b6 (2026-12-23, clean tree), with the fourth feedback attempt, gave zc_error 0.24, 0.30, 0.26 and 0.20 ns at tt, slow_cold, slow_hot and fast_hot (model ZC 317.29, 391.82, 379.01 and 253.01 ns against the channel's 317.53, 392.12, 379.27 and 253.21 ns). The split into fit and bench terms in the table above is from b34e89c and was not redone for it. The parameter files in tests/cases and the model's records come from that run.
 
 The figures of `make model` on commit 8afabdb, before the follower, were 0.30, 0.57, 0.29 and 0.23 ns. With the follower the crossing's fit misses less (up to 0.09 ns against 0.31 ns at slow_cold), while the whole channel's crossing now lies 0.01 to 0.14 ns after the front-end run's. The model's testbench, its records and the model bench's channel run take STOP's first edge 85 ns after the charge, as every channel bench does, so the TAC voltages agree within 3.3 mV. On commit 8afabdb the model was early at every corner, and nearly all of it came from the fits (the ln fit of the crossing left up to 0.22 ns at the fitted charges, and the delay fit up to 0.22 ns). The whole channel's crossing now lies within 0.03 ns of the front-end run's, against 0.13 to 0.19 ns later in `make model` on commit fd7c133, whose front-end deck drove WAKE, MUTE and TRIM from ideal sources and took a 2 ns step throughout. If the two searches end one code apart, a code costs LSB / s15, about 0.72 ns at slow_hot, which the row's margin at that corner (0.71 ns) would just not cover.
 
