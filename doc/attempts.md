@@ -91,7 +91,7 @@ The starting point and the budget are in the design notes (Event streams). Every
   | frontend, stability | slow_cold | no operating point (gmin and source stepping failed), rows not measured |
   | startup | all four | met, 0.26 to 0.73 us |
 
-  With the events bench at slow_cold run through, every event row is met at tt, slow_cold and fast_hot, and only slow_hot misses (+2.24 and +1.95 ns). Attempt 3 is not taken, because the frontend and stability benches, which hold locked rows, find no operating point at slow_cold, and the model bench, the powerdown bench and the events bench at the other corners with the shunt were not run on it. Main keeps the charge amplifier of attempt 1. The three attempts are recorded, and the rows stay on the pending list with attempt 3's figures as the best.
+  With the events bench at slow_cold run through, every event row is met at tt, slow_cold and fast_hot, and only slow_hot misses (+2.24 and +1.95 ns). Attempt 3 is not taken, because the frontend and stability benches, which hold locked rows, find no operating point at slow_cold, and the model bench, the powerdown bench and the events bench at the other corners with the shunt were not run on it. Main kept the charge amplifier of attempt 1 until attempt 4 below. The three attempts are recorded, and the rows stay on the pending list with attempt 3's figures as the best.
 
 - Attempt 4 rebuilds attempt 3 from its record (commits 7751a51 and ba59a3f). The a side's pair runs at about 3.2 to 7.1 uA over the corners (3.75 uA by design) on 75 kOhm, with ten tail units against eight reference units and nine subtraction units, all on 0.6 by 4 um PMOS and 2 by 8 um NMOS fingers. The output units are 1.8 by 12 um, N is about 31, and R_eff is 3.4 to 4.0 MOhm. The sink copies a ten-unit standing copy of the a side on a diode fifteen a-side diodes wide, which puts about 7 to 14 nA in the sink, against the ten diodes of attempt 3: ENC at slow_cold was 792.2 e with ten and 772.4 e with fifteen (noise bench), against 770.3 e on main and the 20 e allowed. The overload path and the four-unit replica are those of attempt 2. The wake feedback has forty sink units (design failures, "The wake-up left OUT 120 mV low"). The events bench sets a 1 TOhm shunt on every node (design failures, "The events bench stopped at FAST's tail crossing at tt").
 
