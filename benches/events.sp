@@ -138,7 +138,7 @@ Cstep_c STEP_CL 0 1p
 .control
 set num_threads=1
 * FAST's tail crosses VREF_F slowly about 1.7 us after each 50 fC event, with
-* ARM low, and the comparator hunts there. With the class-AB feedback the run
+* ARM low, and the comparator hunts there. With the fourth feedback attempt the run
 * stopped at tt with "timestep too small" at that crossing. A 1 TOhm shunt on
 * every node, as in the model's front-end deck, lets it through.
 option rshunt=1e12

@@ -72,13 +72,14 @@ Xboost_c boost VSSA cap_cmim w=12u l=12u                            ; 0.2 pF, bo
 * FEEDBACK TRANSCONDUCTOR
 * R_eff = N / Gm, with Gm set by the pair and Xfb_r and N (about 31) by the output units
 * below, about 3.4 MOhm at tt. The pair runs at 3.75 uA a side on 75 kOhm (3.2 to 7.1 uA
-* over the corners), so it stays linear well past the 180 mV that OUT reaches in range. Every current of the element is a
-* count of unit fingers of one reference: eight PMOS units from pb into the NMOS diode, ten
-* NMOS units in each tail, and nine PMOS units that Xfb_cp takes off the a side's diode. The
-* diode keeps about a tenth of its tail at rest, where the loop sets it to N times the
-* sink's and the leakage's current, and still follows the a side's signal up to the pair's
-* limit. The PMOS and NMOS units do not keep their ratio over the corners, so OUT rests 6
-* to 62 mV below VREF_CSA, well inside the pair's range.
+* over the corners), so it stays linear well past the 180 mV that OUT reaches in range.
+* Every current of the element is a count of unit fingers of one reference: eight PMOS
+* units from pb into the NMOS diode, ten NMOS units in each tail, and nine PMOS units that
+* Xfb_cp takes off the a side's diode. The diode keeps about a tenth of its tail at rest,
+* where the loop sets it to N times the sink's and the leakage's current, and still
+* follows the a side's signal up to the pair's limit. The PMOS and NMOS units do not keep
+* their ratio over the corners, so OUT rests 6 to 62 mV below VREF_CSA, well inside the
+* pair's range.
 Xvref_r VREF_CSA vref_quiet VSSA rppd w=0.5u l=960u                 ; 500 kOhm
 Xvref_c vref_quiet VSSA cap_cmim w=26u l=26u
 Xvref_bypass_n VREF_CSA wake_on vref_quiet VSSA sg13_lv_nmos w=1u l=0.13u ng=1

@@ -140,7 +140,7 @@ The follower adds 11 uA at tt against the old divider (the deck's VDDA current b
 
 ### Feedback and overload path
 
-The charge amplifier's feedback on main is the fourth attempt (attempts on unmet rows, pile-up and overload). The pair runs at 3.75 uA a side on 75 kOhm, so it is linear well past the +180 mV that OUT reaches in range (91.5 to 100.9 % of the linear current at +180 mV over the corners), and its a side feeds the source into IN. The sink is a constant fifteenth of a ten-unit standing copy of the a side, so it does not follow the signal, and the source carries the sink's and the leakage's current at rest. An overload path adds 0.5 uA into IN once OUT is past the pair's range, for the recovery from an overload (the overload row below), where the earlier feedback took about 25 us to remove 500 fC. The shaper's replica holds the same element and overload path in four units. The wake feedback has ten source and forty sink units, since a sink that does not follow the signal can pull OUT up only with its standing current.
+The charge amplifier's feedback on main is the fourth attempt (attempts on unmet rows, pile-up and overload). The pair runs at 3.75 uA a side on 75 kOhm, so it is linear well past the +180 mV that OUT reaches in range (91.5 to 96.3 % of the linear current at +180 mV above the resting level at tt and the slow corners, and 100.9 % at +180 mV above VREF_CSA at fast_hot; DC sweeps of the element on commit 7751a51), and its a side feeds the source into IN. The sink is a constant fifteenth of a ten-unit standing copy of the a side, so it does not follow the signal, and the source carries the sink's and the leakage's current at rest. An overload path adds 0.5 uA into IN once OUT is past the pair's range, for the recovery from an overload (the overload row below), where the earlier feedback took about 25 us to remove 500 fC. The shaper's replica holds the same element and overload path in four units. The wake feedback has ten source and forty sink units, since a sink that does not follow the signal can pull OUT up only with its standing current.
 
 The events bench on commit ba59a3f (`signoff sim` at each corner, schematic with the comparator and TAC extracted) gave the following. The quiet level is FAST against VREF_F over the 250 ns before the 5 fC event 1.5 us after 50 fC.
 
