@@ -2,7 +2,7 @@
 
 * TAU_D = 100 NS
 XCd SLOW FAST cap_cmim w=51.6u l=51.6u                       ; 4 pF, so the comparator's nonlinear input moves the crossing little
-XRd FAST VREF_F VSSA rhigh w=0.5u l=9.0u b=0                 ; 28.7 kOhm
+XRd FAST VREF_F VSSA rppd w=1u l=116u                         ; 30 kOhm, rppd so that TAU_D does not grow in the cold
 
 * MUTE SWITCH
 * The transmission gate is wide, so its resistance is small against Rd and FAST stays at
