@@ -33,13 +33,17 @@ Varm ARM_S 0 pwl(0 0 {tq} 0 {tq+60n} 0 {tq+62n} {vdd} {tq+600n} {vdd} {tq+602n} 
 + {tq+4*gap} 0 {tq+4*gap+60n} 0 {tq+4*gap+62n} {vdd} {tq+4*gap+600n} {vdd} {tq+4*gap+602n} 0)
 Rarm ARM_S ARM 50
 * 25 MHz system clock, run only around the event
-* Its first edge comes 85 ns after the charge, which kept ZC at least 6 ns
-* ahead of an edge at every corner in the runs made.
-Vstop1 STOP_S 0 pulse(0 {vdd} {tq+85n} 0.5n 0.5n 19.5n 40n 20)
-Vstop2 STOP_S2 STOP_S pulse(0 {vdd} {tq+gap+85n} 0.5n 0.5n 19.5n 40n 20)
-Vstop3 STOP_S3 STOP_S2 pulse(0 {vdd} {tq+2*gap+85n} 0.5n 0.5n 19.5n 40n 20)
-Vstop4 STOP_S4 STOP_S3 pulse(0 {vdd} {tq+3*gap+85n} 0.5n 0.5n 19.5n 40n 20)
-Vstop5 STOP_S5 STOP_S4 pulse(0 {vdd} {tq+4*gap+85n} 0.5n 0.5n 19.5n 40n 20)
+* Its first edge comes 98 ns after the charge. The TAC's rate is read over the
+* middle half of a conversion, so ZC must come some ns ahead of an edge. With
+* Rd on rppd ZC lies 361 to 365 ns after the charge at slow_cold, where an
+* edge at 85 ns plus 40 ns steps fell at 365 ns; from 98 ns every ZC of the
+* channel, typical and events benches comes at least 6 ns ahead of an edge at
+* every corner in the runs made.
+Vstop1 STOP_S 0 pulse(0 {vdd} {tq+98n} 0.5n 0.5n 19.5n 40n 20)
+Vstop2 STOP_S2 STOP_S pulse(0 {vdd} {tq+gap+98n} 0.5n 0.5n 19.5n 40n 20)
+Vstop3 STOP_S3 STOP_S2 pulse(0 {vdd} {tq+2*gap+98n} 0.5n 0.5n 19.5n 40n 20)
+Vstop4 STOP_S4 STOP_S3 pulse(0 {vdd} {tq+3*gap+98n} 0.5n 0.5n 19.5n 40n 20)
+Vstop5 STOP_S5 STOP_S4 pulse(0 {vdd} {tq+4*gap+98n} 0.5n 0.5n 19.5n 40n 20)
 Rstop STOP_S5 STOP 50
 
 * APD

@@ -13,7 +13,7 @@ module model_tb;
     localparam real GAP_NS       = 4000.0;
     localparam real ARM_OPEN_NS  = 61.0;
     localparam real ARM_CLOSE_NS = 601.0;
-    localparam real STOP_NS      = 85.25;    // first STOP edge after the charge
+    localparam real STOP_NS      = 98.25;    // first STOP edge after the charge
     localparam real STOP_PERIOD  = 40.0;
     localparam int  STOP_EDGES   = 20;
     localparam real READY_NS     = 20000.0;  // longest wait for READY in a calibration

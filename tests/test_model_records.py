@@ -37,13 +37,13 @@ class Records(unittest.TestCase):
             records.offset_spread(self.write("\n".join(TABLE.splitlines()[:-1])))
 
     def test_stop_phases(self):
-        # ZC 300 ns after the charge: the edge at 85.25 + 40 k + phase must land at 301.25, 302.25, ... 339.25
+        # ZC 300 ns after the charge: the edge at 98.25 + 40 k + phase must land at 301.25, 302.25, ... 339.25
         phases = records.stop_phases(300.0)
         self.assertEqual(len(phases), 39)
-        self.assertAlmostEqual(phases[0], 16.0)
-        self.assertAlmostEqual(phases[23], 39.0)
-        self.assertAlmostEqual(phases[24], 0.0)
-        self.assertAlmostEqual(phases[38], 14.0)
+        self.assertAlmostEqual(phases[0], 3.0)
+        self.assertAlmostEqual(phases[36], 39.0)
+        self.assertAlmostEqual(phases[37], 0.0)
+        self.assertAlmostEqual(phases[38], 1.0)
         self.assertTrue(all(0 <= phase < 40 for phase in phases))
 
     def test_tac_transfer(self):
