@@ -1,6 +1,6 @@
 .subckt differentiator VDDA VSSA SLOW FAST VREF_F MUTE
 
-* TAU_D = 100 NS
+* TAU_D = 120 NS AT TT, ABOUT 144 NS AT THE SLOW CORNERS
 XCd SLOW FAST cap_cmim w=51.6u l=51.6u                       ; 4 pF, so the comparator's nonlinear input moves the crossing little
 XRd FAST VREF_F VSSA rppd w=1u l=116u                         ; 30 kOhm, rppd so that TAU_D does not grow in the cold
 

@@ -260,7 +260,7 @@ BLOCKS = """| block | what it is |
 | bias | constant-gm and V/R currents, references and start-up, all gated by EN |
 | csa | boosted-cascode charge amplifier with Cf of 0.5 pF and a wake path switched by WAKE |
 | shaper | CR-RC shaper of about 100 ns, which makes SLOW |
-| differentiator | RC differentiator of 100 ns, which makes FAST, shorted to VREF_F while MUTE is high |
+| differentiator | RC differentiator of about 120 ns, which makes FAST, shorted to VREF_F while MUTE is high |
 | comparator | drawn: three resistively loaded pairs, a fourth pair with a swing-limited mirror load, a PMOS decision stage matched to that mirror, an inverter, and a 6-bit trim DAC with a half-LSB cell |
 | tac | current source into a 1 pF MIM from the first ZC edge after ARM to the next STOP edge, drawn |
 | giro_cal | wake-up and successive-approximation trim logic on the 10 MHz calibration clock |

@@ -4,7 +4,7 @@ giro-cross is the timing channel of an APD readout chip for a time-of-flight PET
 
 ```
  APD 20 pF --> CSA --> SHAPER --SLOW--> DIFF --FAST--> COMPARATOR --ZC--> TAC --> TAC_OUT
- + leakage     Cf 0.5p   CR-RC 100 ns        100 ns     |  ^ TRIM[5:0]    ^ STOP (25 MHz)
+ + leakage     Cf 0.5p   CR-RC 100 ns        120 ns     |  ^ TRIM[5:0]    ^ STOP (25 MHz)
                WAKE ^               MUTE ^       ARM -->|  |              | ARM
                     +-------------- giro_cal (SV) <-COMP+--+  CLK 10 MHz, EN, READY
  BIAS: constant-gm and V/R currents, references, start-up, all gated by EN
@@ -15,7 +15,7 @@ giro-cross is the timing channel of an APD readout chip for a time-of-flight PET
 | bias | constant-gm and V/R currents, references and start-up, gated by EN |
 | csa | boosted folded-cascode charge amplifier, Cf 0.5 pF, feedback linear past 180 mV with an overload path, wake path switched by WAKE, test-pulse input TP through 50 fF |
 | shaper | CR-RC of about 100 ns with pole-zero cancellation, output SLOW |
-| differentiator | Cd 4 pF and Rd 28.7 kOhm to VREF_F, output FAST, shorted while MUTE is high |
+| differentiator | Cd 4 pF and Rd 30 kOhm of rppd to VREF_F, output FAST, shorted while MUTE is high |
 | comparator | four differential stages, a matched PMOS decision stage, an inverter, a 6-bit trim DAC and a half-LSB cell |
 | tac | V/R current into a 1 pF MIM from the first ZC edge after ARM to the next STOP edge, drawn (`layout/tac.py`), source and reference 5:3 in equal units |
 | giro_cal | wake-up and trim logic in SystemVerilog, on the 10 MHz calibration clock |

@@ -120,3 +120,44 @@ The starting point and the budget are in the design notes (Event streams). Every
   What is left of the pile-up rows is not the feedback's. With both the charge amplifier's element and its replica replaced by linear transconductors (1/3.35 MOhm into IN and four times that into the replica's node, a copy of the events deck at slow_cold in the run folder), FAST still stood +1.80 mV above VREF_F 1.5 us after the 50 fC event, against +1.79 mV with the transistor element, and SLOW still rose 2.1 mV above its resting level at 1.1 us. Buffering the b sides' references, the shaper's input pair's reference, the shaper's sink gate, or the replica's output node from their loads (each an ideal unity-gain source in a copy of the deck) changed FAST there by under 0.03 mV. The tail is the shaping chain's own: SLOW's two 100 ns poles and the differentiator's 115 ns pole leave terms of the kind t^n exp(-t/tau), which at 1.5 us, about 12 time constants at slow_cold, still hold 1 to 2 % of FAST's second lobe (106 mV at 0.6 us after 50 fC). They grow steeply as the resistors and capacitors run slow: the quiet level before the 5 fC event 1.5 us after 50 fC is +4.56, +1.70, -0.17 and +0.001 mV at slow_cold, slow_hot, tt and fast_hot. Meeting pileup_shift and pileup_double at the slow corners therefore needs a shorter tail from the shaping chain itself (shorter or staggered time constants, or a baseline restorer on FAST), which changes ENC, jitter and walk and was not attempted here.
 
   One change was tried on attempt 4 and not kept: a copy of the CSA's own reference filter (500 kOhm, 1 pF) for the replica's b side, in place of its 50 kOhm and 10 pF, so that the b sides' gate charge would move both references alike. It was run together with the fifteen-diode standing copy, and the events bench at slow_cold then gave a quiet level of 4.524 mV before the 5 fC event 1.5 us after 50 fC, against 4.540 mV before both changes, and -1.26 ns on the overload row against -0.91 ns. The filter was taken out, since it did not touch the tail. With the fifteen-diode copy alone and the bench's shunt the overload row at slow_cold gave -1.38 ns, and with the forty wake units -1.05 ns, so that row moves by tenths of a nanosecond with each change at slow_cold.
+
+- Attempt 5 shortens the shaping chain's tail at the slow corners (commits 2e616c7 and f3efee7). The analysis below used the waves of the events bench on commit b64a1a8 (`signoff sim` at each corner) and a quick pile-up deck kept in the run folder and not committed: the front end with the comparator and TAC as its load, started from its operating point with EN high, WAKE, MUTE and ARM low and the trim at mid-code, with 50 fC at 1 us and 5 fC 1.5 us later, or 50 fC at 1 us and at 2.5 us and 5 fC at 4 us, each against the 5 fC event alone. It compares FAST's own upward crossing of VREF_F, not ZC, and takes 20 s a run. On main it gave -0.56, -1.39, +1.30 and -0.53 ns at tt, slow_cold, slow_hot and fast_hot after one 50 fC event and -1.13, -1.77, +0.47 and -0.77 ns after two, against the events bench's -0.78, -1.73, +1.02 and -0.51 ns and -1.13, -2.18, +0.37 and -0.67 ns, so it ranks changes as the bench does.
+
+  - The kit's devices at each corner (an operating point and a 1 MHz AC run of each device alone) put Rd, 0.5 by 9 um of rhigh, at 29.5, 41.4, 33.3 and 20.1 kOhm and Cd at 4.0, 4.4, 4.4 and 3.6 pF at tt, slow_cold, slow_hot and fast_hot, so TAU_D was 118, 182, 146 and 72 ns. The shaper's rppd and MIM time constants run 100, 120, 122 and 82 ns. rhigh's temperature coefficient made the differentiator the slowest pole at slow_cold, and its memory of FAST's second lobe (106 mV) held +1.8 mV 1.5 us after 50 fC.
+  - FAST against CR(SLOW), the ideal differentiator's response to the simulated SLOW, agreed within 0.2 mV from 0.6 us on at tt, slow_cold and slow_hot, so the VREF_F return adds nothing that matters and the tail is SLOW's.
+  - With the shaper's two stages replaced by an ideal amplifier (a gain of 1e4 in the same feedback) SLOW no longer overshoots by 2.2 mV about 1 us after the event, but its own slow tail then sets FAST, and the shifts grew to -1.14, -2.37, -2.59 and -0.53 ns after one event. The amplifier's overshoot had been cancelling part of the chain's slow tail. An ideal buffer between OUT and the shaper moved the shifts by under 0.3 ns, a detector of 2 pF in place of 20 pF halved OUT's slow component without changing the shifts much, and an ideal copy of vref_quiet for the b sides changed nothing.
+  - The quick deck then gave these shifts after one and after two 50 fC events (ns, tt, slow_cold, slow_hot, fast_hot):
+
+  | change | after one | after two |
+  |---|---|---|
+  | main | -0.56, -1.39, +1.30, -0.53 | -1.13, -1.77, +0.47, -0.77 |
+  | Rd on 1 by 116 um of rppd (29.9 kOhm at tt) | -0.69, +0.35, +1.02, -0.59 | -1.05, +0.16, +0.39, -0.88 |
+  | that and Cc 0.6 pF | -0.56, +0.01, +0.28, -0.35 | -1.17, -0.40, -0.56, -0.84 |
+  | that and Cc 1.0 pF in place of 0.6 pF | -0.84, +1.15, +2.16, -0.46 | -0.99, +0.82, +1.58, -0.81 |
+  | rppd Rd and R_z doubled (Cc 0.8 pF) | -0.69, +0.40, +1.35, -0.17 | -1.15, -0.03, +0.48, -0.67 |
+  | rppd Rd, Cc 0.6 pF and C_pz 1.4 % larger | -0.45, +0.04, +0.68, -0.08 | -0.59, -0.07, +0.40, -0.62 |
+  | rppd Rd, Cc 0.6 pF and C_pz 1.4 % smaller | -0.77, -0.82, -0.29, -0.60 | -1.25, -1.37, -0.91, -1.09 |
+  | rppd Rd, Cc 0.6 pF and C_pz 2.1 % larger | -0.15, +0.52, +1.10, -0.18 | -0.38, +0.48, +0.34, -0.18 |
+  | rppd Rd, Cc 0.7 pF and C_pz 1.4 % larger | -0.43, +0.43, +0.99, -0.28 | -0.74, +0.21, +0.70, -0.37 |
+  | rppd Rd and C_pz 1.4 % larger (Cc 0.8 pF) | -0.48, +1.26, +1.55, -0.14 | -0.73, +1.02, +1.36, -0.49 |
+
+  After 50 fC the replica held SLOW 0.26 to 0.52 mV below its resting level 1 to 1.5 us later while OUT was still 25 to 38 mV up, about 1.4 % of OUT, which a C_pz 1.4 % larger takes out. The overload version of the quick deck (500 fC at 1 us, 5 fC 5 us later) gave -0.32, -0.64, -0.42 and +0.09 ns on main and -0.09, -0.16, -0.30 and +0.04 ns with the last three changes.
+
+  Attempt 5 is Rd of 1 by 116 um of rppd, which keeps TAU_D within the shaper's spread (about 144 ns at the slow corners), Cc of 0.6 pF and C_pz of 2.03 pF. It moved ZC 29 ns earlier at slow_cold, onto a STOP edge of the benches (design failures, "ZC landed on a STOP edge at slow_cold with attempt 5"), so the benches' STOP bursts now start 98 ns after each charge. `signoff sim` of each bench at each corner on commit f3efee7 (schematic with the comparator and TAC extracted; the noise, stability and frontend benches on 2e616c7, whose only difference is the benches' STOP edges) gave:
+
+  | bench | row | tt | slow_cold | slow_hot | fast_hot |
+  |---|---|---|---|---|---|
+  | events | pileup_shift (ns) | -0.50 | -0.57 | -0.52 | -0.47 |
+  | events | pileup_double (ns) | -0.73 | -0.22 | +0.01 | -0.53 |
+  | events | overload_shift (ns) | -0.19 | -0.57 | -0.46 | +0.18 |
+  | events | events_works | 1 | 1 | 1 | 1 |
+  | events | tp_error (ns) | +0.006 | -0.049 | -0.039 | +0.070 |
+  | events | quiet level 1.5 us after 50 fC (mV) | +0.105 | +1.92 | +2.30 | -0.013 |
+  | noise | ENC (e), before the event-stream work in brackets | 850.4 (851.6) | 781.7 (770.3) | 908.4 (902.6) | 902.2 (917) |
+  | noise | jitter (ns), stretch row | 2.45 | 2.62 | 3.03 | 2.18 |
+  | channel | walk (ns) | 1.82 | 3.15 | 1.18 | 1.57 |
+  | typical | works, active power (mW) | 1, 1.119 | 1, 0.789 | | |
+  | stability | CSA, boost, shaper phase margin (deg) | 81, 83, 95 | 80, 83, 96 | 81, 85, 99 | 82, 83, 94 |
+  | frontend | sink, cascode margin (mV) | 145, 203 | | | 76, 170 |
+
+  Every events row is met at every corner. ENC rose 11.4 e at slow_cold and 5.8 e at slow_hot against the figures before the event-stream work, within the 20 e allowed, and fell at tt and fast_hot. Walk stays within 4 ns, 0.25 ns better at slow_cold and 0.11 to 0.36 ns worse at the other corners. The jitter stretch row, already missed (2.07 to 2.97 ns), moved to 2.18 to 3.03 ns. The quiet level before the 5 fC event 1.5 us after 50 fC is still 1.9 to 2.3 mV at the slow corners, because it is averaged over the 250 ns before the event. In the quick deck with the 50 fC event alone, FAST's tail crosses VREF_F 1.65 us after it at the slow corners and stands at -0.08 to -0.11 mV 1.85 us after it, where the 5 fC event crosses, which alone would make that event about 0.8 to 1 ns late at a slope of 0.1 mV/ns. The 5 fC event after a 50 fC one also crosses 0.2 to 0.4 ns early by itself at every corner, beyond what the tail explains (the quick deck's shifts against the 50 fC event's tail at the same instant on main), so the rows are met partly because the two cancel. Their margin at the slow corners is therefore about 0.4 ns, not the whole nanosecond.

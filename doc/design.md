@@ -20,8 +20,8 @@ FAST rests on VREF_F through Rd, and the comparator takes VREF_F as its referenc
 |---|---|---|
 | bias | Constant-gm beta multiplier on rppd (10 uA outputs to the amplifier and shaper), a V/R source that forces VDDA/6 across 40 kOhm of rppd (10 uA outputs to the comparator and TAC), a start-up that is off once NB rises, a 24-unit rhigh divider for VDIV, VREF_CSA and VREF_SH, and for VREF_F a 5 uA rhigh divider with 5 pF, copied by a two-stage follower (5 uA pair, 20 uA output stage) through 300 Ohm of rppd | about 50 uA of its own |
 | csa | PMOS-input folded cascode (2000 um input device with its own cascode, a wide degenerated sink) with a one-transistor cascode booster referred to the sink's source, Cf of 0.5 pF, and a feedback element: an NMOS pair at 3.75 uA a side on 75 kOhm, linear to past +180 mV, whose a side drives a source into IN through a 1:31 mirror after nine of its ten tail units are taken off, with a constant sink from a standing copy (R_eff about 3.4 MOhm), and an overload path that switches 0.5 uA into IN once OUT is 0.33 to 0.4 V up. WAKE switches in a PMOS diode from OUT to IN and ten source and forty sink units. EN low clamps IN to VSSA. | about 405 uA |
-| shaper | Two-stage Miller amplifier with R_s in series with C_pz (2 pF) at the input, C_pz shunted by a four-unit replica of the amplifier's feedback element and overload path, and R_sh with C_sh in feedback | about 135 uA |
-| differentiator | Cd of 4 pF from SLOW to FAST and Rd of 28.7 kOhm to VREF_F, and a transmission gate that shorts FAST to VREF_F while MUTE is high | none |
+| shaper | Two-stage Miller amplifier (Cc 0.6 pF) with R_s in series with C_pz (2.03 pF) at the input, C_pz shunted by a four-unit replica of the amplifier's feedback element and overload path, and R_sh with C_sh in feedback | about 135 uA |
+| differentiator | Cd of 4 pF from SLOW to FAST and Rd of 30 kOhm of rppd to VREF_F, and a transmission gate that shorts FAST to VREF_F while MUTE is high | none |
 | comparator | Three NMOS pairs with rppd loads, a fourth pair with a PMOS mirror load whose swing a 50 kOhm rppd limits, a PMOS decision stage matched to that mirror at 30 uA, an inverter and kit AND gates for COMP and ZC. A 6-bit DAC of 63 repeated units steers current between the first stage's loads, and a half-LSB unit is on while MUTE is high. | about 240 uA |
 | tac | Cascoded PMOS source of about 15 uA from the V/R current, steered by two PMOS switches into a 1 pF MIM, with kit flops for the start and stop latches | about 25 uA |
 
@@ -134,7 +134,7 @@ The events bench on commit e1ed095 (`signoff sim` at each corner, schematic with
 | slow_hot | -0.37 | +2.12 | +0.054 | -3.55 | -317.7 | -0.034 | failed |
 | fast_hot | -0.36 | +0.068 | +0.031 | -0.40 | -21.9 | +0.054 | met |
 
-The follower moves FAST's crossing about 9 ns later at tt, which put ZC 2 ns ahead of the benches' first STOP edge, 80 ns after the charge, so the follower was taken out once and every bench's STOP burst now starts 85 ns after its charge. On commit 7eb10f8, with the follower and the moved bursts, the events bench gave the same figures to within 0.05 ns (-0.41, -4.58, -0.36 and -0.36 ns of worse pile-up shift, -2.43, -5.02, -3.54 and -0.39 ns after two 50 fC events), and the channel and typical benches met every row at every corner with a walk of 0.98 to 3.32 ns (`signoff sim` at each corner, schematic with the comparator and TAC extracted).
+The follower moves FAST's crossing about 9 ns later at tt, which put ZC 2 ns ahead of the benches' first STOP edge, 80 ns after the charge, so the follower was taken out once and every bench's STOP burst started 85 ns after its charge from then on (98 ns since attempt 5 of the shaping tail, see Shaping tail). On commit 7eb10f8, with the follower and the moved bursts, the events bench gave the same figures to within 0.05 ns (-0.41, -4.58, -0.36 and -0.36 ns of worse pile-up shift, -2.43, -5.02, -3.54 and -0.39 ns after two 50 fC events), and the channel and typical benches met every row at every corner with a walk of 0.98 to 3.32 ns (`signoff sim` at each corner, schematic with the comparator and TAC extracted).
 
 The follower adds 11 uA at tt against the old divider (the deck's VDDA current before the first event, 637.7 against 626.6 uA). After a 500 fC event the share is 0.0003 mV 5 us later at tt.
 
@@ -151,11 +151,30 @@ The events bench on commit ba59a3f (`signoff sim` at each corner, schematic with
 | slow_hot | +1.02 | +1.70 | +0.37 | -0.77 | -0.015 | met |
 | fast_hot | -0.51 | +0.001 | -0.67 | +0.10 | +0.061 | met |
 
-The one-start row is met at every corner, and the overload row at every corner but slow_cold, where it misses by 0.05 ns. The pile-up rows still miss at the slow corners, and what makes them is not the feedback. With both feedback elements replaced by linear transconductors in a copy of the bench's deck at slow_cold, FAST still stood +1.80 mV above VREF_F 1.5 us after the 50 fC event (+1.79 mV with the transistors). SLOW's two 100 ns poles and the differentiator's 115 ns pole leave terms of the kind t^n exp(-t/tau), and 1.5 us is only about 12 of those time constants at slow_cold, where the poly resistors and the MIM run slow and cold: the quiet level there is +4.56 mV, against +0.001 mV at fast_hot. The comparator sees FAST above its threshold when the 5 fC event arrives, and the event's crossing lands on the tail's slope. The rows need a shorter tail from the shaping chain itself, a change to its time constants or a baseline restorer on FAST, which moves ENC, jitter and walk, and which this issue did not take on. They stay on the pending list with these figures.
+The one-start row is met at every corner, and the overload row at every corner but slow_cold, where it misses by 0.05 ns. The pile-up rows still miss at the slow corners, and what makes them is not the feedback. With both feedback elements replaced by linear transconductors in a copy of the bench's deck at slow_cold, FAST still stood +1.80 mV above VREF_F 1.5 us after the 50 fC event (+1.79 mV with the transistors). SLOW's two 100 ns poles and the differentiator's 115 ns pole leave terms of the kind t^n exp(-t/tau), and 1.5 us is only about 12 of those time constants at slow_cold, where the poly resistors and the MIM run slow and cold: the quiet level there is +4.56 mV, against +0.001 mV at fast_hot. The comparator sees FAST above its threshold when the 5 fC event arrives, and the event's crossing lands on the tail's slope. The rows needed a shorter tail from the shaping chain itself, which attempt 5 gives (Shaping tail below).
 
 The lone 5 fC event, the bench's reference, comes 1.35 us after MUTE falls, and its quiet level is -0.023 mV at slow_cold against +0.036 to +0.041 mV before the 5 fC events 2.5 us after 50 fC and 5 us after 500 fC, whose ZC times are 0.9 to 1.1 ns earlier than the lone event's. At slow_cold's 5 fC slope, about 0.1 mV/ns, that spread of quiet levels is worth about 0.6 ns of every row.
 
 The new element and its replica add about 30 uA at tt. The typical bench gave 1.119 mW of active power at tt (`signoff sim` on commit 7dc704b, which adds the typical bench's shunt to ba59a3f), against 1.08 mW before and the 1.12 mW that the plan allows.
+
+### Shaping tail
+
+Attempt 5 (attempts on unmet rows, pile-up and overload) found three parts in the tail that FAST keeps 1.5 to 2 us after a 50 fC event. Rd was rhigh, which rose to 41 kOhm at slow_cold, so TAU_D was 182 ns there against 120 ns for the shaper's rppd and MIM poles, and the differentiator's memory of FAST's second lobe dominated. The shaper's two-stage amplifier overshoots SLOW by about 0.5 % of its peak about 1 us after the event, which partly cancels the slower part of the chain's tail; with an ideal amplifier the shifts were larger, not smaller. And the pole-zero replica over-cancels OUT's decay by about 1.4 %, which leaves SLOW a fraction of a millivolt below its resting level for microseconds and FAST about +0.04 mV above VREF_F, about 0.4 ns of every row.
+
+The changes are Rd on rppd (1 by 116 um, 29.9 kOhm at tt), so that TAU_D follows the shaper over the corners (about 144 ns at both slow corners), the Miller capacitor at 0.6 pF in place of 0.8 pF, which moves the amplifier's overshoot earlier at the slow corners, and C_pz 1.4 % larger (36.75 um square, 2.03 pF). The shaper's phase margin falls from 105 to 109 deg to 94 to 99 deg (at least 60 deg).
+
+The events bench on commit f3efee7 (`signoff sim` at each corner, schematic with the comparator and TAC extracted) gave:
+
+| corner | 1.5 or 2.5 us after 50 fC, worse (ns) | quiet level 1.5 us after (mV) | after two 50 fC (ns) | 5 us after 500 fC (ns) | test pulse (ns) | runs in a window |
+|---|---|---|---|---|---|---|
+| tt | -0.50 | +0.105 | -0.73 | -0.19 | +0.006 | met |
+| slow_cold | -0.57 | +1.92 | -0.22 | -0.57 | -0.049 | met |
+| slow_hot | -0.52 | +2.30 | +0.01 | -0.46 | -0.039 | met |
+| fast_hot | -0.47 | -0.013 | -0.53 | +0.18 | +0.070 | met |
+
+Every events row is met at every corner. At the slow corners the margin is about 0.4 ns, not the whole nanosecond: FAST's tail crosses VREF_F about 1.65 us after the 50 fC event there and is -0.08 to -0.11 mV when the 5 fC event crosses, which alone would make it late, while the 5 fC event after a 50 fC one also crosses 0.2 to 0.4 ns early by itself at every corner, and the two partly cancel. ENC rose to 781.7 e at slow_cold and 908.4 e at slow_hot (770.3 and 902.6 e before the event-stream work, 20 e allowed) and is 850.4 and 902.2 e at tt and fast_hot; walk is 1.82, 3.15, 1.18 and 1.57 ns at tt, slow_cold, slow_hot and fast_hot (noise and channel benches, `signoff sim` on commits 2e616c7 and f3efee7). CI's figures are in the README and the datasheet.
+
+ZC now comes 29 ns earlier at slow_cold, 361 to 365 ns after the charge, where the benches' STOP edge at 85 ns plus 40 ns steps fell at 365 ns, too close for the TAC's rate to be read. The benches' STOP bursts, the model's testbench and its records now start 98 ns after each charge (design failures, "ZC landed on a STOP edge at slow_cold with attempt 5").
 
 ### Events during the search
 
@@ -164,7 +183,7 @@ The calibration assumes a quiet input, as the specification has it. A 50 fC even
 ## Choices that differ from the plan
 
 - The comparator has four differential stages and a decision stage, where the specification names three resistively loaded stages and an inverter. The first three pairs keep their rppd loads. The fourth pair has a PMOS mirror load, whose swing a 50 kOhm rppd limits to about 0.3 V, and a PMOS decision stage matched to that mirror at 30 uA drives the inverter. With three stages into an inverter, the comparator's delay spread 2.45 ns between 5 and 50 fC at slow_hot (review case T3), and the threshold followed VDDD at about 9 mV/V referred to FAST, because the inverter's trip moved against the third stage's output (review case T5). A mirror load alone did not help, and a decision stage behind an unlimited mirror was slower still (attempts 3 and 4 in the walk section of the attempts on unmet rows). Limiting the swing, adding the resistive stage ahead of the mirror and running the decision stage at 30 uA brought the core bench's spread to 0.61, 0.72, 0.83 and 0.54 ns at tt, slow_cold, slow_hot and fast_hot (attempt 7, schematic). CI's run on the extracted core gave 0.55 to 0.73 ns, and 0.008 mV for a 20 mV step of VDDD at slow_hot.
-- The differentiator's Cd is 4 pF, not 1 pF. The comparator's input capacitance is nonlinear, and with 1 pF it took a third of the 5 fC slope and moved FAST's crossing with amplitude. Rd is 28.7 kOhm for 100 ns with it, and the 1.6 pC that FAST's first lobe draws through Rd at 50 fC is returned by the VREF_F follower. The design failures give the history (FAST's reference could not absorb the differentiator's current).
+- The differentiator's Cd is 4 pF, not 1 pF. The comparator's input capacitance is nonlinear, and with 1 pF it took a third of the 5 fC slope and moved FAST's crossing with amplitude. Rd is 30 kOhm of rppd, about 120 ns with it at tt (rhigh, used before, rose to 41 kOhm at slow_cold; see Shaping tail), and the 1.6 pC that FAST's first lobe draws through Rd at 50 fC is returned by the VREF_F follower. The design failures give the history (FAST's reference could not absorb the differentiator's current).
 - The comparator's first pair is 50 um^2. `make mismatch` runs the offset bench with 300 mismatch samples at each corner on the merged comparator's extraction (capacitance, 2026-12-22; table in doc/offset_table.md): sigma 0.85 to 0.91 mV and a mean within 0.13 mV of zero. The trim range covers the mean plus and minus 4.5 sigma at every corner, even on the worst sample; the tightest margin is at slow_cold, +4.50 mV against +3.82 mV.
 - The trim's LSB is the DAC unit's current over the first pair's gm in weak inversion, so it grows with temperature: 0.149 mV at slow_cold to 0.198 mV at fast_hot (offset bench in CI, extracted comparator), above the plan's 0.08 to 0.15 mV. Covering 4.5 sigma with six bits at slow_cold forces that. Without noise the half-LSB correction leaves at most half an LSB, about 0.1 mV. CI's threshold bench, with seeded comparator noise, gave -0.13 to +0.20 mV over its 40 samples, so up to one LSB at fast_hot (sample 4). The comparator's noise causes it (see below). The limit is +-0.5 mV.
 - The TAC's gain spans about 10.9 to 18.7 mV/ns over the corners (tac bench, extracted TAC: see The drawn TAC), about -27 % to +24 % of 15 mV/ns rather than +-22 %. A V/R current into a MIM follows both the resistor and the capacitor corners, and these add up to about that spread.
@@ -172,7 +191,7 @@ The calibration assumes a quiet input, as the specification has it. A 50 fC even
 
 ## Real-number model
 
-`model/giro_cross_model.sv` models the channel for the logic's bench and for the walk and TAC records. Its parameters come from block runs at each corner (`benches/model.py`): the comparator's offset v_os and trim LSB from the offset bench's deck, sigma_c from the comparator's .noise, the TAC from twelve conversions of 1.1 to 45.1 ns, and FAST with the comparator as its load from events of 5, 10, 20, 50 and 15 fC with trim at mid-code and the logic's wake sequence, driven through the logic's sg13g2_buf_1 output buffers as in the channel. The fits leave out 15 fC, so the model predicts the main figure. FAST's quiet level is kept as five points against the time since MUTE fell, one before each event of that run. The bench then runs the model with `rtl/giro_cal.sv` in Icarus (wake-up, noiseless search, one -15 fC event) and the whole channel on transistors with the typical bench's stimulus and no noise, ended 10 ns after the STOP edge at 445 ns. The bench stops if the logic's WAKE fall or MUTE rise or fall lies more than 1 ns from the front-end deck's.
+`model/giro_cross_model.sv` models the channel for the logic's bench and for the walk and TAC records. Its parameters come from block runs at each corner (`benches/model.py`): the comparator's offset v_os and trim LSB from the offset bench's deck, sigma_c from the comparator's .noise, the TAC from twelve conversions of 1.1 to 45.1 ns, and FAST with the comparator as its load from events of 5, 10, 20, 50 and 15 fC with trim at mid-code and the logic's wake sequence, driven through the logic's sg13g2_buf_1 output buffers as in the channel. The fits leave out 15 fC, so the model predicts the main figure. FAST's quiet level is kept as five points against the time since MUTE fell, one before each event of that run. The bench then runs the model with `rtl/giro_cal.sv` in Icarus (wake-up, noiseless search, one -15 fC event) and the whole channel on transistors with the typical bench's stimulus and no noise, ended 37 ns after the STOP edge at 418 ns. The bench stops if the logic's WAKE fall or MUTE rise or fall lies more than 1 ns from the front-end deck's.
 
 The ZC time of the model is
 
@@ -194,7 +213,7 @@ Figures from `make model` on commit b34e89c (2026-12-23, clean tree), model benc
 
 `make model` on commit 90d26b6 (2026-12-23, clean tree), with the fourth feedback attempt, gave zc_error 0.24, 0.30, 0.26 and 0.20 ns at tt, slow_cold, slow_hot and fast_hot (model ZC 317.29, 391.82, 379.01 and 253.01 ns against the channel's 317.53, 392.12, 379.27 and 253.21 ns). The split into fit and bench terms in the table above is from b34e89c and was not redone for it. The parameter files in tests/cases and the model's records come from that run.
 
-The figures of `make model` on commit 8afabdb, before the follower, were 0.30, 0.57, 0.29 and 0.23 ns. With the follower the crossing's fit misses less (up to 0.09 ns against 0.31 ns at slow_cold), while the whole channel's crossing now lies 0.01 to 0.14 ns after the front-end run's. The model's testbench, its records and the model bench's channel run take STOP's first edge 85 ns after the charge, as every channel bench does, so the TAC voltages agree within 3.3 mV. On commit 8afabdb the model was early at every corner, and nearly all of it came from the fits (the ln fit of the crossing left up to 0.22 ns at the fitted charges, and the delay fit up to 0.22 ns). The whole channel's crossing now lies within 0.03 ns of the front-end run's, against 0.13 to 0.19 ns later in `make model` on commit fd7c133, whose front-end deck drove WAKE, MUTE and TRIM from ideal sources and took a 2 ns step throughout. If the two searches end one code apart, a code costs LSB / s15, about 0.72 ns at slow_hot, which the row's margin at that corner (0.71 ns) would just not cover.
+The figures of `make model` on commit 8afabdb, before the follower, were 0.30, 0.57, 0.29 and 0.23 ns. With the follower the crossing's fit misses less (up to 0.09 ns against 0.31 ns at slow_cold), while the whole channel's crossing now lies 0.01 to 0.14 ns after the front-end run's. The model's testbench, its records and the model bench's channel run take STOP's first edge 98 ns after the charge (85 ns before commit f3efee7), as every channel bench does, so the TAC voltages agree within 3.3 mV. On commit 8afabdb the model was early at every corner, and nearly all of it came from the fits (the ln fit of the crossing left up to 0.22 ns at the fitted charges, and the delay fit up to 0.22 ns). The whole channel's crossing now lies within 0.03 ns of the front-end run's, against 0.13 to 0.19 ns later in `make model` on commit fd7c133, whose front-end deck drove WAKE, MUTE and TRIM from ideal sources and took a 2 ns step throughout. If the two searches end one code apart, a code costs LSB / s15, about 0.72 ns at slow_hot, which the row's margin at that corner (0.71 ns) would just not cover.
 
 Zeroing w_x leaves zc_error_ns unchanged at -15 fC (309.12 ns at tt, run by hand on the tt parameter file of `make model` on commit 3d1f9a7), because 15 fC is the reference charge of the ln term and lies near the geometric mean of the fitted charges, so t_x0 from a fit without w_x moves by only 0.002 ns. The same change cuts the model's walk at tt from 1.27 to 0.12 ns, so w_x does reach the walk row. The check that 15 fC is predicted is the crossing's fit column above.
 

@@ -181,3 +181,11 @@ With the fourth feedback attempt, the events bench at tt stopped with "timestep 
 ## The typical bench stopped at 11.55 us at slow_cold with attempt 4
 
 On commit ba59a3f the typical bench at slow_cold stopped with "timestep too small" (trouble with node xch.xbias.t7) at 11.55 us, the rising clock edge 50 ns after the series noise source starts, the place where attempts 2 and 3 once stopped it at tt (above). The same circuit without the forty wake units (commit 7751a51) had run through there. A hand run of the bench's generated deck from its run folder with a 1 TOhm shunt on every node ran through, and the typical bench now sets that shunt, as the events bench and the model's front-end deck do. The cause inside ngspice is still not traced.
+
+## FAST's tail at slow_cold came from rhigh in Rd
+
+Rd was 0.5 by 9 um of rhigh, whose resistance rises in the cold: 29.5 kOhm at tt and 41.4 kOhm at slow_cold (an operating point of the device alone at each corner), so TAU_D was 182 ns at slow_cold against 146 ns at slow_hot and the shaper's 120 ns. The differentiator then held FAST's second lobe longest at slow_cold, +1.8 mV 1.5 us after 50 fC, and the 5 fC event after it came 1.73 ns early on the events bench (attempt 4). Rd is now 1 by 116 um of rppd (29.9 kOhm at tt), whose time constant follows the shaper's over the corners (attempt 5 in the attempts on unmet rows). The choice of rhigh had been made for area, without a look at its temperature coefficient.
+
+## ZC landed on a STOP edge at slow_cold with attempt 5
+
+With Rd on rppd, ZC at slow_cold came 361 to 365 ns after each charge, and the benches' STOP edges, 85 ns after the charge and every 40 ns after that, had one at 365 ns. The channel, typical and events benches at slow_cold (`signoff sim` on commit 2e616c7) read the TAC's rate over conversions of 0.5 to 4 ns and failed it (4.5 to 7.7 mV/ns against 15 mV/ns +-30 %). Every bench's STOP burst, the model's testbench and its records now take the first edge 98 ns after the charge, which puts the edge after every ZC of those benches 6.4 to 37 ns away at every corner in the runs made; the three benches then met every row at slow_cold on commit f3efee7. The ZC times of all four corners sit in a few narrow bands of the 40 ns clock, so a later change that moves ZC by more than about 5 ns needs this check again.
