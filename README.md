@@ -66,16 +66,16 @@ The four planted faults (a TAC hold capacitor typo, a shaper sink width typo, a 
 |---|---|---|
 | TP | idles at the test step's height (0.3 V for 15 fC, at most VDDA), either rail in power-down | a fall of dV injects -dV x 50 fF into IN, 20 mV a fC; return by a ramp of at least 5 us outside every ARM window, and hold still from EN's rise to READY |
 
-The events bench runs the whole channel through pile-up (5 fC events 1.5 and 2.5 us after 50 fC, and after two 50 fC events), an overload (5 fC 5 us after 500 fC) and a 15 fC test pulse against a 15 fC detector charge. VREF_F is driven by a follower, and the charge amplifier's feedback is linear past the in-range bound and has an overload path, copied into the shaper's pole-zero replica. The table gives `signoff sim` of the events bench at each corner on commit ba59a3f (schematic, comparator and TAC extracted), against limits of +-1 ns and one start per event; the fresh-clone `.ci/run` of commit b64a1a8 gave the same figures.
+The events bench runs the whole channel through pile-up (5 fC events 1.5 and 2.5 us after 50 fC, and after two 50 fC events), an overload (5 fC 5 us after 500 fC) and a 15 fC test pulse against a 15 fC detector charge. VREF_F is driven by a follower, the charge amplifier's feedback is linear past the in-range bound and has an overload path, copied into the shaper's pole-zero replica, and the differentiator's Rd is rppd, so its time constant follows the shaper's over the corners. The table gives `signoff sim` of the events bench at each corner on commit f3efee7 (schematic, comparator and TAC extracted), against limits of +-1 ns and one start per event.
 
 | corner | pile-up shift | after two 50 fC | after 500 fC | one start per event | test pulse against detector |
 |---|---|---|---|---|---|
-| tt | -0.78 ns | -1.13 ns | -0.34 ns | yes | +0.003 ns |
-| slow_cold | -1.73 ns | -2.18 ns | -1.05 ns | yes | -0.059 ns |
-| slow_hot | +1.02 ns | +0.37 ns | -0.77 ns | yes | -0.015 ns |
-| fast_hot | -0.51 ns | -0.67 ns | +0.10 ns | yes | +0.061 ns |
+| tt | -0.50 ns | -0.73 ns | -0.19 ns | yes | +0.006 ns |
+| slow_cold | -0.57 ns | -0.22 ns | -0.57 ns | yes | -0.049 ns |
+| slow_hot | -0.52 ns | +0.01 ns | -0.46 ns | yes | -0.039 ns |
+| fast_hot | -0.47 ns | -0.53 ns | +0.18 ns | yes | +0.070 ns |
 
-The earlier feedback took about 25 us to remove 500 fC, and the 5 fC event after the overload fired 22 to 331 ns early. What is left of the pile-up at the slow corners is the shaping chain's own tail 1.5 us after a 50 fC event, about 12 of its time constants at slow_cold, which no feedback change removes (design notes, Feedback and overload path). The rows that are missed are on the pending list with the attempts made so far. `make tpwalk` measures walk with test pulses at the four corners outside CI.
+Before this work a 5 fC event 1.5 us after 50 fC fired up to 22 ns early at the slow corners, and one 5 us after 500 fC was lost. At the slow corners the rows are met with about 0.4 ns to spare, partly because FAST's small negative tail there and an early shift of the 5 fC event after a large one cancel (design notes, Shaping tail). `make tpwalk` measures walk with test pulses at the four corners outside CI.
 
 The TAC is drawn, 185.8 um x 39.8 um, DRC clean and LVS matched (TAC configuration in the fresh-clone `.ci/run` of commit b64a1a8, SIGNOFF PASS, area 7392 um^2, tac_core INL 0.027 to 0.257 % FS extracted), and every bench that holds it runs on its extraction.
 

@@ -211,7 +211,7 @@ Figures from `make model` on commit b34e89c (2026-12-23, clean tree), model benc
 | slow_hot | 0.28 | 378.67 | 378.94 | 32, 32 | 0.01 | 0.14 | 0.09 | 0.04 | 0.282, 0.279 |
 | fast_hot | 0.19 | 252.75 | 252.94 | 32, 32 | 0.03 | 0.07 | 0.08 | 0.02 | 0.600, 0.598 |
 
-`make model` on commit 90d26b6 (2026-12-23, clean tree), with the fourth feedback attempt, gave zc_error 0.24, 0.30, 0.26 and 0.20 ns at tt, slow_cold, slow_hot and fast_hot (model ZC 317.29, 391.82, 379.01 and 253.01 ns against the channel's 317.53, 392.12, 379.27 and 253.21 ns). The split into fit and bench terms in the table above is from b34e89c and was not redone for it. The parameter files in tests/cases and the model's records come from that run.
+`make model` on commit 90d26b6 (2026-12-23, clean tree), with the fourth feedback attempt, gave zc_error 0.24, 0.30, 0.26 and 0.20 ns at tt, slow_cold, slow_hot and fast_hot (model ZC 317.29, 391.82, 379.01 and 253.01 ns against the channel's 317.53, 392.12, 379.27 and 253.21 ns). The split into fit and bench terms in the table above is from b34e89c and was not redone for it. `make model` on commit 8ebf9f9 (2026-12-24, clean tree), with attempt 5 of the shaping tail and STOP's first edge at 98 ns, gave zc_error 0.23, 0.29, 0.30 and 0.25 ns (model ZC 312.35, 362.77, 370.61 and 265.79 ns against the channel's 312.57, 363.06, 370.91 and 266.04 ns). The parameter files in tests/cases and the model's records come from that run.
 
 The figures of `make model` on commit 8afabdb, before the follower, were 0.30, 0.57, 0.29 and 0.23 ns. With the follower the crossing's fit misses less (up to 0.09 ns against 0.31 ns at slow_cold), while the whole channel's crossing now lies 0.01 to 0.14 ns after the front-end run's. The model's testbench, its records and the model bench's channel run take STOP's first edge 98 ns after the charge (85 ns before commit f3efee7), as every channel bench does, so the TAC voltages agree within 3.3 mV. On commit 8afabdb the model was early at every corner, and nearly all of it came from the fits (the ln fit of the crossing left up to 0.22 ns at the fitted charges, and the delay fit up to 0.22 ns). The whole channel's crossing now lies within 0.03 ns of the front-end run's, against 0.13 to 0.19 ns later in `make model` on commit fd7c133, whose front-end deck drove WAKE, MUTE and TRIM from ideal sources and took a 2 ns step throughout. If the two searches end one code apart, a code costs LSB / s15, about 0.72 ns at slow_hot, which the row's margin at that corner (0.71 ns) would just not cover.
 
