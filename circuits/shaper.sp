@@ -25,7 +25,7 @@ Xcsa_r VREF_CSA csa_quiet VSSA rppd w=0.5u l=96u
 Xcsa_c csa_quiet VSSA cap_cmim w=82u l=82u
 
 * POLE-ZERO INPUT
-Xc_pz IN mid cap_cmim w=36.75u l=36.75u                             ; 2.03 pF
+Xc_pz IN mid cap_cmim w=36.75u l=36.75u                             ; 2.03 pF, 1.4 % over 4 Cf, where the replica stopped over-cancelling
 Xr_s mid sum VSSA rppd w=1u l=192u                                  ; 50 kOhm, R_s*C_pz = 100 ns
 
 * FEEDBACK
@@ -47,7 +47,7 @@ Xsink_rf ref_n sink_g VSSA rhigh w=0.5u l=178u b=0                   ; 500 kOhm,
 Xsink_cf sink_g VSSA cap_cmim w=36.5u l=36.5u                       ; 2 pF
 Xsink_sw sink_s EN VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
 Xr_z o1 cz VSSA rppd w=1u l=3.2u
-Xc_c cz SLOW cap_cmim w=20u l=20u                                   ; 0.6 pF
+Xc_c cz SLOW cap_cmim w=20u l=20u                                   ; 0.6 pF, SLOW's small overshoot then offsets the chain's tail by 1.5 us
 
 * POLE-ZERO REPLICA OF THE CSA FEEDBACK
 * The same element and overload path as the CSA's, so R_pz*C_pz tracks R_eff*Cf. With four
