@@ -24,26 +24,26 @@ The specification names three resistively loaded stages and an inverter for the 
 
 ## Results
 
-Every figure below is from a fresh-clone `.ci/run` of commit b64a1a8 (2026-12-23, empty HOME, 8 cores, 31 minutes), worst value over the corners named, with the bench that made it. The comparator and TAC configurations ended SIGNOFF PASS, and the channel's configuration SIGNOFF OPEN, with three event-stream rows (own rows, not in the specification) on the pending list and every row of the specification met. The comparator and its trim DAC (`layout/comparator.py`) and the TAC (`layout/tac.py`) are drawn, and every bench that holds them runs on their extraction (capacitance only); the other blocks run as schematic. signoff labels such a figure "schematic", since not every cell of the bench is drawn; the source column here says which. The model's figures come from the real-number model with its parameters fitted to block runs at the same corner. `doc/datasheet.md` lists every row at every corner.
+Every figure below is from a fresh-clone `.ci/run` of commit 67f26d1 (2026-12-24, empty HOME, 8 cores, 29 minutes), worst value over the corners named, with the bench that made it. All three configurations, the channel, the comparator and the TAC, ended SIGNOFF PASS, with every row of the specification and every own row met and nothing on the pending list. The comparator and its trim DAC (`layout/comparator.py`) and the TAC (`layout/tac.py`) are drawn, and every bench that holds them runs on their extraction (capacitance only); the other blocks run as schematic. signoff labels such a figure "schematic", since not every cell of the bench is drawn; the source column here says which. The model's figures come from the real-number model with its parameters fitted to block runs at the same corner. `doc/datasheet.md` lists every row at every corner.
 
 | row | limit | figure | source | corners | bench | status |
 |---|---|---|---|---|---|---|
 | whole channel at -15 fC works | 1 | 1 | schematic, comparator and TAC extracted | all four, with seeded front-end noise | typical | met |
 | whole channel, -5 to -50 fC, works | 1 | 1 | schematic, comparator and TAC extracted | all four | channel | met |
-| walk, 5 to 50 fC, after calibration | at most 4 ns | 1.07 (slow_hot) to 3.39 ns (slow_cold) | schematic, comparator and TAC extracted | all four | channel | met |
+| walk, 5 to 50 fC, after calibration | at most 4 ns | 1.18 (slow_hot) to 3.15 ns (slow_cold) | schematic, comparator and TAC extracted | all four | channel | met |
 | comparator core walk, 5 to 50 fC | at most 4 ns | 0.56 to 0.73 ns | extracted | all four | core (comparator configuration) | met |
 | enable to calibrated-ready | at most 20 us | 11.65 us | schematic, comparator and TAC extracted | all four | channel | met |
 | threshold after calibration, 10 mismatch samples a corner | +-0.5 mV | -0.08 to +0.11 mV | schematic, comparator extracted | all four | threshold | met |
-| threshold before calibration, 10 mismatch samples a corner | reported | -1.51 to +0.91 mV | schematic, comparator extracted | all four | threshold | reported |
-| ENC with 20 pF | at most 1000 e | 772 (slow_cold) to 895 e (slow_hot) | schematic, comparator extracted, from .noise | all four | noise | met |
-| ENC, stretch | at most 700 e | 772 to 895 e | schematic, comparator extracted, from .noise | all four | noise | missed (stretch) |
-| jitter at -15 fC, stretch | at most 1.5 ns | 2.07 to 2.97 ns | schematic, comparator extracted, from .noise | all four | noise | missed (stretch) |
+| threshold before calibration, 10 mismatch samples a corner | reported | -1.51 to +0.86 mV | schematic, comparator extracted | all four | threshold | reported |
+| ENC with 20 pF | at most 1000 e | 782 (slow_cold) to 908 e (slow_hot) | schematic, comparator extracted, from .noise | all four | noise | met |
+| ENC, stretch | at most 700 e | 782 to 908 e | schematic, comparator extracted, from .noise | all four | noise | missed (stretch) |
+| jitter at -15 fC, stretch | at most 1.5 ns | 2.18 to 3.03 ns | schematic, comparator extracted, from .noise | all four | noise | missed (stretch) |
 | TAC INL, 2 to 40 ns | at most 1 % FS | 0.27 % | schematic, TAC extracted | all four | tac | met |
 | active power | at most 1.2 mW | 1.12 mW (1.119) | schematic, comparator and TAC extracted | tt | typical | met |
-| power-down current | at most 2 uA | 1.65 uA (0.61 to 1.65 uA over the corners) | schematic, comparator and TAC extracted | fast_hot (own row: all four) | powerdown | met |
-| model's ZC time against the transistors at -15 fC | at most 1 ns | 0.20 (fast_hot) to 0.30 ns (slow_cold) | model against schematic, comparator and TAC extracted | all four | model | met |
-| model's walk, ten charges from 5 to 50 fC (own row) | at most 4 ns | 1.14 (slow_hot) to 3.34 ns (slow_cold) | model | all four | model_walk | met |
-| CSA, boost and shaper phase margins | 60, 45, 60 deg | 80.5, 83.1, 105.0 deg | schematic, comparator extracted | all four | stability | met |
+| power-down current | at most 2 uA | 1.66 uA (0.60 to 1.66 uA over the corners) | schematic, comparator and TAC extracted | fast_hot (own row: all four) | powerdown | met |
+| model's ZC time against the transistors at -15 fC | at most 1 ns | 0.23 (tt) to 0.30 ns (slow_hot) | model against schematic, comparator and TAC extracted | all four | model | met |
+| model's walk, ten charges from 5 to 50 fC (own row) | at most 4 ns | 1.22 (slow_hot) to 3.17 ns (slow_cold) | model | all four | model_walk | met |
+| CSA, boost and shaper phase margins | 60, 45, 60 deg | 80.4, 83.1, 94.4 deg | schematic, comparator extracted | all four | stability | met |
 | bias start-up to 1 % | at most 2 us | 0.73 us | schematic | all four | startup | met |
 | logic bench around the model and reset test | 0 | 0, 0 | RTL in Icarus, each corner's model parameters | none | logic | met |
 | logic routed, violations | 0 | 0 | routed netlist | the flow's own | flow | met |
@@ -56,7 +56,7 @@ Every figure below is from a fresh-clone `.ci/run` of commit b64a1a8 (2026-12-23
 
 The walk plot is drawn by `make datasheet` from the same CI run and the model's records that `doc/datasheet.md` names. Its lines are the model's, and its circles come from the channel bench (schematic, comparator and TAC extracted), each against its own ZC time at 50 fC.
 
-The comparator core has zero DRC errors and an LVS match against `circuits/comparator.sp`, and its area is 33 820 um^2 (comparator configuration, SIGNOFF PASS in the same CI run). The review cases T1 to T5 each have an own row, all met in the same run: the charge amplifier's sink margin 76 mV and cascode margin 141 mV at the worst corners (at least 50 mV, frontend bench), FAST's quiet level before each event -0.023 to +0.017 mV (+-0.1 mV, channel bench), the comparator's share of walk 0.55 to 0.73 ns (at most 2 ns, core bench), the trim range -4.64 to +4.77 mV at its narrowest against the 300-sample offset spread (offset bench and `doc/offset_table.md`), and the threshold's shift for a 20 mV step of VDDD 0.008 mV at slow_hot (at most 0.1 mV, supply bench). The walk budget by part at every corner and the model's error budget are in `doc/design.md`.
+The comparator core has zero DRC errors and an LVS match against `circuits/comparator.sp`, and its area is 33 820 um^2 (comparator configuration, SIGNOFF PASS in the same CI run). The review cases T1 to T5 each have an own row, all met in the same run: the charge amplifier's sink margin 76 mV and cascode margin 141 mV at the worst corners (at least 50 mV, frontend bench), FAST's quiet level before each event -0.019 to +0.005 mV (+-0.1 mV, channel bench), the comparator's share of walk 0.55 to 0.73 ns (at most 2 ns, core bench), the trim range -4.64 to +4.77 mV at its narrowest against the 300-sample offset spread (offset bench and `doc/offset_table.md`), and the threshold's shift for a 20 mV step of VDDD 0.008 mV at slow_hot (at most 0.1 mV, supply bench). The walk budget by part at every corner and the model's error budget are in `doc/design.md`.
 
 The four planted faults (a TAC hold capacitor typo, a shaper sink width typo, a slip in the logic's CAL_ERR compare and a missing via in the comparator's layout) were each caught in the same run, the TAC's in both the channel's and the TAC's configuration. Every row that is not met and every part not built yet is listed in `signoff/pending`, which CI prints. The TAC's gain spans 10.9 to 18.7 mV/ns over the corners (tac bench, extracted), inside the 30 % window that the channel benches check.
 
@@ -66,7 +66,7 @@ The four planted faults (a TAC hold capacitor typo, a shaper sink width typo, a 
 |---|---|---|
 | TP | idles at the test step's height (0.3 V for 15 fC, at most VDDA), either rail in power-down | a fall of dV injects -dV x 50 fF into IN, 20 mV a fC; return by a ramp of at least 5 us outside every ARM window, and hold still from EN's rise to READY |
 
-The events bench runs the whole channel through pile-up (5 fC events 1.5 and 2.5 us after 50 fC, and after two 50 fC events), an overload (5 fC 5 us after 500 fC) and a 15 fC test pulse against a 15 fC detector charge. VREF_F is driven by a follower, the charge amplifier's feedback is linear past the in-range bound and has an overload path, copied into the shaper's pole-zero replica, and the differentiator's Rd is rppd, so its time constant follows the shaper's over the corners. The table gives `signoff sim` of the events bench at each corner on commit f3efee7 (schematic, comparator and TAC extracted), against limits of +-1 ns and one start per event.
+The events bench runs the whole channel through pile-up (5 fC events 1.5 and 2.5 us after 50 fC, and after two 50 fC events), an overload (5 fC 5 us after 500 fC) and a 15 fC test pulse against a 15 fC detector charge. VREF_F is driven by a follower, the charge amplifier's feedback is linear past the in-range bound and has an overload path, copied into the shaper's pole-zero replica, and the differentiator's Rd is rppd, so its time constant follows the shaper's over the corners. The table gives the events bench at each corner in the fresh-clone `.ci/run` of commit 67f26d1 (schematic, comparator and TAC extracted), against limits of +-1 ns and one start per event; `signoff sim` on commit f3efee7 gave the same figures.
 
 | corner | pile-up shift | after two 50 fC | after 500 fC | one start per event | test pulse against detector |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The events bench runs the whole channel through pile-up (5 fC events 1.5 and 2.5
 
 Before this work a 5 fC event 1.5 us after 50 fC fired up to 22 ns early at the slow corners, and one 5 us after 500 fC was lost. At the slow corners the rows are met with about 0.4 ns to spare, partly because FAST's small negative tail there and an early shift of the 5 fC event after a large one cancel (design notes, Shaping tail). `make tpwalk` measures walk with test pulses at the four corners outside CI.
 
-The TAC is drawn, 185.8 um x 39.8 um, DRC clean and LVS matched (TAC configuration in the fresh-clone `.ci/run` of commit b64a1a8, SIGNOFF PASS, area 7392 um^2, tac_core INL 0.027 to 0.257 % FS extracted), and every bench that holds it runs on its extraction.
+The TAC is drawn, 185.8 um x 39.8 um, DRC clean and LVS matched (TAC configuration in the fresh-clone `.ci/run` of commit 67f26d1, SIGNOFF PASS, area 7392 um^2, tac_core INL 0.027 to 0.257 % FS extracted), and every bench that holds it runs on its extraction.
 
 ![The TAC as drawn by layout/tac.py](doc/tac_layout.png)
 
