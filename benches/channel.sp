@@ -6,6 +6,12 @@ giro-cross channel: whole channel from power-down, events of -5, -10, -20, -50 a
 .param gap=4u
 .param tau_lyso=40n
 .param tau_rise=1n
+* STOP's first edge after each charge. The TAC's rate is read over the middle
+* half of a conversion, so ZC must come some ns ahead of an edge. At 85 ns an
+* edge fell at 365 ns, where ZC lies at slow_cold with Rd on rppd (361 to 365
+* ns); from 98 ns every ZC of the channel, typical and events benches comes at
+* least 6 ns ahead of an edge at every corner in the runs made.
+.param t_stop=98n
 
 * SUPPLIES
 * The supplies ramp up with EN low, as at power-on. The powered-down channel
@@ -32,18 +38,12 @@ Varm ARM_S 0 pwl(0 0 {tq} 0 {tq+60n} 0 {tq+62n} {vdd} {tq+600n} {vdd} {tq+602n} 
 + {tq+3*gap} 0 {tq+3*gap+60n} 0 {tq+3*gap+62n} {vdd} {tq+3*gap+600n} {vdd} {tq+3*gap+602n} 0
 + {tq+4*gap} 0 {tq+4*gap+60n} 0 {tq+4*gap+62n} {vdd} {tq+4*gap+600n} {vdd} {tq+4*gap+602n} 0)
 Rarm ARM_S ARM 50
-* 25 MHz system clock, run only around the event
-* Its first edge comes 98 ns after the charge. The TAC's rate is read over the
-* middle half of a conversion, so ZC must come some ns ahead of an edge. With
-* Rd on rppd ZC lies 361 to 365 ns after the charge at slow_cold, where an
-* edge at 85 ns plus 40 ns steps fell at 365 ns; from 98 ns every ZC of the
-* channel, typical and events benches comes at least 6 ns ahead of an edge at
-* every corner in the runs made.
-Vstop1 STOP_S 0 pulse(0 {vdd} {tq+98n} 0.5n 0.5n 19.5n 40n 20)
-Vstop2 STOP_S2 STOP_S pulse(0 {vdd} {tq+gap+98n} 0.5n 0.5n 19.5n 40n 20)
-Vstop3 STOP_S3 STOP_S2 pulse(0 {vdd} {tq+2*gap+98n} 0.5n 0.5n 19.5n 40n 20)
-Vstop4 STOP_S4 STOP_S3 pulse(0 {vdd} {tq+3*gap+98n} 0.5n 0.5n 19.5n 40n 20)
-Vstop5 STOP_S5 STOP_S4 pulse(0 {vdd} {tq+4*gap+98n} 0.5n 0.5n 19.5n 40n 20)
+* 25 MHz system clock, run only around the event, first edge t_stop after it
+Vstop1 STOP_S 0 pulse(0 {vdd} {tq+t_stop} 0.5n 0.5n 19.5n 40n 20)
+Vstop2 STOP_S2 STOP_S pulse(0 {vdd} {tq+gap+t_stop} 0.5n 0.5n 19.5n 40n 20)
+Vstop3 STOP_S3 STOP_S2 pulse(0 {vdd} {tq+2*gap+t_stop} 0.5n 0.5n 19.5n 40n 20)
+Vstop4 STOP_S4 STOP_S3 pulse(0 {vdd} {tq+3*gap+t_stop} 0.5n 0.5n 19.5n 40n 20)
+Vstop5 STOP_S5 STOP_S4 pulse(0 {vdd} {tq+4*gap+t_stop} 0.5n 0.5n 19.5n 40n 20)
 Rstop STOP_S5 STOP 50
 
 * APD

@@ -12,6 +12,8 @@ giro-cross events: pile-up, overload and test-pulse events on the whole channel,
 .param t_det=37.5u
 .param t_tp=41u
 .param t_over=48.5u
+* STOP's first edge after each charge, as in the channel bench
+.param t_stop=98n
 * The logic's wake sequence from EN at 0.5 us, as in the model's front-end
 * deck: WAKE falls at 5.151 us, MUTE rises at 0.751 us and falls at 11.151 us.
 * Every row compares events of this one run, so the search is skipped and the
@@ -68,19 +70,19 @@ Varm ARM_S 0 pwl(0 0 {t_lone} 0 {t_lone+60n} 0 {t_lone+62n} {vdd} {t_lone+600n} 
 Rarm ARM_S ARM 50
 
 * STOP BURSTS
-* Each burst's first edge comes 98 ns after its charge, as in the channel bench.
-Vstop1 STOP_S1 0 pulse(0 {vdd} {t_lone+98n} 0.5n 0.5n 19.5n 40n 20)
-Vstop2 STOP_S2 STOP_S1 pulse(0 {vdd} {t_early+98n} 0.5n 0.5n 19.5n 40n 20)
-Vstop3 STOP_S3 STOP_S2 pulse(0 {vdd} {t_early+1.5u+98n} 0.5n 0.5n 19.5n 40n 20)
-Vstop4 STOP_S4 STOP_S3 pulse(0 {vdd} {t_late+98n} 0.5n 0.5n 19.5n 40n 20)
-Vstop5 STOP_S5 STOP_S4 pulse(0 {vdd} {t_late+2.5u+98n} 0.5n 0.5n 19.5n 40n 20)
-Vstop6 STOP_S6 STOP_S5 pulse(0 {vdd} {t_double+98n} 0.5n 0.5n 19.5n 40n 20)
-Vstop7 STOP_S7 STOP_S6 pulse(0 {vdd} {t_double+1.5u+98n} 0.5n 0.5n 19.5n 40n 20)
-Vstop8 STOP_S8 STOP_S7 pulse(0 {vdd} {t_double+3u+98n} 0.5n 0.5n 19.5n 40n 20)
-Vstop9 STOP_S9 STOP_S8 pulse(0 {vdd} {t_det+98n} 0.5n 0.5n 19.5n 40n 20)
-Vstop10 STOP_S10 STOP_S9 pulse(0 {vdd} {t_tp+98n} 0.5n 0.5n 19.5n 40n 20)
-Vstop11 STOP_S11 STOP_S10 pulse(0 {vdd} {t_over+98n} 0.5n 0.5n 19.5n 40n 20)
-Vstop12 STOP_S12 STOP_S11 pulse(0 {vdd} {t_over+5u+98n} 0.5n 0.5n 19.5n 40n 20)
+* Each burst's first edge comes t_stop after its charge.
+Vstop1 STOP_S1 0 pulse(0 {vdd} {t_lone+t_stop} 0.5n 0.5n 19.5n 40n 20)
+Vstop2 STOP_S2 STOP_S1 pulse(0 {vdd} {t_early+t_stop} 0.5n 0.5n 19.5n 40n 20)
+Vstop3 STOP_S3 STOP_S2 pulse(0 {vdd} {t_early+1.5u+t_stop} 0.5n 0.5n 19.5n 40n 20)
+Vstop4 STOP_S4 STOP_S3 pulse(0 {vdd} {t_late+t_stop} 0.5n 0.5n 19.5n 40n 20)
+Vstop5 STOP_S5 STOP_S4 pulse(0 {vdd} {t_late+2.5u+t_stop} 0.5n 0.5n 19.5n 40n 20)
+Vstop6 STOP_S6 STOP_S5 pulse(0 {vdd} {t_double+t_stop} 0.5n 0.5n 19.5n 40n 20)
+Vstop7 STOP_S7 STOP_S6 pulse(0 {vdd} {t_double+1.5u+t_stop} 0.5n 0.5n 19.5n 40n 20)
+Vstop8 STOP_S8 STOP_S7 pulse(0 {vdd} {t_double+3u+t_stop} 0.5n 0.5n 19.5n 40n 20)
+Vstop9 STOP_S9 STOP_S8 pulse(0 {vdd} {t_det+t_stop} 0.5n 0.5n 19.5n 40n 20)
+Vstop10 STOP_S10 STOP_S9 pulse(0 {vdd} {t_tp+t_stop} 0.5n 0.5n 19.5n 40n 20)
+Vstop11 STOP_S11 STOP_S10 pulse(0 {vdd} {t_over+t_stop} 0.5n 0.5n 19.5n 40n 20)
+Vstop12 STOP_S12 STOP_S11 pulse(0 {vdd} {t_over+5u+t_stop} 0.5n 0.5n 19.5n 40n 20)
 Rstop STOP_S12 STOP 50
 
 * APD

@@ -5,6 +5,8 @@ giro-cross test-pulse walk: whole channel from power-down, test pulses of 5, 10,
 .param tq=12.5u
 .param gap=10u
 .param tp_idle=1.0
+* STOP's first edge after each pulse, as in the channel bench
+.param t_stop=98n
 
 * SUPPLIES
 Vdda VDDA_S 0 pwl(0 0 0.3u {vdd})
@@ -26,12 +28,12 @@ Varm ARM_S 0 pwl(0 0 {tq} 0 {tq+60n} 0 {tq+62n} {vdd} {tq+600n} {vdd} {tq+602n} 
 + {tq+3*gap} 0 {tq+3*gap+60n} 0 {tq+3*gap+62n} {vdd} {tq+3*gap+600n} {vdd} {tq+3*gap+602n} 0
 + {tq+4*gap} 0 {tq+4*gap+60n} 0 {tq+4*gap+62n} {vdd} {tq+4*gap+600n} {vdd} {tq+4*gap+602n} 0)
 Rarm ARM_S ARM 50
-* STOP's first edge 98 ns after each pulse, as in the channel bench
-Vstop1 STOP_S 0 pulse(0 {vdd} {tq+98n} 0.5n 0.5n 19.5n 40n 20)
-Vstop2 STOP_S2 STOP_S pulse(0 {vdd} {tq+gap+98n} 0.5n 0.5n 19.5n 40n 20)
-Vstop3 STOP_S3 STOP_S2 pulse(0 {vdd} {tq+2*gap+98n} 0.5n 0.5n 19.5n 40n 20)
-Vstop4 STOP_S4 STOP_S3 pulse(0 {vdd} {tq+3*gap+98n} 0.5n 0.5n 19.5n 40n 20)
-Vstop5 STOP_S5 STOP_S4 pulse(0 {vdd} {tq+4*gap+98n} 0.5n 0.5n 19.5n 40n 20)
+* STOP bursts, first edge t_stop after each pulse
+Vstop1 STOP_S 0 pulse(0 {vdd} {tq+t_stop} 0.5n 0.5n 19.5n 40n 20)
+Vstop2 STOP_S2 STOP_S pulse(0 {vdd} {tq+gap+t_stop} 0.5n 0.5n 19.5n 40n 20)
+Vstop3 STOP_S3 STOP_S2 pulse(0 {vdd} {tq+2*gap+t_stop} 0.5n 0.5n 19.5n 40n 20)
+Vstop4 STOP_S4 STOP_S3 pulse(0 {vdd} {tq+3*gap+t_stop} 0.5n 0.5n 19.5n 40n 20)
+Vstop5 STOP_S5 STOP_S4 pulse(0 {vdd} {tq+4*gap+t_stop} 0.5n 0.5n 19.5n 40n 20)
 Rstop STOP_S5 STOP 50
 
 * APD WITHOUT CHARGE

@@ -6,6 +6,8 @@ giro-cross typical: whole channel from power-down, one -15 fC event
 .param tq=12.5u
 .param tau_lyso=40n
 .param tau_rise=1n
+* STOP's first edge after the charge, as in the channel bench
+.param t_stop=98n
 * Series noise of the front end, an estimate from .noise: en_input is the
 * white density, in series with the detector, that gives SLOW the rms noise of
 * the typical noise deck at this corner. It is set by the noise sizing script
@@ -34,14 +36,8 @@ Rclk CLK_S CLK 50
 * start is measured, because the charge's exp source sets no breakpoint.
 Varm ARM_S 0 pwl(0 0 {tq} 0 {tq+60n} 0 {tq+62n} {vdd} {tq+600n} {vdd} {tq+602n} 0)
 Rarm ARM_S ARM 50
-* 25 MHz system clock, run only around the event
-* Its first edge comes 98 ns after the charge. The TAC's rate is read over the
-* middle half of a conversion, so ZC must come some ns ahead of an edge. With
-* Rd on rppd ZC lies 361 to 365 ns after the charge at slow_cold, where an
-* edge at 85 ns plus 40 ns steps fell at 365 ns; from 98 ns every ZC of the
-* channel, typical and events benches comes at least 6 ns ahead of an edge at
-* every corner in the runs made.
-Vstop STOP_S 0 pulse(0 {vdd} {tq+98n} 0.5n 0.5n 19.5n 40n 20)
+* 25 MHz system clock, run only around the event, first edge t_stop after it
+Vstop STOP_S 0 pulse(0 {vdd} {tq+t_stop} 0.5n 0.5n 19.5n 40n 20)
 Rstop STOP_S STOP 50
 
 * APD

@@ -25,7 +25,7 @@ Xcsa_r VREF_CSA csa_quiet VSSA rppd w=0.5u l=96u
 Xcsa_c csa_quiet VSSA cap_cmim w=82u l=82u
 
 * POLE-ZERO INPUT
-Xc_pz IN mid cap_cmim w=36.75u l=36.75u                             ; 2.03 pF, 1.4 % over 4 Cf, where the replica stopped over-cancelling
+Xc_pz IN mid cap_cmim w=36.75u l=36.75u                             ; 2.03 pF, 1.4 % over 36.5 um square, where the replica stopped over-cancelling
 Xr_s mid sum VSSA rppd w=1u l=192u                                  ; 50 kOhm, R_s*C_pz = 100 ns
 
 * FEEDBACK
