@@ -121,7 +121,7 @@ The starting point and the budget are in the design notes (Event streams). Every
 
   One change was tried on attempt 4 and not kept: a copy of the CSA's own reference filter (500 kOhm, 1 pF) for the replica's b side, in place of its 50 kOhm and 10 pF, so that the b sides' gate charge would move both references alike. It was run together with the fifteen-diode standing copy, and the events bench at slow_cold then gave a quiet level of 4.524 mV before the 5 fC event 1.5 us after 50 fC, against 4.540 mV before both changes, and -1.26 ns on the overload row against -0.91 ns. The filter was taken out, since it did not touch the tail. With the fifteen-diode copy alone and the bench's shunt the overload row at slow_cold gave -1.38 ns, and with the forty wake units -1.05 ns, so that row moves by tenths of a nanosecond with each change at slow_cold.
 
-- Attempt 5 shortens the shaping chain's tail at the slow corners (commits 2e616c7 and f3efee7). The analysis below used the waves that the events bench wrote at each corner in the last signoff run of the working tree before this attempt, whose circuits were those of commit b64a1a8 and whose figures equal CI's and a quick pile-up deck kept in the run folder and not committed: the front end with the comparator and TAC as its load, started from its operating point with EN high, WAKE, MUTE and ARM low and the trim at mid-code, with 50 fC at 1 us and 5 fC 1.5 us later, or 50 fC at 1 us and at 2.5 us and 5 fC at 4 us, each against the 5 fC event alone. It compares FAST's own upward crossing of VREF_F, not ZC, and takes 20 s a run. On main it gave -0.56, -1.39, +1.30 and -0.53 ns at tt, slow_cold, slow_hot and fast_hot after one 50 fC event and -1.13, -1.77, +0.47 and -0.77 ns after two, against the events bench's -0.78, -1.73, +1.02 and -0.51 ns and -1.13, -2.18, +0.37 and -0.67 ns, so it ranks changes as the bench does.
+- Attempt 5 shortens the shaping chain's tail at the slow corners (commits 2e616c7 and f3efee7). The analysis below used the waves that the events bench wrote at each corner in the last signoff run of the working tree before this attempt, whose circuits were those of commit b64a1a8 and whose figures equal CI's and a quick pile-up deck kept in the run folder and not committed: the front end as schematic with the extracted comparator and TAC as its load, started from its operating point with EN high, WAKE, MUTE and ARM low and the trim at mid-code, with 50 fC at 1 us and 5 fC 1.5 us later, or 50 fC at 1 us and at 2.5 us and 5 fC at 4 us, each against the 5 fC event alone. It compares FAST's own upward crossing of VREF_F, not ZC, and takes 20 s a run. On main it gave -0.56, -1.39, +1.30 and -0.53 ns at tt, slow_cold, slow_hot and fast_hot after one 50 fC event and -1.13, -1.77, +0.47 and -0.77 ns after two, against the events bench's -0.78, -1.73, +1.02 and -0.51 ns and -1.13, -2.18, +0.37 and -0.67 ns, so it ranks changes as the bench does.
 
   - The kit's devices at each corner (an operating point and a 1 MHz AC run of each device alone) put Rd, 0.5 by 9 um of rhigh, at 29.5, 41.4, 33.3 and 20.1 kOhm and Cd at 4.0, 4.4, 4.4 and 3.6 pF at tt, slow_cold, slow_hot and fast_hot, so TAU_D was 118, 182, 146 and 72 ns. The shaper's rppd and MIM time constants run 100, 120, 122 and 82 ns. rhigh's temperature coefficient made the differentiator the slowest pole at slow_cold, and its memory of FAST's second lobe (106 mV) held +1.8 mV 1.5 us after 50 fC.
   - FAST against CR(SLOW), the ideal differentiator's response to the simulated SLOW, agreed within 0.2 mV from 0.6 us on at tt, slow_cold and slow_hot, so the VREF_F return adds nothing that matters and the tail is SLOW's.

@@ -161,7 +161,7 @@ The new element and its replica add about 30 uA at tt. The typical bench gave 1.
 
 Attempt 5 (attempts on unmet rows, pile-up and overload) found three parts in the tail that FAST keeps 1.5 to 2 us after a 50 fC event. Rd was rhigh, which rose to 41 kOhm at slow_cold, so TAU_D was 182 ns there against 120 ns for the shaper's rppd and MIM poles, and the differentiator's memory of FAST's second lobe dominated. The shaper's two-stage amplifier overshoots SLOW by about 0.5 % of its peak about 1 us after the event, which partly cancels the slower part of the chain's tail; with an ideal amplifier the shifts were larger, not smaller. And the pole-zero replica over-cancels OUT's decay by about 1.4 %, which leaves SLOW a fraction of a millivolt below its resting level for microseconds and FAST about +0.04 mV above VREF_F, about 0.4 ns of every row.
 
-The changes are Rd on rppd (1 by 116 um, 29.9 kOhm at tt), so that TAU_D follows the shaper over the corners (about 144 ns at both slow corners), the Miller capacitor at 0.6 pF in place of 0.8 pF, which moves the amplifier's overshoot earlier at the slow corners, and C_pz 1.4 % larger (36.75 um square, 2.03 pF). The shaper's phase margin falls from 105 to 109 deg to 94 to 99 deg (at least 60 deg).
+The changes are Rd on rppd (1 by 116 um, 29.9 kOhm at tt), so that TAU_D follows the shaper over the corners (about 144 ns at both slow corners), the Miller capacitor at 0.6 pF in place of 0.8 pF, which moves the amplifier's overshoot earlier at the slow corners, and C_pz 1.4 % larger (36.75 um square, 2.03 pF). The shaper's phase margin falls from 105 to 109 deg to 94 to 99 deg (at least 60 deg; stability bench, `signoff sim` at each corner on commit 2e616c7, schematic with the comparator extracted).
 
 The events bench on commit f3efee7 (`signoff sim` at each corner, schematic with the comparator and TAC extracted) gave:
 
@@ -172,7 +172,7 @@ The events bench on commit f3efee7 (`signoff sim` at each corner, schematic with
 | slow_hot | -0.52 | +2.30 | +0.01 | -0.46 | -0.039 | met |
 | fast_hot | -0.47 | -0.013 | -0.53 | +0.18 | +0.070 | met |
 
-Every events row is met at every corner. At the slow corners the margin is about 0.4 ns, not the whole nanosecond: FAST's tail crosses VREF_F about 1.65 us after the 50 fC event there and is -0.08 to -0.11 mV when the 5 fC event crosses, which alone would make it late, while the 5 fC event after a 50 fC one also crosses 0.2 to 0.4 ns early by itself at every corner, and the two partly cancel. ENC rose to 781.7 e at slow_cold and 908.4 e at slow_hot (770.3 and 902.6 e before the event-stream work, 20 e allowed) and is 850.4 and 902.2 e at tt and fast_hot; walk is 1.82, 3.15, 1.18 and 1.57 ns at tt, slow_cold, slow_hot and fast_hot (noise and channel benches, `signoff sim` on commits 2e616c7 and f3efee7). CI's figures are in the README and the datasheet.
+Every events row is met at every corner. At the slow corners the margin is about 0.4 ns, not the whole nanosecond: FAST's tail crosses VREF_F about 1.65 us after the 50 fC event there and is -0.08 to -0.11 mV when the 5 fC event crosses, which alone would make it late, while the 5 fC event after a 50 fC one also crosses 0.2 to 0.4 ns early by itself at every corner, and the two partly cancel. ENC rose to 781.7 e at slow_cold and 908.4 e at slow_hot (770.3 and 902.6 e before the event-stream work, 20 e allowed) and is 850.4 and 902.2 e at tt and fast_hot; walk is 1.82, 3.15, 1.18 and 1.57 ns at tt, slow_cold, slow_hot and fast_hot (noise and channel benches, `signoff sim` on commits 2e616c7 and f3efee7, schematic with the comparator extracted, and the TAC too in the channel bench). CI's figures are in the README and the datasheet.
 
 ZC now comes 29 ns earlier at slow_cold, 361 to 365 ns after the charge, where the benches' STOP edge at 85 ns plus 40 ns steps fell at 365 ns, too close for the TAC's rate to be read. The benches' STOP bursts, the model's testbench and its records now start 98 ns after each charge (design failures, "ZC landed on a STOP edge at slow_cold with attempt 5").
 
@@ -211,7 +211,7 @@ Figures from `make model` on commit b34e89c (2026-12-23, clean tree), model benc
 | slow_hot | 0.28 | 378.67 | 378.94 | 32, 32 | 0.01 | 0.14 | 0.09 | 0.04 | 0.282, 0.279 |
 | fast_hot | 0.19 | 252.75 | 252.94 | 32, 32 | 0.03 | 0.07 | 0.08 | 0.02 | 0.600, 0.598 |
 
-`make model` on commit 90d26b6 (2026-12-23, clean tree), with the fourth feedback attempt, gave zc_error 0.24, 0.30, 0.26 and 0.20 ns at tt, slow_cold, slow_hot and fast_hot (model ZC 317.29, 391.82, 379.01 and 253.01 ns against the channel's 317.53, 392.12, 379.27 and 253.21 ns). The split into fit and bench terms in the table above is from b34e89c and was not redone for it. `make model` on commit 8ebf9f9 (2026-12-24, clean tree), with attempt 5 of the shaping tail and STOP's first edge at 98 ns, gave zc_error 0.23, 0.29, 0.30 and 0.25 ns (model ZC 312.35, 362.77, 370.61 and 265.79 ns against the channel's 312.57, 363.06, 370.91 and 266.04 ns). The parameter files in tests/cases and the model's records come from that run.
+`make model` on commit 90d26b6 (2026-12-23, clean tree), with the fourth feedback attempt, gave zc_error 0.24, 0.30, 0.26 and 0.20 ns at tt, slow_cold, slow_hot and fast_hot (model ZC 317.29, 391.82, 379.01 and 253.01 ns against the channel's 317.53, 392.12, 379.27 and 253.21 ns). The split into fit and bench terms in the table above is from b34e89c and was not redone for it. `make model` on commit 8ebf9f9 (2026-12-24, clean tree), with attempt 5 of the shaping tail and STOP's first edge at 98 ns, gave zc_error 0.23, 0.29, 0.30 and 0.25 ns (model against the whole channel as schematic with the comparator and TAC extracted; model ZC 312.35, 362.77, 370.61 and 265.79 ns against the channel's 312.57, 363.06, 370.91 and 266.04 ns). The parameter files in tests/cases and the model's records come from that run.
 
 The figures of `make model` on commit 8afabdb, before the follower, were 0.30, 0.57, 0.29 and 0.23 ns. With the follower the crossing's fit misses less (up to 0.09 ns against 0.31 ns at slow_cold), while the whole channel's crossing now lies 0.01 to 0.14 ns after the front-end run's. The model's testbench, its records and the model bench's channel run take STOP's first edge 98 ns after the charge (85 ns before commit f3efee7), as every channel bench does, so the TAC voltages agree within 3.3 mV. On commit 8afabdb the model was early at every corner, and nearly all of it came from the fits (the ln fit of the crossing left up to 0.22 ns at the fitted charges, and the delay fit up to 0.22 ns). The whole channel's crossing now lies within 0.03 ns of the front-end run's, against 0.13 to 0.19 ns later in `make model` on commit fd7c133, whose front-end deck drove WAKE, MUTE and TRIM from ideal sources and took a 2 ns step throughout. If the two searches end one code apart, a code costs LSB / s15, about 0.72 ns at slow_hot, which the row's margin at that corner (0.71 ns) would just not cover.
 
@@ -221,7 +221,7 @@ Zeroing w_x leaves zc_error_ns unchanged at -15 fC (309.12 ns at tt, run by hand
 
 `model_walk` runs ten charges from 5 to 50 fC, 4 us apart as in the channel bench, after the model's own noiseless calibration. `signoff sim` of `model_walk` on commit 8afabdb gave 1.21, 3.31, 0.61 and 1.24 ns at tt, slow_cold, slow_hot and fast_hot (1.27, 3.25, 0.61 and 1.18 ns on commit 3d1f9a7, whose fine steps ended before ZC at slow_cold), against 1.49, 3.25, 0.59 and 1.18 ns in CI's run on a fresh clone of commit 0654bd4, with the earlier front-end deck, and 1.24, 3.26, 0.78 and 1.16 ns from the channel bench in that CI run. The long records are in `doc/model_records.md` with their CSV files: the walk with each charge alone 1.35 us after MUTE falls is 1.20, 3.23, 0.56 and 1.24 ns at tt, slow_cold, slow_hot and fast_hot, against 1.24, 3.26, 0.78 and 1.16 ns from the channel bench. The 1000 seeded calibrations a corner, with offsets drawn from the 300-sample spread and the comparator's noise, leave a residual threshold within -0.24 to +0.23 mV, none beyond +-0.5 mV and none at a rail. With the VREF_F follower, `make model` on commit b34e89c gives a walk record of 1.46, 3.22, 1.04 and 1.24 ns, against 1.49, 3.32, 0.98 and 1.26 ns from the channel bench (`signoff sim` at each corner on commit 7eb10f8, schematic with the comparator and TAC extracted), `model_walk` gave 1.47 ns at tt on commit 7eb10f8, and the seeded calibrations leave -0.24 to +0.23 mV.
 
-In the walk plot the channel bench's 10 and 20 fC events at slow_cold sit about 0.6 and 0.75 ns above the model's line, while 5 and 50 fC agree. The cause is the fits' forms, not the quiet level or the earlier event's tail. We reran `model_walk` at slow_cold on commit 973ba46 (schematic, comparator extracted) and took each charge's miss, run minus fit, from its front-end run. FAST's own crossing misses the line in ln Q by -0.22, +0.20, +0.22 and -0.19 ns at 5, 10, 20 and 50 fC, and the comparator's delay misses d_0 + d_1/s by -0.09, +0.15, +0.16 and -0.21 ns. Both bow the same way, so against the 50 fC event the model reads 0.75 ns early at 10 fC, 0.78 ns at 20 fC and 0.09 ns at 5 fC, as the plot shows. The quiet levels before the channel bench's events (-0.011 to +0.031 mV) against the model record's single level move those points by under 0.05 ns, and the front-end run measures each crossing against its own quiet level, so an earlier event's tail does not enter the fits. The model bench now prints each charge's two misses (`fit_crossing_residual_10fc_ns` and the like), so every `make model` shows them. With the follower the gap is smaller. Against the 50 fC event, the channel bench at slow_cold on commit 7eb10f8 lies 0.10, 0.34 and 0.42 ns above the walk record of `make model` on commit b34e89c at 5, 10 and 20 fC, because the crossing's misses at the fitted charges fell to under 0.06 ns there. What is left is mostly the delay fit's bow (+0.17 ns at 10 and 20 fC, -0.24 ns at 50 fC). With the fourth feedback attempt, the channel bench at slow_cold in the fresh-clone `.ci/run` of commit b64a1a8 lies 0.23 and 0.24 ns above the walk record of `make model` on commit 90d26b6 at 10 and 20 fC, and its two 5 fC events 0.09 ns above and 0.45 ns below it; the first 5 fC event is the first after calibration and the second follows the 50 fC event, and their quiet levels differ by 0.034 mV. With attempt 5 of the shaping tail, the channel bench at slow_cold in the fresh-clone `.ci/run` of commit 67f26d1 lies 0.17 and 0.19 ns above the walk record of `make model` on commit 8ebf9f9 at 10 and 20 fC, and its two 5 fC events 0.02 and 0.38 ns below it.
+In the walk plot the channel bench's 10 and 20 fC events at slow_cold sit about 0.6 and 0.75 ns above the model's line, while 5 and 50 fC agree. The cause is the fits' forms, not the quiet level or the earlier event's tail. We reran `model_walk` at slow_cold on commit 973ba46 (schematic, comparator extracted) and took each charge's miss, run minus fit, from its front-end run. FAST's own crossing misses the line in ln Q by -0.22, +0.20, +0.22 and -0.19 ns at 5, 10, 20 and 50 fC, and the comparator's delay misses d_0 + d_1/s by -0.09, +0.15, +0.16 and -0.21 ns. Both bow the same way, so against the 50 fC event the model reads 0.75 ns early at 10 fC, 0.78 ns at 20 fC and 0.09 ns at 5 fC, as the plot shows. The quiet levels before the channel bench's events (-0.011 to +0.031 mV) against the model record's single level move those points by under 0.05 ns, and the front-end run measures each crossing against its own quiet level, so an earlier event's tail does not enter the fits. The model bench now prints each charge's two misses (`fit_crossing_residual_10fc_ns` and the like), so every `make model` shows them. With the follower the gap is smaller. Against the 50 fC event, the channel bench at slow_cold on commit 7eb10f8 lies 0.10, 0.34 and 0.42 ns above the walk record of `make model` on commit b34e89c at 5, 10 and 20 fC, because the crossing's misses at the fitted charges fell to under 0.06 ns there. What is left is mostly the delay fit's bow (+0.17 ns at 10 and 20 fC, -0.24 ns at 50 fC). With the fourth feedback attempt, the channel bench at slow_cold in the fresh-clone `.ci/run` of commit b64a1a8 lies 0.23 and 0.24 ns above the walk record of `make model` on commit 90d26b6 at 10 and 20 fC, and its two 5 fC events 0.09 ns above and 0.45 ns below it; the first 5 fC event is the first after calibration and the second follows the 50 fC event, and their quiet levels differ by 0.034 mV. With attempt 5 of the shaping tail, the channel bench at slow_cold in the fresh-clone `.ci/run` of commit 67f26d1 (schematic, comparator and TAC extracted) lies 0.17 and 0.19 ns above the walk record of `make model` on commit 8ebf9f9 at 10 and 20 fC, and its two 5 fC events 0.02 and 0.38 ns below it.
 
 The planted circuit fault for this row is the shaper's output sink drawn tenfold narrow. SLOW then slews on large charges, and `model_walk` on a patched copy gave 66.2 ns at tt and 27.5 ns at fast_hot in CI's run of commit 0654bd4, and 67.1 ns at tt on commit 3d1f9a7, against the 4 ns limit.
 
