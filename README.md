@@ -24,7 +24,7 @@ The specification names three resistively loaded stages and an inverter for the 
 
 ## Results
 
-Every figure below is from a fresh-clone `.ci/run` of commit 67f26d1 (2026-12-24, empty HOME, 8 cores, 29 minutes), worst value over the corners named, with the bench that made it. All three configurations, the channel, the comparator and the TAC, ended SIGNOFF PASS, with every row of the specification and every own row met and nothing on the pending list. The comparator and its trim DAC (`layout/comparator.py`) and the TAC (`layout/tac.py`) are drawn, and every bench that holds them runs on their extraction (capacitance only); the other blocks run as schematic. signoff labels such a figure "schematic", since not every cell of the bench is drawn; the source column here says which. The model's figures come from the real-number model with its parameters fitted to block runs at the same corner. `doc/datasheet.md` lists every row at every corner.
+Every figure below is from a fresh-clone `.ci/run` of commit 67f26d1 (2026-12-24, empty HOME, 8 cores, 29 minutes), worst value over the corners named, with the bench that made it. All three configurations, the channel, the comparator and the TAC, ended SIGNOFF PASS, with every row of the specification and every own row met. The fresh-clone run of commit 4f956a0, whose benches give STOP's first edge as a parameter with the same value, gave the same figures in 33 minutes, so CI's time (aimed at 30 minutes) stays on the pending list. The comparator and its trim DAC (`layout/comparator.py`) and the TAC (`layout/tac.py`) are drawn, and every bench that holds them runs on their extraction (capacitance only); the other blocks run as schematic. signoff labels such a figure "schematic", since not every cell of the bench is drawn; the source column here says which. The model's figures come from the real-number model with its parameters fitted to block runs at the same corner. `doc/datasheet.md` lists every row at every corner.
 
 | row | limit | figure | source | corners | bench | status |
 |---|---|---|---|---|---|---|
