@@ -249,7 +249,7 @@ The fresh-clone `.ci/run` of commit 67f26d1 (2026-12-24, empty HOME, 8 cores, no
 | stability, frontend, startup, offset, supply, logic | 18 | 6 | 0.8 | 5 | 6 | 8 |
 | all | 95 | 186 | | 191 | 258 | 351 |
 
-The decks of the threshold bench did not change between the runs of e161ba5 and b64a1a8, and took 60 against 92 run-minutes, so most of the drop from 42 to 31 minutes was the machine's speed on the day, not the circuit. The run of 67f26d1 spent 5 run-minutes less than that of b64a1a8, about the spread between runs of the same decks, and ended at 29 minutes, inside the 30 that CI aims at. The next fresh-clone run, of commit 4f956a0 with the same decks (STOP's first edge made a parameter of each bench, same value), gave the same figures and took 33 minutes, with 207 run-minutes in the spec check (threshold 66, channel 32, events 26), so the machine's speed on the day decides which side of 30 minutes CI lands, and the `ci_time` item stays on the pending list.
+The decks of the threshold bench did not change between the runs of e161ba5 and b64a1a8, and took 60 against 92 run-minutes, so most of the drop from 42 to 31 minutes was the machine's speed on the day, not the circuit. The run of 67f26d1 spent 5 run-minutes less than that of b64a1a8, about the spread between runs of the same decks, and ended at 29 minutes, inside the 30 that CI aims at. The next fresh-clone run, of commit 4f956a0 with the same decks (STOP's first edge made a parameter of each bench, same value), gave the same figures and took 33 minutes, with 207 run-minutes in the spec check (threshold 66, channel 32, events 26), so the machine's speed on the day decides which side of 30 minutes CI lands, and the `ci_time` item stays on the pending list. The run of commit 587a0ea, which changed only docs and the pending list after it, gave the same figures again in 35 minutes.
 
 In the run of e161ba5 the events bench added 27 run-minutes, inside the 40 that the plan gave it, and the TAC's configuration 1.3 minutes. The same decks took about a quarter less time in this run than in the run of 3639bdb (threshold 92 against 137 run-minutes with the same deck), so the spread between runs on this machine is as large as any cut made below. The earlier runs follow.
 
