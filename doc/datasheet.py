@@ -27,6 +27,12 @@ SOURCE_BY_BENCH = {
     "flow": "routed netlist",
 }
 
+# What a bench's figures hold under, where its rows' own text does not say.
+# The power-down current grows with STOP's edge time.
+HELD_UNDER = {
+    "powerdown": "STOP at 25 MHz with 0.5 ns rise and fall",
+}
+
 
 class DatasheetError(Exception):
     pass
@@ -151,9 +157,11 @@ def table(config, folder):
         measured = figures.get(name, {})
         netlists = {netlist for found in measured.values() for _, netlist in found}
         cells = [corner_cell(measured.get(corner, [])) for corner in CORNERS]
-        tag = source(row["figure"].split(".")[0], netlists, folder / "spec", library)
+        bench = row["figure"].split(".")[0]
+        tag = source(bench, netlists, folder / "spec", library)
         status = STATUS.get(judged.get(name), judged.get(name) or "not judged")
-        lines.append(f"| {name} | {row.get('about', '')} | {limit(row)} | {row.get('unit', '')} | "
+        about = row.get("about", "") + (f" ({HELD_UNDER[bench]})" if bench in HELD_UNDER else "")
+        lines.append(f"| {name} | {about} | {limit(row)} | {row.get('unit', '')} | "
                      + " | ".join(cells) + f" | {tag} | {status} |")
     checks = [f"{check} {STATUS.get(entry.get('status'), entry.get('status'))}"
               for check, entry in report["checks"].items() if check in ("drc", "lvs", "pex")]

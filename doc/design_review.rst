@@ -342,6 +342,13 @@ network and no circuit simulation. No limit was eased.
      - minor
      - Pile-up tested at 1.5 and 2.5 us.
      - events bench: ``pileup_shift_ns``, the worse of the two
+   * - P1
+     - No document gave STOP's edges, which clock the TAC's stop flop in
+       power-down. With 2 ns edges the power-down current passes 2 uA at
+       fast_hot.
+     - moderate
+     - README and datasheet give STOP's 0.5 ns edges.
+     - powerdown bench
 
 The figures that close T1 to T5 and S1, from CI's run on a fresh clone of
 commit c2564b9 (2026-12-22), with the comparator's extraction (capacitance)

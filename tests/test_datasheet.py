@@ -68,6 +68,12 @@ class KnownAnswers(unittest.TestCase):
         self.assertIn("SIGNOFF OPEN", text)
         self.assertIn("SIGNOFF PASS", text)
 
+    def test_power_down_rows_name_the_stop_edge(self):
+        rows = table_rows(self.write())
+        for name in ("powerdown_current", "powerdown_corners"):
+            self.assertTrue(rows[name][1].endswith("(STOP at 25 MHz with 0.5 ns rise and fall)"), rows[name][1])
+        self.assertNotIn("STOP at 25 MHz", rows["walk"][1])
+
     def test_tac_section(self):
         text = self.write()
         self.assertIn("## TAC", text)

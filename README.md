@@ -40,7 +40,7 @@ Every figure below is from a fresh-clone `.ci/run` of commit 67f26d1 (2026-12-24
 | jitter at -15 fC, stretch | at most 1.5 ns | 2.18 to 3.03 ns | schematic, comparator extracted, from .noise | all four | noise | missed (stretch) |
 | TAC INL, 2 to 40 ns | at most 1 % FS | 0.27 % | schematic, TAC extracted | all four | tac | met |
 | active power | at most 1.2 mW | 1.12 mW (1.119) | schematic, comparator and TAC extracted | tt | typical | met |
-| power-down current | at most 2 uA | 1.66 uA (0.60 to 1.66 uA over the corners) | schematic, comparator and TAC extracted | fast_hot (own row: all four) | powerdown | met |
+| power-down current, STOP with 0.5 ns edges | at most 2 uA | 1.66 uA (0.60 to 1.66 uA over the corners) | schematic, comparator and TAC extracted | fast_hot (own row: all four) | powerdown | met |
 | model's ZC time against the transistors at -15 fC | at most 1 ns | 0.23 (tt) to 0.30 ns (slow_hot) | model against schematic, comparator and TAC extracted | all four | model | met |
 | model's walk, ten charges from 5 to 50 fC (own row) | at most 4 ns | 1.22 (slow_hot) to 3.17 ns (slow_cold) | model | all four | model_walk | met |
 | CSA, boost and shaper phase margins | 60, 45, 60 deg | 80.4, 83.1, 94.4 deg | schematic, comparator extracted | all four | stability | met |
@@ -65,6 +65,9 @@ The four planted faults (a TAC hold capacitor typo, a shaper sink width typo, a 
 | pin | level | function |
 |---|---|---|
 | TP | idles at the test step's height (0.3 V for 15 fC, at most VDDA), either rail in power-down | a fall of dV injects -dV x 50 fF into IN, 20 mV a fC; return by a ramp of at least 5 us outside every ARM window, and hold still from EN's rise to READY |
+| STOP | 0 to VDDD, 25 MHz, rise and fall of at most 0.5 ns (the powerdown bench's edge) | its next rising edge after ZC ends the TAC's charge. In power-down it keeps clocking the TAC's stop flop, so slower edges raise the power-down current |
+
+With 2 ns edges on STOP, as the calibration clock has in the powerdown bench, the power-down current fails the specification's 2 uA at fast_hot (design failures, "The power-down current rests on STOP's edges").
 
 The events bench runs the whole channel through pile-up (5 fC events 1.5 and 2.5 us after 50 fC, and after two 50 fC events), an overload (5 fC 5 us after 500 fC) and a 15 fC test pulse against a 15 fC detector charge. VREF_F is driven by a follower, the charge amplifier's feedback is linear past the in-range bound and has an overload path, copied into the shaper's pole-zero replica, and the differentiator's Rd is rppd, so its time constant follows the shaper's over the corners. The table gives the events bench at each corner in the fresh-clone `.ci/run` of commit 67f26d1 (schematic, comparator and TAC extracted), against limits of +-1 ns and one start per event; `signoff sim` on commit f3efee7 gave the same figures.
 

@@ -56,6 +56,10 @@ With the load and mirror rails left floating by the power-down switches, the ope
 
 The 25 MHz STOP clock runs on while the channel sleeps, and it clocks the TAC's stop flop directly. With STOP running through the whole window the powerdown bench gives 1.58 uA at fast_hot, against 1.03 uA with STOP gated. Two gates were tried. An AND with the armed signal raced the flop's reset release whenever ARM rose while STOP was high, and an AND with EN left the tac bench stopping with "timestep too small" at slow_cold. Both were taken out, so the channel meets the 2 uA limit with less margin, and gating STOP stays open.
 
+## The power-down current rests on STOP's edges
+
+The TAC's stop flop draws crowbar current on every STOP edge while its clock input passes through the switching threshold, and a slower edge stays there longer, so the power-down current grows with STOP's rise and fall time. The powerdown bench gives STOP 0.5 ns edges and CLK 2 ns edges, and the README's pin table listed only TP, so no document said what STOP's edges must be. With CLK's 2 ns edges on STOP the channel fails the specification's 2 uA at fast_hot. That case (EN low, the current averaged over 1 us from the powered-down operating point) was run outside the project's benches, and no bench here drives STOP with slower edges. The README's pin table now gives STOP's rise and fall as at most 0.5 ns, and the power-down rows of the README and the datasheet name that edge. Gating STOP in power-down, which would remove the dependence, stays open (above).
+
 ## The power-down bench found no operating point when cold
 
 With every branch open and leakage near 1e-15 A at -25 C, ngspice found no operating point for the powered-down channel, with or without shunts. The bench ramps the supplies from zero with EN held low, as at power-on, and at slow_cold it still stopped during the ramp. The TAC's mirror rail floated while EN was low, because its supply switch was open and nothing else held it. A pull-down on that rail, driven by the inverted EN like the comparator's, now defines it, and the powerdown bench runs at every corner (0.49 uA at slow_cold in `signoff sim`, schematic).
