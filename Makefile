@@ -9,10 +9,10 @@ all: rtl
 rtl:
 	$(MAKE) -C rtl
 
-typical: rtl
+typical: rtl layout
 	$(SIGNOFF) sim $(CONFIG) typical --corner tt
 
-corners: rtl
+corners: rtl layout
 	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --samples 0 || exit 1; done
 
 # Thirty samples a corner of the trim, and 300 a corner of the comparator's

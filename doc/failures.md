@@ -193,3 +193,7 @@ Rd was 0.5 by 9 um of rhigh, whose resistance rises in the cold: 29.5 kOhm at tt
 ## ZC landed on a STOP edge at slow_cold with attempt 5
 
 With Rd on rppd, ZC at slow_cold came 361 to 365 ns after each charge, and the benches' STOP edges, 85 ns after the charge and every 40 ns after that, had one at 365 ns. The channel, typical and events benches at slow_cold (`signoff sim` on commit 2e616c7, schematic with the comparator and TAC extracted) read the TAC's rate over conversions of 0.5 to 4 ns and failed it (4.5 to 7.7 mV/ns against 15 mV/ns +-30 %). Every bench's STOP burst, the model's testbench and its records now take the first edge 98 ns after the charge, which puts the edge after every ZC of those benches 6.4 to 37 ns away at every corner in the runs made; the three benches then met every row at slow_cold on commit f3efee7 (same runs and source). The ZC times of all four corners sit in a few narrow bands of the 40 ns clock, so a later change that moves ZC by more than about 5 ns needs this check again.
+
+## make typical failed in a fresh clone
+
+The typical and corners targets built the logic but not the drawn blocks, while the channel's configuration simulates the comparator and the TAC from their layouts. In a fresh clone of commit 5077f03, `make typical` as the first command stopped with "there is no file build/layout/comparator.gds". CI never showed it, because `make test` draws both blocks first. Both targets now depend on `layout`. Two `layout` builds started at once in one clone also collided, because the kit's PCell library writes and removes a fixed file under /tmp as it loads, so one build stopped with a missing file. Run drawing targets one at a time.
