@@ -24,7 +24,7 @@ The specification names three resistively loaded stages and an inverter for the 
 
 ## Results
 
-Every figure below is from a fresh-clone `.ci/run` of commit 67f26d1 (2026-12-24, empty HOME, 8 cores, 29 minutes), worst value over the corners named, with the bench that made it. All three configurations, the channel, the comparator and the TAC, ended SIGNOFF PASS, with every row of the specification and every own row met. The fresh-clone run of commit 4f956a0, whose benches give STOP's first edge as a parameter with the same value, gave the same figures in 33 minutes, so CI's time (aimed at 30 minutes) stays on the pending list. The comparator and its trim DAC (`layout/comparator.py`) and the TAC (`layout/tac.py`) are drawn, and every bench that holds them runs on their extraction (capacitance only); the other blocks run as schematic. signoff labels such a figure "schematic", since not every cell of the bench is drawn; the source column here says which. The model's figures come from the real-number model with its parameters fitted to block runs at the same corner. `doc/datasheet.md` lists every row at every corner.
+Every figure below is from a fresh-clone `.ci/run` of commit 5077f03 (2026-12-24, empty HOME, 8 cores, 74 minutes, 492 CPU-minutes), worst value over the corners named, with the bench that made it. All three configurations, the channel, the comparator and the TAC, ended SIGNOFF PASS, with every row of the specification and every own row met. The fresh-clone runs of commits 67f26d1, 4f956a0 and 587a0ea, with the same decks, gave the same figures in 29 to 35 minutes. Each simulation of this run took about 2.5 times as long as in the run of 67f26d1, so CI's time stays on the pending list. The comparator and its trim DAC (`layout/comparator.py`) and the TAC (`layout/tac.py`) are drawn, and every bench that holds them runs on their extraction (capacitance only); the other blocks run as schematic. signoff labels such a figure "schematic", since not every cell of the bench is drawn; the source column here says which. The model's figures come from the real-number model with its parameters fitted to block runs at the same corner. `doc/datasheet.md` lists every row at every corner.
 
 | row | limit | figure | source | corners | bench | status |
 |---|---|---|---|---|---|---|
@@ -43,7 +43,7 @@ Every figure below is from a fresh-clone `.ci/run` of commit 67f26d1 (2026-12-24
 | power-down current, STOP with 0.5 ns edges | at most 2 uA | 1.66 uA (0.60 to 1.66 uA over the corners) | schematic, comparator and TAC extracted | fast_hot (own row: all four) | powerdown | met |
 | model's ZC time against the transistors at -15 fC | at most 1 ns | 0.23 (tt) to 0.30 ns (slow_hot) | model against schematic, comparator and TAC extracted | all four | model | met |
 | model's walk, ten charges from 5 to 50 fC (own row) | at most 4 ns | 1.22 (slow_hot) to 3.17 ns (slow_cold) | model | all four | model_walk | met |
-| CSA, boost and shaper phase margins | 60, 45, 60 deg | 80.4, 83.1, 94.4 deg | schematic, comparator extracted | all four | stability | met |
+| CSA, boost, shaper and VREF_F follower phase margins | 60, 45, 60, 60 deg | 80.4, 83.1, 94.4, 76.5 deg | schematic, comparator extracted | all four | stability | met |
 | bias start-up to 1 % | at most 2 us | 0.73 us | schematic | all four | startup | met |
 | logic bench around the model and reset test | 0 | 0, 0 | RTL in Icarus, each corner's model parameters | none | logic | met |
 | logic routed, violations | 0 | 0 | routed netlist | the flow's own | flow | met |
@@ -69,7 +69,7 @@ The four planted faults (a TAC hold capacitor typo, a shaper sink width typo, a 
 
 With 2 ns edges on STOP, as the calibration clock has in the powerdown bench, the power-down current fails the specification's 2 uA at fast_hot (design failures, "The power-down current rests on STOP's edges").
 
-The events bench runs the whole channel through pile-up (5 fC events 1.5 and 2.5 us after 50 fC, and after two 50 fC events), an overload (5 fC 5 us after 500 fC) and a 15 fC test pulse against a 15 fC detector charge. VREF_F is driven by a follower, the charge amplifier's feedback is linear past the in-range bound and has an overload path, copied into the shaper's pole-zero replica, and the differentiator's Rd is rppd, so its time constant follows the shaper's over the corners. The table gives the events bench at each corner in the fresh-clone `.ci/run` of commit 67f26d1 (schematic, comparator and TAC extracted), against limits of +-1 ns and one start per event; `signoff sim` on commit f3efee7 gave the same figures.
+The events bench runs the whole channel through pile-up (5 fC events 1.5 and 2.5 us after 50 fC, and after two 50 fC events), an overload (5 fC 5 us after 500 fC) and a 15 fC test pulse against a 15 fC detector charge. VREF_F is driven by a follower, the charge amplifier's feedback is linear past the in-range bound and has an overload path, copied into the shaper's pole-zero replica, and the differentiator's Rd is rppd, so its time constant follows the shaper's over the corners. The table gives the events bench at each corner in the fresh-clone `.ci/run` of commit 5077f03 (schematic, comparator and TAC extracted), against limits of +-1 ns and one start per event. The run of commit 67f26d1 and `signoff sim` on commit f3efee7 gave the same figures.
 
 | corner | pile-up shift | after two 50 fC | after 500 fC | one start per event | test pulse against detector |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ The events bench runs the whole channel through pile-up (5 fC events 1.5 and 2.5
 
 Before this work a 5 fC event 1.5 us after 50 fC fired up to 22 ns early at the slow corners, and one 5 us after 500 fC was lost. At the slow corners the rows are met with about 0.4 ns to spare, partly because FAST's small negative tail there and an early shift of the 5 fC event after a large one cancel (design notes, Shaping tail). `make tpwalk` measures walk with test pulses at the four corners outside CI.
 
-The TAC is drawn, 185.8 um x 39.8 um, DRC clean and LVS matched (TAC configuration in the fresh-clone `.ci/run` of commit 67f26d1, SIGNOFF PASS, area 7392 um^2, tac_core INL 0.027 to 0.257 % FS extracted), and every bench that holds it runs on its extraction.
+The TAC is drawn, 185.8 um x 39.8 um, DRC clean and LVS matched (TAC configuration in the fresh-clone `.ci/run` of commit 5077f03, SIGNOFF PASS, area 7392 um^2, tac_core INL 0.027 to 0.257 % FS extracted), and every bench that holds it runs on its extraction.
 
 ![The TAC as drawn by layout/tac.py](doc/tac_layout.png)
 
@@ -120,7 +120,7 @@ make typical     # the whole channel at tt: wake-up, trim, one -15 fC event
 make test        # everything from source, the measurement tests, then signoff on each configuration
 ```
 
-`make corners` runs every bench at every corner. `make tac-core` signs the drawn TAC off, `make tac-compare` runs the tac bench on the TAC's schematic for the datasheet, and `make tpwalk` measures walk with test pulses. `make mismatch` runs the threshold bench with 30 samples a corner (table in `doc/mismatch_table.md`: -0.13 to +0.20 mV after calibration over the 120 samples, none outside +-0.5 mV) and the offset bench with 300 samples at each corner (table in `doc/offset_table.md`). `make core` draws the comparator and signs it off, `make crossings` runs each block's shortest bench at the corners that CI does not run (`doc/crossings.md`), and `make datasheet RUN="..."` writes `doc/datasheet.md` and its plots from the last whole signoff run and the records of `make model`, naming the run as RUN gives it. CI took 57 minutes on 8 cores in a fresh clone of commit 3639bdb, 46.6 of them in the channel configuration's spec check and 8.7 in its planted faults. That is more than the 30 minutes that CI aims at; `doc/design.md` gives the time of each bench and why.
+`make corners` runs every bench at every corner. `make tac-core` signs the drawn TAC off, `make tac-compare` runs the tac bench on the TAC's schematic for the datasheet, and `make tpwalk` measures walk with test pulses. `make mismatch` runs the threshold bench with 30 samples a corner (table in `doc/mismatch_table.md`: -0.13 to +0.20 mV after calibration over the 120 samples, none outside +-0.5 mV) and the offset bench with 300 samples at each corner (table in `doc/offset_table.md`). `make core` draws the comparator and signs it off, `make crossings` runs each block's shortest bench at the corners that CI does not run (`doc/crossings.md`), and `make datasheet RUN="..."` writes `doc/datasheet.md` and its plots from the last whole signoff run and the records of `make model`, naming the run as RUN gives it. CI took 74 minutes on 8 cores in a fresh clone of commit 5077f03, 61 of them in the channel configuration's spec check and 8 in its planted faults, and 492 CPU-minutes (user and system time). That is more than the 30 minutes that CI aims at, and on a machine with two cores it would take over 120 minutes. `doc/design.md` gives the time of each bench.
 
 The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys, OpenROAD with OpenSTA and the OpenROAD flow scripts under `$FLOW_HOME`, KLayout's Python module, Python 3 with NumPy and Matplotlib, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff run` judges every bench against the rows of `signoff/giro-cross.limits.toml` at every corner, and the drawn core against `signoff/comparator.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 

@@ -231,23 +231,23 @@ In `make model` on commit 3d1f9a7 with three corners at once and other jobs' run
 
 ## CI time
 
-The fresh-clone `.ci/run` of commit 67f26d1 (2026-12-24, empty HOME, 8 cores, nothing else running), the first with attempt 5 of the shaping tail, took 29 minutes by its own count (`make test`), 24.5 of them in the channel configuration's spec check, 3.0 in its three planted faults, and the rest in the comparator's and TAC's configurations, the unit tests and the builds. The table gives each bench's runs in that spec check, read off the run folders' file times, so each time is the wall time of one run while seven others ran beside it. The other columns are CI's runs of commit b64a1a8 (31 minutes, 25.4 in the spec check, 3.4 in the faults), with the fourth feedback attempt, and of commits e161ba5 (42 minutes, 34.1 in the spec check) and 3639bdb (57 minutes, 46.6 in the spec check), before the events bench, the VREF_F follower and the drawn TAC.
+The fresh-clone `.ci/run` of commit 5077f03 (2026-12-24, empty HOME, 8 cores, nothing else running) took 74 minutes by its own count (`make test`), 61.2 of them in the channel configuration's spec check, 7.9 in its three planted faults, and the rest in the comparator's and TAC's configurations, the unit tests and the builds. `/usr/bin/time` counted 489.9 CPU-minutes of user time and 2.2 of system time for the whole `.ci/run`, so on a machine with two cores it would take about 246 minutes, against the 120 that CI may take. Its decks are those of the run of commit 67f26d1 (2026-12-24, 29 minutes), the first with attempt 5 of the shaping tail, and it gave the same figures, but every simulation took about 2.5 times as long. The table gives each bench's runs in the spec check, read off the run folders' file times, so each time is the wall time of one run while seven others ran beside it. Each ngspice run has one thread, so its wall time here is close to its CPU time, and the bench's share of CI's cost is its run-minutes. The other columns are CI's runs of commits 67f26d1 (29 minutes, 24.5 in the spec check, 3.0 in the faults), b64a1a8 (31 minutes, 25.4 in the spec check, 3.4 in the faults), with the fourth feedback attempt, and of commits e161ba5 (42 minutes, 34.1 in the spec check) and 3639bdb (57 minutes, 46.6 in the spec check), before the events bench, the VREF_F follower and the drawn TAC.
 
-| bench | runs | minutes, all runs | minutes, longest run | minutes, all runs on b64a1a8 | minutes, all runs on e161ba5 | minutes, all runs on 3639bdb |
-|---|---|---|---|---|---|---|
-| threshold | 40 | 60 | 2.9 | 60 | 92 | 137 |
-| channel | 4 | 32 | 8.0 | 31 | 48 | 53 |
-| events | 4 | 24 | 6.6 | 25 | 27 | |
-| typical | 4 | 16 | 4.5 | 17 | 23 | 40 |
-| model | 4 | 16 | 4.2 | 17 | 21 | 35 |
-| powerdown | 4 | 17 | 4.3 | 17 | 19 | 38 |
-| model_walk | 4 | 5 | 1.4 | 5 | 7 | 13 |
-| noise | 4 | 4 | 1.0 | 4 | 5 | 7 |
-| core | 4 | 4 | 1.0 | 4 | 4 | 11 |
-| tac | 4 | 3 | 0.8 | 3 | 4 | 6 |
-| flow | 1 | 1 | 1.1 | 1 | 2 | 3 |
-| stability, frontend, startup, offset, supply, logic | 18 | 6 | 0.8 | 5 | 6 | 8 |
-| all | 95 | 186 | | 191 | 258 | 351 |
+| bench | runs | minutes, all runs | minutes, longest run | minutes, all runs on 67f26d1 | minutes, all runs on b64a1a8 | minutes, all runs on e161ba5 | minutes, all runs on 3639bdb |
+|---|---|---|---|---|---|---|---|
+| threshold | 40 | 155 | 6.9 | 60 | 60 | 92 | 137 |
+| channel | 4 | 73 | 18.9 | 32 | 31 | 48 | 53 |
+| events | 4 | 62 | 16.6 | 24 | 25 | 27 | |
+| typical | 4 | 40 | 11.5 | 16 | 17 | 23 | 40 |
+| model | 4 | 38 | 10.1 | 16 | 17 | 21 | 35 |
+| powerdown | 4 | 37 | 9.7 | 17 | 17 | 19 | 38 |
+| model_walk | 4 | 13 | 3.7 | 5 | 5 | 7 | 13 |
+| noise | 4 | 10 | 2.8 | 4 | 4 | 5 | 7 |
+| core | 4 | 13 | 3.5 | 4 | 4 | 4 | 11 |
+| tac | 4 | 7 | 1.9 | 3 | 3 | 4 | 6 |
+| flow | 1 | 2 | 2.3 | 1 | 1 | 2 | 3 |
+| stability, frontend, startup, offset, supply, logic | 18 | 13 | 2.2 | 6 | 5 | 6 | 8 |
+| all | 95 | 463 | | 186 | 191 | 258 | 351 |
 
 The decks of the threshold bench did not change between the runs of e161ba5 and b64a1a8, and took 60 against 92 run-minutes, so most of the drop from 42 to 31 minutes was the machine's speed on the day, not the circuit. The run of 67f26d1 spent 5 run-minutes less than that of b64a1a8, about the spread between runs of the same decks, and ended at 29 minutes, inside the 30 that CI aims at. The next fresh-clone run, of commit 4f956a0 with the same decks (STOP's first edge made a parameter of each bench, same value), gave the same figures and took 33 minutes, with 207 run-minutes in the spec check (threshold 66, channel 32, events 26), so the machine's speed on the day decides which side of 30 minutes CI lands, and the `ci_time` item stays on the pending list. The run of commit 587a0ea, which changed only docs and the pending list after it, gave the same figures again in 35 minutes.
 
