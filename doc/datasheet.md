@@ -21,7 +21,7 @@ the attempts and their figures.
 
 ## Specification
 
-Every figure below comes from the fresh-clone .ci/run of commit 67f26d1 (2026-12-24, empty HOME, 29 minutes), whose verdict was SIGNOFF PASS, at each corner (a mismatch row gives the range of its samples). The source is set by the bench that made the figure. The model and model_walk benches are model, the logic bench is RTL in Icarus and the flow is its routed netlist. A bench whose blocks all ran on their extraction is extracted, and one that held the drawn comparator among schematic blocks is schematic with the comparator extracted.
+Every figure below comes from the fresh-clone .ci/run of commit 5077f03 (2026-12-24, empty HOME, 74 minutes), whose verdict was SIGNOFF PASS, at each corner (a mismatch row gives the range of its samples). The source is set by the bench that made the figure. The model and model_walk benches are model, the logic bench is RTL in Icarus and the flow is its routed netlist. A bench whose blocks all ran on their extraction is extracted, and one that held the drawn comparator among schematic blocks is schematic with the comparator extracted.
 
 | row | about | limit | unit | tt | slow_cold | slow_hot | fast_hot | source | status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -36,11 +36,12 @@ Every figure below comes from the fresh-clone .ci/run of commit 67f26d1 (2026-12
 | enc_stretch | ENC with 20 pF, stretch goal | max 700 (stretch) | e rms | 850.4 | 781.7 | 908.4 | 902.2 | schematic, comparator extracted | not judged |
 | tac_inl | TAC integral nonlinearity over 2 to 40 ns | max 1 | % FS | 0.0563 | 0.03222 | 0.04271 | 0.2748 | schematic, tac extracted | met |
 | active_power | active power | max 1.2 | mW | 1.119 |  |  |  | schematic, comparator, tac extracted | met |
-| powerdown_current | power-down supply current | max 2 | uA |  |  |  | 1.656 | schematic, comparator, tac extracted | met |
+| powerdown_current | power-down supply current (STOP at 25 MHz with 0.5 ns rise and fall) | max 2 | uA |  |  |  | 1.656 | schematic, comparator, tac extracted | met |
 | model_agreement | model zero-cross time against the transistors at -15 fC | max 1 | ns | 0.227 | 0.2887 | 0.2968 | 0.2522 | model | met |
 | csa_stability | charge amplifier loop phase margin with 20 pF | min 60 | deg | 81.45 | 80.41 | 81.29 | 82.47 | schematic, comparator extracted | met |
 | boost_stability | cascode boost loop phase margin | min 45 | deg | 83.2 | 83.28 | 85.15 | 83.09 | schematic, comparator extracted | met |
 | shaper_stability | shaper amplifier loop phase margin | min 60 | deg | 94.98 | 95.75 | 99.43 | 94.4 | schematic, comparator extracted | met |
+| follower_stability | VREF_F follower loop phase margin, the worse of MUTE low and MUTE high | min 60 | deg | 78.89 | 87.59 | 82.04 | 76.51 | schematic, comparator extracted | met |
 | bias_startup | beta multiplier start-up, enable to 1 % of final current | max 2 | us | 0.4065 | 0.7325 | 0.5204 | 0.2627 | schematic | met |
 | logic_bench | self-checking calibration bench around the model | max 0 |  | 0 |  |  |  | RTL in Icarus | met |
 | logic_reset | unknown outputs after reset | max 0 |  | 0 |  |  |  | RTL in Icarus | met |
@@ -52,7 +53,7 @@ Every figure below comes from the fresh-clone .ci/run of commit 67f26d1 (2026-12
 | function_noise_corners | whole channel at -15 fC with seeded front-end noise, at every corner | min 1 |  | 1 | 1 | 1 | 1 | schematic, comparator, tac extracted | met |
 | fast_quiet_level | FAST against VREF_F over 250 ns before each event of the channel bench, after calibration | min -0.1, max 0.1 | mV | -0.007481 to -0.001215 (5 samples) | -0.01875 to -0.002198 (5 samples) | -0.0161 to 0.0007907 (5 samples) | -0.005213 to 0.005392 (5 samples) | schematic, comparator, tac extracted | met |
 | model_walk | walk of the model's zero-cross time over ten charges from 5 to 50 fC after the model's own noiseless calibration, held to the specification's walk limit | max 4 | ns | 1.864 | 3.173 | 1.224 | 1.667 | model | met |
-| powerdown_corners | power-down supply current with the logic at transistor level and the clocks running, at every corner | max 2 | uA | 0.7391 | 0.604 | 0.7011 | 1.656 | schematic, comparator, tac extracted | met |
+| powerdown_corners | power-down supply current with the logic at transistor level and the clocks running, at every corner (STOP at 25 MHz with 0.5 ns rise and fall) | max 2 | uA | 0.7391 | 0.604 | 0.7011 | 1.656 | schematic, comparator, tac extracted | met |
 | pileup_shift | ZC time of a 5 fC event 1.5 us and one 2.5 us after a 50 fC event, the worse of the two, against a lone 5 fC event | min -1, max 1 | ns | -0.5034 | -0.5677 | -0.5181 | -0.472 | schematic, comparator, tac extracted | met |
 | pileup_double | ZC time of a 5 fC event 1.5 us after the second of two 50 fC events 1.5 us apart, against a lone 5 fC event | min -1, max 1 | ns | -0.7345 | -0.2183 | 0.01103 | -0.5339 | schematic, comparator, tac extracted | met |
 | overload_shift | ZC time of a 5 fC event 5 us after a 500 fC overload, against a lone 5 fC event | min -1, max 1 | ns | -0.194 | -0.5745 | -0.4608 | 0.1765 | schematic, comparator, tac extracted | met |
@@ -83,7 +84,7 @@ The drawn TAC alone, from the TAC configuration in the same run (SIGNOFF PASS). 
 |---|---|---|---|---|---|---|---|---|---|
 | tac_core_inl | TAC alone on its extracted layout: integral nonlinearity of TAC_OUT against the ZC-to-STOP interval over 2 to 40 ns, in percent of full scale | max 1 | % FS | 0.05545 | 0.02732 | 0.04408 | 0.2572 | extracted | met |
 
-The tac bench's gain and INL with the bias block, on the TAC's schematic (`make tac-compare` on commit 73f80fe (2026-12-24), whose circuits differ from 67f26d1 only in comments, outside CI) and on its extraction (the fresh-clone .ci/run of commit 67f26d1 (2026-12-24, empty HOME, 29 minutes)):
+The tac bench's gain and INL with the bias block, on the TAC's schematic (`make tac-compare` on commit 5077f03 (2026-12-24), outside CI) and on its extraction (the fresh-clone .ci/run of commit 5077f03 (2026-12-24, empty HOME, 74 minutes)):
 
 | corner | gain, schematic (mV/ns) | gain, extracted (mV/ns) | INL, schematic (% FS) | INL, extracted (% FS) |
 |---|---|---|---|---|
@@ -94,7 +95,7 @@ The tac bench's gain and INL with the bias block, on the TAC's schematic (`make 
 
 ## Walk with test pulses
 
-Test pulses of 5 to 50 fC on TP after calibration (`make tpwalk` on commit 73f80fe (2026-12-24), whose circuits differ from 67f26d1 only in comments, outside CI, schematic with both drawn blocks extracted), beside the channel bench's walk over detector charges from the fresh-clone .ci/run of commit 67f26d1 (2026-12-24, empty HOME, 29 minutes):
+Test pulses of 5 to 50 fC on TP after calibration (`make tpwalk` on commit 5077f03 (2026-12-24), outside CI, schematic with both drawn blocks extracted), beside the channel bench's walk over detector charges from the fresh-clone .ci/run of commit 5077f03 (2026-12-24, empty HOME, 74 minutes):
 
 | corner | walk, detector charges (ns) | walk, test pulses (ns) | every test pulse started the TAC |
 |---|---|---|---|
@@ -116,7 +117,7 @@ These figures are all from the real-number model, in make model 2026-12-24 commi
 
 ## Plots
 
-Drawn by `doc/plots.py` from the fresh-clone .ci/run of commit 67f26d1 (2026-12-24, empty HOME, 29 minutes) and the model records above.
+Drawn by `doc/plots.py` from the fresh-clone .ci/run of commit 5077f03 (2026-12-24, empty HOME, 74 minutes) and the model records above.
 
 ![walk](walk.png)
 
