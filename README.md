@@ -24,7 +24,7 @@ The specification names three resistively loaded stages and an inverter for the 
 
 ## Results
 
-Every figure below is from a fresh-clone `.ci/run` of commit 5077f03 (2026-12-24, empty HOME, 8 cores, 74 minutes, 492 CPU-minutes), worst value over the corners named, with the bench that made it. All three configurations, the channel, the comparator and the TAC, ended SIGNOFF PASS, with every row of the specification and every own row met. The fresh-clone runs of commits 67f26d1, 4f956a0 and 587a0ea, with the same decks, gave the same figures in 29 to 35 minutes. Each simulation of this run took about 2.5 times as long as in the run of 67f26d1, so CI's time stays on the pending list. The comparator and its trim DAC (`layout/comparator.py`) and the TAC (`layout/tac.py`) are drawn, and every bench that holds them runs on their extraction (capacitance only); the other blocks run as schematic. signoff labels such a figure "schematic", since not every cell of the bench is drawn; the source column here says which. The model's figures come from the real-number model with its parameters fitted to block runs at the same corner. `doc/datasheet.md` lists every row at every corner.
+Every figure below is from a fresh-clone `.ci/run` of commit 5077f03 (2026-12-24, empty HOME, 8 cores, 74 minutes, 492 CPU-minutes), worst value over the corners named, with the bench that made it. All three configurations, the channel, the comparator and the TAC, ended SIGNOFF PASS, with every row of the specification and every own row met. The fresh-clone runs of commits 4f956a0 and 587a0ea, with the same decks, and of commit 67f26d1, whose decks differ only in writing STOP's first edge as a literal, gave the same figures in 29 to 35 minutes. Each simulation of this run took about 2.5 times as long as in the run of 67f26d1, so CI's time stays on the pending list. The comparator and its trim DAC (`layout/comparator.py`) and the TAC (`layout/tac.py`) are drawn, and every bench that holds them runs on their extraction (capacitance only); the other blocks run as schematic. signoff labels such a figure "schematic", since not every cell of the bench is drawn; the source column here says which. The model's figures come from the real-number model with its parameters fitted to block runs at the same corner. `doc/datasheet.md` lists every row at every corner.
 
 | row | limit | figure | source | corners | bench | status |
 |---|---|---|---|---|---|---|

@@ -231,7 +231,7 @@ In `make model` on commit 3d1f9a7 with three corners at once and other jobs' run
 
 ## CI time
 
-The fresh-clone `.ci/run` of commit 5077f03 (2026-12-24, empty HOME, 8 cores, nothing else running) took 74 minutes by its own count (`make test`), 61.2 of them in the channel configuration's spec check, 7.9 in its three planted faults, and the rest in the comparator's and TAC's configurations, the unit tests and the builds. `/usr/bin/time` counted 489.9 CPU-minutes of user time and 2.2 of system time for the whole `.ci/run`, so on a machine with two cores it would take about 246 minutes, against the 120 that CI may take. Its decks are those of the run of commit 67f26d1 (2026-12-24, 29 minutes), the first with attempt 5 of the shaping tail, and it gave the same figures, but every simulation took about 2.5 times as long. The table gives each bench's runs in the spec check, read off the run folders' file times, so each time is the wall time of one run while seven others ran beside it. Each ngspice run has one thread, so its wall time here is close to its CPU time, and the bench's share of CI's cost is its run-minutes. The other columns are CI's runs of commits 67f26d1 (29 minutes, 24.5 in the spec check, 3.0 in the faults), b64a1a8 (31 minutes, 25.4 in the spec check, 3.4 in the faults), with the fourth feedback attempt, and of commits e161ba5 (42 minutes, 34.1 in the spec check) and 3639bdb (57 minutes, 46.6 in the spec check), before the events bench, the VREF_F follower and the drawn TAC.
+The fresh-clone `.ci/run` of commit 5077f03 (2026-12-24, empty HOME, 8 cores, nothing else running) took 74 minutes by its own count (`make test`), 61.2 of them in the channel configuration's spec check, 7.9 in its three planted faults, and the rest in the comparator's and TAC's configurations, the unit tests and the builds. `/usr/bin/time` counted 489.9 CPU-minutes of user time and 2.2 of system time for the whole `.ci/run`, so on a machine with two cores it would take about 246 minutes, against the 120 that CI may take. Its decks are those of the runs of commits 4f956a0 and 587a0ea, and differ from those of commit 67f26d1 (2026-12-24, 29 minutes), the first with attempt 5 of the shaping tail, only in STOP's first edge written as a parameter of the same value. It gave the same figures as all three, but every simulation took about 2.5 times as long. The table gives each bench's runs in the spec check, read off the run folders' file times, so each time is the wall time of one run while seven others ran beside it. Each ngspice run has one thread, so its wall time here is close to its CPU time, and the bench's share of CI's cost is its run-minutes. The other columns are CI's runs of commits 67f26d1 (29 minutes, 24.5 in the spec check, 3.0 in the faults), b64a1a8 (31 minutes, 25.4 in the spec check, 3.4 in the faults), with the fourth feedback attempt, and of commits e161ba5 (42 minutes, 34.1 in the spec check) and 3639bdb (57 minutes, 46.6 in the spec check), before the events bench, the VREF_F follower and the drawn TAC.
 
 | bench | runs | minutes, all runs | minutes, longest run | minutes, all runs on 67f26d1 | minutes, all runs on b64a1a8 | minutes, all runs on e161ba5 | minutes, all runs on 3639bdb |
 |---|---|---|---|---|---|---|---|
